@@ -1,0 +1,18 @@
+* trim pins from the rails through 1 kOhm
+vrail0 rail0 0 {trim_b0 * vdd}
+vrail1 rail1 0 {trim_b1 * vdd}
+vrail2 rail2 0 {trim_b2 * vdd}
+rtrim0 rail0 trim0 1k
+rtrim1 rail1 trim1 1k
+rtrim2 rail2 trim2 1k
+
+* 40 kOhm rppd across the inputs, the norton source's own resistance
+XRS in_p in_n 0 rppd w=0.5u l=77u
+
+* 2 kOhm rppd loads standing for the next stage, sensed through 0 V sources
+vsensep out_p load_p 0
+vsensen out_n load_n 0
+XRLP load_p 0 0 rppd w=2u l=15.4u
+XRLN load_n 0 0 rppd w=2u l=15.4u
+
+xdut in_p in_n out_p out_n trim0 trim1 trim2 vdd 0 homodyne_pipe

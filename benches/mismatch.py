@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""One mismatch sample of the whole filter against the kit's plain typical reference."""
+
+import pathlib
+import sys
+
+import numpy as np
+
+from compose import TYPICAL_HEADER, SimulationError, deck, environment, run
+from measure import gain_at, least_rejection, read_raw
+
+AC_BODY = """vdd vdd 0 {vdd}
+iin in_n in_p dc 0 ac 1
+
+.control
+ac dec 40 1k 200Meg
+let iout = (i(vsensep) - i(vsensen)) / 2
+write RAWFILE iout
+.endc
+"""
+
+
+def response(folder, name, header, cells):
+    run(folder, name, deck(f"homodyne-pipe mismatch run {name}", header, cells,
+                           AC_BODY.replace("RAWFILE", f"{name}.raw")))
+    plot, = read_raw(folder / f"{name}.raw")
+    return np.real(plot.scale), plot["iout"]
+
+
+def main():
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    header = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
+    cells = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+
+    frequency, sample = response(folder, "sample", header, cells)
+    reference_frequency, reference = response(folder, "reference", TYPICAL_HEADER, cells)
+
+    shift = gain_at(frequency, sample, 1e3) - gain_at(reference_frequency, reference, 1e3)
+    rejection, _ = least_rejection(frequency, sample, 13e6, 100e6)
+    print(f"dc_gain_shift_db = {shift:.4f}")
+    print(f"rejection_db = {rejection:.3f}")
+    print(f"dc_gain_db = {gain_at(frequency, sample, 1e3):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        sys.exit(str(error))

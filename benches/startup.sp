@@ -1,0 +1,4 @@
+homodyne-pipe bias start-up from a 10 us supply ramp
+.param ramp_us = 10
+.include startup_body.spice
+.end

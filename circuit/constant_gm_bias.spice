@@ -1,0 +1,62 @@
+.subckt constant_gm_bias vbp vbn vcg vdd vss
+
+* core mirror
+XMP1 vn vbp vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ reference unit, so vbp copies the core current
+XMP2 vbp vbp vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ reference unit diode, gm/id 8 at tt
+
+* beta multiplier
+XMN1 vn vn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 ua/um, gm/id 10 at tt as the filter devices, l 1u as m1
+XMN2 nd vn ns vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ four fingers of xmn1, ratio 4 gives gm r near 1
+XR1 ns vss vss rppd w=1u l=34.5u $ 8.9 kohm for 10 ua at tt, w 1u as xr2
+Cvn vn vss 4f $ local wire
+Cnd nd vss 2f $ local wire
+Cns ns vss 3f $ local wire
+
+* the dibl of xmn2 moved the current by 8% across the supply range, so its drain is cascoded from the replica
+XMC2 vbp vcg_raw nd vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ replica fingers at half density, nd sits near v_hold
+
+* vcg replica
+XMP4 vcg_raw vbp vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ reference unit
+XMR vcg_raw vcg_raw hold vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ one 3u finger of m3 at its 3.3 ua/um, bulk at vss for the same body effect
+XR2A hold hold1 vss rppd w=1u l=39.5u $ 3.4 times xr1, v_hold 0.30 v at tt
+XR2B hold1 hold2 vss rppd w=1u l=39.5u $ as xr2a
+XR2C hold2 vss vss rppd w=1u l=39.5u $ as xr2a
+Cvcg_raw vcg_raw vss 4f $ local wire
+Chold hold vss 4f $ local wire
+Chold1 hold1 vss 2f $ resistor link
+Chold2 hold2 vss 2f $ resistor link
+
+* vcg filter
+XR3A vcg_raw vcg_mid vss rppd w=0.5u l=97u $ 100 kohm with xr3b, gate load only so no dc drop
+XR3B vcg_mid vcg vss rppd w=0.5u l=97u $ as xr3a
+XC4 vcg vss cap_cmim w=60u l=60u $ 5.4 pf, with xc5 a 110 khz pole
+XC5 vcg vss cap_cmim w=60u l=60u $ as xc4
+Cvcg_mid vcg_mid vss 3f $ resistor link
+
+* vbn leg
+XMP3 vbn_raw vbp vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ reference unit
+XMN3 vbn_raw vbn_raw vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ reference unit of the sinks, 2.9 ua/um
+Cvbn_raw vbn_raw vss 3f $ local wire
+
+* vbn filter
+XR4A vbn_raw vbn_mid vss rppd w=0.5u l=97u $ 100 kohm with xr4b, gate load only so no dc drop
+XR4B vbn_mid vbn vss rppd w=0.5u l=97u $ as xr4a
+XC2 vbn vss cap_cmim w=60u l=60u $ 5.4 pf, with xc3 a 130 khz pole
+XC3 vbn vss cap_cmim w=60u l=60u $ as xc2
+Cvbn_mid vbn_mid vss 3f $ resistor link
+
+* vbp decoupling
+XC1 vbp vdd cap_cmim w=40u l=40u $ 2.4 pf to vdd, so supply steps keep the source-gate voltage
+Cbottom vdd vss 11f $ bottom plate of xc1, the other bottom plates sit on vss
+
+* start-up
+XML1 sense1 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, two in series for about 0.3 ua
+XML2 sense vss sense1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xml1
+XMS2 sense vn sense2 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of xmn1, far stronger than the pull-up once the core runs
+XMS3 sense2 vcg_raw vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, so the start-up holds until vcg is near 0.5 v even at 125 c
+XMS1 vbp sense vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls vbp down from the zero-current state
+Csense sense vss 2f $ local wire
+Csense1 sense1 vss 1f $ local wire
+Csense2 sense2 vss 1f $ local wire
+
+.ends constant_gm_bias
