@@ -1,7 +1,7 @@
-* trim pins from the rails through 1 kOhm
-vrail0 rail0 0 {trim_b0 * vdd}
-vrail1 rail1 0 {trim_b1 * vdd}
-vrail2 rail2 0 {trim_b2 * vdd}
+* trim pins from the rails through 1 kOhm; each rail follows vdd, also while it ramps
+erail0 rail0 0 vdd 0 {trim_b0}
+erail1 rail1 0 vdd 0 {trim_b1}
+erail2 rail2 0 vdd 0 {trim_b2}
 rtrim0 rail0 trim0 1k
 rtrim1 rail1 trim1 1k
 rtrim2 rail2 trim2 1k

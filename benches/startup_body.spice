@@ -22,7 +22,7 @@ set live_text = "$&live"
 
 * power-up
 let stop = (ramp_us + 20) * 1e-6
-let max_step = ramp_us * 2e-9
+let max_step = ramp_us * 2e-10
 tran 1n $&stop 0 $&max_step uic
 let live = $live_text
 let ramp = ramp_us * 1e-6
