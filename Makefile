@@ -1,7 +1,12 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CONFIG := signoff/homodyne_pipe.toml
 
-.PHONY: test tables trim-bank signoff ci review-runs
+.PHONY: setup test tables trim-bank signoff ci review-runs
+
+setup:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -20,10 +25,5 @@ ci:
 
 # runs recorded in doc/design_review.rst, outside CI
 review-runs:
-	signoff sim $(CONFIG) thd --corner tt
-	signoff sim $(CONFIG) thd --corner slow
-	signoff sim $(CONFIG) headroom --corner slow
-	signoff sim $(CONFIG) headroom --corner fast
-	signoff sim $(CONFIG) bias --corner tt --at temp=-40,27,125
-	signoff sim $(CONFIG) bias --corner slow --at temp=-40,27,125
-	signoff sim $(CONFIG) bias --corner fast --at temp=-40,27,125
+	signoff sim $(CONFIG) thd --corner tt,slow
+	signoff sim $(CONFIG) operating --corner tt,slow,fast --at temp=-40,27,125

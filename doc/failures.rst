@@ -1,0 +1,54 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. All were found in schematic simulations of the first cut.
+
+Input-node window closed at fast, 125 C
+---------------------------------------
+
+With m1's gate on the C2 node, a sweep of vcg on m1 and m3 alone found no input-node voltage at fast, 125 C that kept both devices saturated (gds/gm below 0.1). The gate node sits at vgs1, which is only about 0.23 V there, and vdsat1 plus vdsat3 is larger. Shorter m1 devices have a higher threshold but fail the matching of m1 and m2. The fix is a source follower between the C2 node and the gates of m1 and m2, which lifts the C2 node by its vgs. The window still closes at fast, 125 C on the whole filter (see below).
+
+m3 in triode at fast, 125 C
+---------------------------
+
+The ac rows at fast, 125 C give 4.29 MHz and 1.66 dB. The constant-gm currents there are 1.9 times typical, the holding voltage of vcg follows its i r to 0.50 V, and m3 keeps -0.06 V of vds - vdsat. Widening m3 to 18 um (3 um fingers, matched by the replica) gained about 0.2 MHz but did not close it. Open: the holding voltage must follow vdsat1 plus a fixed margin instead of i r alone.
+
+DC gain lost to m2's output conductance
+---------------------------------------
+
+The first pole mirror (gm r of 2, 1.8 kOhm) left about 2.8 kOhm at the summing node, and m2's gds of about 45 uS took 10% of the low-pass current (-0.9 dB). At 1.5 to 1.9 times the current at 125 C the summing node fell to 0.30 V, m2 left saturation and the gain dropped to -4.6 dB at tt, 125 C. The fix was a wider diode (gm/id 13), degeneration of 1.2 kOhm (gm r about 1.7) and wider m1 and m2 (19.2 um, lower vdsat). The gain still falls with temperature, to about -1.8 dB at slow, 125 C, which is the open mismatch_gain row.
+
+Pole mirror output resistor left at the old value
+-------------------------------------------------
+
+When the diode's degeneration was changed to 1.2 kOhm, the copy's resistor was left at 1.8 kOhm. The output then carried 90 uA against 120 uA in the diode, and the dc gain read -3.4 dB. Both resistors now have the same size.
+
+Live operating point not found at slow, -40 C
+---------------------------------------------
+
+The start-up deck took its reference from an operating point with node sets. At slow, -40 C every stepping method failed, ngspice fell back to a transient operating point and landed in the zero-current state (0.08 nA), so the deck rejected a run that had started. The trim bank's switched-off plates are held only by leakage there, which starves the Newton iteration. The fix is ``rshunt=1e12`` in the options of every simulation (1 pA per volt, far below the leakage it stands for).
+
+Time step too small on the 10 ms ramp
+-------------------------------------
+
+At fast, -40 C the slow start-up ramp stopped with a time step too small near 4.3 ms. The trim pins were held at the final vdd by fixed sources while the supply ramped, so their buffers were driven far above their own supply. The rails of the trim pins now follow vdd, and the largest step is a fifth of what it was.
+
+Copy of the high-pass current low by 3%
+---------------------------------------
+
+The tap's input PMOS sat at a source-drain voltage well below that of its copy, which feeds the summing node near 0.5 V, and the copy read 2.6% to 3.5% low. A 2.5 kOhm rppd in the input device's drain moves its voltage towards the copy's, and the copy is now within 1.4% at 27 C (hp_impedance runs). It is still 2.5% to 5.6% low at 125 C.
+
+Bias current moved with the supply
+----------------------------------
+
+The NMOS of the beta multiplier changed its current by about 8% across 1.08 V to 1.32 V through its drain voltage. A cascode on the resistor's device, biased from the vcg replica, removes that part. The unit current still moves 4% to 5% across the supply range, mostly through the PMOS mirror, which has no room for a cascode at 1.08 V.
+
+Finger width moves the threshold
+--------------------------------
+
+At equal total width, a 16 um single finger carried 3.5 times the weak-inversion current of an 8 um finger in the kit's models. Every ratioed pair in the bias and the replica of m3 therefore uses fingers of the same width.
+
+THD at slow, -40 C
+------------------
+
+THD is -33.6 dBc at 1 MHz and -34.0 dBc at 3.5 MHz at slow, -40 C, against -40 dBc. It is HD3 of the biquad, where m1 carries the 40 uA tone at 64 uA (m 0.62). Open: more m1 current at the lowest-current corner within the 1.1 mA supply, or degeneration that fits the headroom.
