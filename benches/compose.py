@@ -69,3 +69,19 @@ def environment(name):
     if not value:
         raise SimulationError(f"{name} is not set; this command runs under signoff")
     return value
+
+
+def inputs():
+    """The run folder, the corner's header and the cells that signoff hands a command bench."""
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    header = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
+    cells = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+    return folder, header, cells
+
+
+def command(main):
+    """Run a command bench's main; a failed simulation ends it with a non-zero status."""
+    try:
+        main()
+    except SimulationError as error:
+        sys.exit(str(error))

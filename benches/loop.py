@@ -7,13 +7,11 @@ injects at the driver's side. The loop is found by connectivity (drain and gate 
 serves the schematic and an extracted netlist with the same net names.
 """
 
-import pathlib
 import re
-import sys
 
 import numpy as np
 
-from compose import SimulationError, deck, environment, run
+from compose import SimulationError, command, deck, inputs, run
 from measure import read_raw
 
 # subcircuit, driver net, forward device's drain net, label
@@ -100,9 +98,7 @@ def margin(folder, header, cells, subckt, driver, drain, label):
 
 
 def main():
-    folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    header = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
-    cells = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+    folder, header, cells = inputs()
     margins = []
     for subckt, driver, drain, label in LOOPS:
         value, crossover, low_gain, gain_margin = margin(folder, header, cells, subckt, driver, drain, label)
@@ -118,7 +114,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SimulationError as error:
-        sys.exit(str(error))
+    command(main)

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """One mismatch sample of the whole filter against the kit's plain typical reference."""
 
-import pathlib
-import sys
 
 import numpy as np
 
-from compose import TYPICAL_HEADER, SimulationError, deck, environment, run
+from compose import TYPICAL_HEADER, command, deck, inputs, run
 from measure import gain_at, least_rejection, read_raw
 
 AC_BODY = """vdd vdd 0 {vdd}
@@ -28,9 +26,7 @@ def response(folder, name, header, cells):
 
 
 def main():
-    folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    header = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
-    cells = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+    folder, header, cells = inputs()
 
     frequency, sample = response(folder, "sample", header, cells)
     reference_frequency, reference = response(folder, "reference", TYPICAL_HEADER, cells)
@@ -43,7 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SimulationError as error:
-        sys.exit(str(error))
+    command(main)
