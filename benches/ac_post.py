@@ -1,16 +1,10 @@
 #!/usr/bin/env python3
-import os
-import pathlib
-import sys
-
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from measure import f3db, least_rejection, passband_deviation, read_raw  # noqa: E402
+from compose import output
+from measure import f3db, least_rejection, passband_deviation
 
-plot, = read_raw(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "ac.raw")
-frequency = np.real(plot.scale)
-response = plot["iout"]
+frequency, response = output("ac.raw")
 
 rejection, where = least_rejection(frequency, response, 13e6, 100e6)
 print(f"f3db_mhz = {f3db(frequency, response) / 1e6:.4f}")

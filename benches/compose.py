@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -69,6 +71,14 @@ def environment(name):
     if not value:
         raise SimulationError(f"{name} is not set; this command runs under signoff")
     return value
+
+
+def output(name, vector="iout"):
+    """The scale and one vector of a raw file that a deck wrote in its run folder."""
+    from measure import read_raw
+
+    plot, = read_raw(pathlib.Path(environment("SIGNOFF_DIR")) / name)
+    return np.real(plot.scale), plot[vector]
 
 
 def inputs():

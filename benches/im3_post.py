@@ -1,19 +1,13 @@
 #!/usr/bin/env python3
-import os
-import pathlib
-import sys
-
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from measure import read_raw, tone_amplitudes  # noqa: E402
-
-folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+from compose import output
+from measure import tone_amplitudes
 
 
 def amplitude(name, frequency):
-    plot, = read_raw(folder / name)
-    return tone_amplitudes(np.real(plot.scale), np.real(plot["iout"]), [frequency], 1e6, 4)[0]
+    time, current = output(name)
+    return tone_amplitudes(time, np.real(current), [frequency], 1e6, 4)[0]
 
 
 product = amplitude("im3.raw", 2e6)

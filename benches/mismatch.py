@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """One mismatch sample of the whole filter against the kit's plain typical reference."""
 
-
 import numpy as np
 
 from compose import TYPICAL_HEADER, command, deck, inputs, run
