@@ -73,11 +73,17 @@ def environment(name):
     return value
 
 
-def output(name, vector="iout"):
-    """The scale and one vector of a raw file that a deck wrote in its run folder."""
+def raw_plot(name):
+    """The one plot of a raw file that a deck wrote in its run folder."""
     from measure import read_raw
 
     plot, = read_raw(pathlib.Path(environment("SIGNOFF_DIR")) / name)
+    return plot
+
+
+def output(name, vector="iout"):
+    """The scale and one vector of a raw file that a deck wrote in its run folder."""
+    plot = raw_plot(name)
     return np.real(plot.scale), plot[vector]
 
 

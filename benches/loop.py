@@ -14,10 +14,13 @@ import numpy as np
 from compose import SimulationError, command, deck, inputs, run
 from measure import read_raw
 
-# subcircuit, driver net, forward device's drain net, label
+# subcircuit, driver net, drain nets of the forward devices, label, whether it may sit idle
+# the level servo is idle where the follower alone holds the gate nodes low enough (the slow
+# corner); its loop gain then stays below unity at every frequency and it has no margin figure
 LOOPS = [
-    ("biquad", "shift_p", "in_p", "biquad"),
-    ("summing_mirror", "mirror_p", "drain_p", "tap"),
+    ("biquad", "shift_p", ("in_p",), "biquad", False),
+    ("summing_mirror", "mirror_p", ("drain_p",), "tap", False),
+    ("biquad", "vlift", ("shift_p", "shift_n"), "servo", True),
 ]
 
 INJECTION_BODY = """vdd vdd 0 {vdd}
@@ -25,14 +28,14 @@ iin in_n in_p dc 0
 
 .control
 ac dec 40 10k 2G
-write RAWFILE v(xdut.INSTANCE.DRIVER) v(xdut.INSTANCE.BREAK) i(v.xdut.INSTANCE.vloopinj)
+write RAWFILE v(DRIVER_PATH) v(xdut.INSTANCE.BREAK) i(v.xdut.INSTANCE.vloopinj)
 .endc
 """
 
 INSTANCES = {"biquad": "xbiquad", "summing_mirror": "xsumming"}
 
 
-def open_loop(cells, subckt, driver, drain, voltage, current):
+def open_loop(cells, subckt, driver, drains, voltage, current):
     pattern = re.compile(rf"^\.subckt\s+{subckt}\b.*?^\.ends\b[^\n]*$", re.S | re.M | re.I)
     block = pattern.search(cells)
     if not block:
@@ -42,12 +45,12 @@ def open_loop(cells, subckt, driver, drain, voltage, current):
     for index, line in enumerate(lines):
         fields = line.split()
         if len(fields) > 5 and fields[0].lower().startswith("x") and "mos" in line.lower():
-            if fields[1] == drain and fields[2] == driver:
+            if fields[1] in drains and fields[2] == driver:
                 fields[2] = f"{driver}_break"
                 lines[index] = " ".join(fields)
                 moved += 1
     if not moved:
-        raise SimulationError(f"no device in {subckt} with drain {drain} and gate {driver}")
+        raise SimulationError(f"no device in {subckt} with drain in {drains} and gate {driver}")
     injection = [
         f"vloopinj {driver}_break {driver} dc 0 ac {voltage}",
         f"iloopinj vss {driver} dc 0 ac {current}",
@@ -56,19 +59,26 @@ def open_loop(cells, subckt, driver, drain, voltage, current):
     return cells[:block.start()] + text + cells[block.end():]
 
 
-def margin(folder, header, cells, subckt, driver, drain, label):
+def ports(cells, subckt):
+    header = re.search(rf"^\.subckt\s+{subckt}\b([^\n]*)", cells, re.M | re.I)
+    return header.group(1).split() if header else []
+
+
+def margin(folder, header, cells, subckt, driver, drains, label, may_idle):
     instance = INSTANCES[subckt]
+    # a port of the subcircuit is named after the top-level net it joins
+    driver_path = f"xdut.{driver}" if driver in ports(cells, subckt) else f"xdut.{instance}.{driver}"
     vectors = {}
     for name, voltage, current in (("voltage", 1, 0), ("current", 0, 1)):
         run_name = f"{label}_{name}"
-        body = (INJECTION_BODY.replace("RAWFILE", f"{run_name}.raw").replace("INSTANCE", instance)
-                .replace("DRIVER", driver).replace("BREAK", f"{driver}_break"))
+        body = (INJECTION_BODY.replace("RAWFILE", f"{run_name}.raw").replace("DRIVER_PATH", driver_path)
+                .replace("INSTANCE", instance).replace("BREAK", f"{driver}_break"))
         run(folder, run_name, deck(f"homodyne-pipe {label} loop, {name} injection", header,
-                                   open_loop(cells, subckt, driver, drain, voltage, current), body))
+                                   open_loop(cells, subckt, driver, drains, voltage, current), body))
         plot, = read_raw(folder / f"{run_name}.raw")
         vectors[name] = plot
     frequency = np.real(vectors["voltage"].scale)
-    driver_node = f"v(xdut.{instance}.{driver})"
+    driver_node = f"v({driver_path})"
     break_node = f"v(xdut.{instance}.{driver}_break)"
     branch = f"i(v.xdut.{instance}.vloopinj)"
     voltage_ratio = -vectors["voltage"][driver_node] / vectors["voltage"][break_node]
@@ -77,6 +87,8 @@ def margin(folder, header, cells, subckt, driver, drain, label):
     loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
     magnitude = np.abs(loop)
+    if may_idle and magnitude.max() <= 1:
+        return None, None, magnitude.max(), None
     if magnitude[0] <= 1:
         raise SimulationError(f"{label} loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, no crossover")
     crossings = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
@@ -100,8 +112,13 @@ def margin(folder, header, cells, subckt, driver, drain, label):
 def main():
     folder, header, cells = inputs()
     margins = []
-    for subckt, driver, drain, label in LOOPS:
-        value, crossover, low_gain, gain_margin = margin(folder, header, cells, subckt, driver, drain, label)
+    for subckt, driver, drains, label, may_idle in LOOPS:
+        value, crossover, low_gain, gain_margin = margin(folder, header, cells, subckt, driver, drains, label,
+                                                         may_idle)
+        if value is None:
+            print(f"note: the {label} loop is idle, its gain stays below unity at every frequency")
+            print(f"{label}_peak_gain_db = {20 * np.log10(low_gain):.2f}")
+            continue
         margins.append(value)
         print(f"{label}_margin_deg = {value:.2f}")
         print(f"{label}_crossover_mhz = {crossover / 1e6:.3f}")

@@ -11,9 +11,18 @@ iin in_n in_p dc 0
 .option method=gear reltol=1e-4
 
 .control
-save v(in_p) v(xdut.gate_p) v(xdut.sum_p) v(out_p) v(xdut.xpole.sourceo_p) v(xdut.xbias.ns) @n.xdut.xbiquad.xm1p.nsg13_lv_nmos[ids] @n.xdut.xbiquad.xm1p.nsg13_lv_nmos[vdss] @n.xdut.xbiquad.xm3p.nsg13_lv_nmos[ids] @n.xdut.xbiquad.xm3p.nsg13_lv_nmos[vdss] @n.xdut.xbiquad.xm4p.nsg13_lv_nmos[ids] @n.xdut.xpole.xmdp.nsg13_lv_pmos[ids] @n.xdut.xpole.xmop.nsg13_lv_pmos[vdss] @n.xdut.xsumming.xminput_p.nsg13_lv_pmos[ids] @n.xdut.xsumming.xmcopy_p.nsg13_lv_pmos[ids] @n.xdut.xbias.xmn1.nsg13_lv_nmos[gm] @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
-tran 10n 20u 0 20n
-
-write operating.raw v(in_p) v(xdut.gate_p) v(xdut.sum_p) v(out_p) v(xdut.xpole.sourceo_p) v(xdut.xbias.ns) @n.xdut.xbiquad.xm1p.nsg13_lv_nmos[ids] @n.xdut.xbiquad.xm1p.nsg13_lv_nmos[vdss] @n.xdut.xbiquad.xm3p.nsg13_lv_nmos[ids] @n.xdut.xbiquad.xm3p.nsg13_lv_nmos[vdss] @n.xdut.xbiquad.xm4p.nsg13_lv_nmos[ids] @n.xdut.xpole.xmdp.nsg13_lv_pmos[ids] @n.xdut.xpole.xmop.nsg13_lv_pmos[vdss] @n.xdut.xsumming.xminput_p.nsg13_lv_pmos[ids] @n.xdut.xsumming.xmcopy_p.nsg13_lv_pmos[ids] @n.xdut.xbias.xmn1.nsg13_lv_nmos[gm] @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
+save v(in_p) v(xdut.gate_p) v(xdut.sum_p) v(out_p) v(vdd) v(xdut.vlift)
++ v(xdut.xbiquad.follow_p) v(xdut.xbiquad.shift_p) v(xdut.xpole.source_output_p) v(xdut.xbias.ns) v(xdut.xbias.hold)
++ @n.xdut.xbiquad.xm1_p.nsg13_lv_nmos[ids] @n.xdut.xbiquad.xm1_p.nsg13_lv_nmos[vdss]
++ @n.xdut.xbiquad.xm2_p.nsg13_lv_nmos[ids] @n.xdut.xbiquad.xm2_p.nsg13_lv_nmos[vdss]
++ @n.xdut.xbiquad.xm3_p.nsg13_lv_nmos[ids] @n.xdut.xbiquad.xm3_p.nsg13_lv_nmos[vdss]
++ @n.xdut.xbiquad.xmfollower_p.nsg13_lv_nmos[ids] @n.xdut.xbiquad.xmfollower_p.nsg13_lv_nmos[vdss]
++ @n.xdut.xbiquad.xmfollower_sink_p.nsg13_lv_nmos[vdss] @n.xdut.xbiquad.xmlift_p.nsg13_lv_nmos[ids]
++ @n.xdut.xbiquad.xmsource_in_p.nsg13_lv_pmos[vdss] @n.xdut.xbiquad.xmsource_gate_p.nsg13_lv_pmos[vdss]
++ @n.xdut.xpole.xmdiode_p.nsg13_lv_pmos[ids] @n.xdut.xpole.xmoutput_p.nsg13_lv_pmos[vdss]
++ @n.xdut.xsumming.xminput_p.nsg13_lv_pmos[ids] @n.xdut.xsumming.xmcopy_p.nsg13_lv_pmos[ids]
++ @n.xdut.xbias.xmn1.nsg13_lv_nmos[gm] @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
+tran 10n 40u 0 20n
+write operating.raw all
 .endc
 .end

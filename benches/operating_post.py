@@ -1,22 +1,21 @@
 #!/usr/bin/env python3
-import os
-import pathlib
-import sys
-
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from measure import read_raw  # noqa: E402
+from compose import raw_plot
 
-plot, = read_raw(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "operating.raw")
+plot = raw_plot("operating.raw")
 time = np.real(plot.scale)
 window = time >= time[-1] - 2e-6
 if window.sum() < 10:
-    sys.exit("operating: fewer than ten points in the averaging window")
+    raise SystemExit("operating: fewer than ten points in the averaging window")
 
 
 def mean(name):
     return float(np.mean(np.real(plot[name])[window]))
+
+
+def node(name):
+    return mean(f"v({name})")
 
 
 def device(path, quantity):
@@ -28,21 +27,36 @@ def device(path, quantity):
     return mean(name)
 
 
-print(f"m1_ua = {abs(device('xbiquad.xm1p.nsg13_lv_nmos', 'ids')) * 1e6:.2f}")
-print(f"m3_ua = {abs(device('xbiquad.xm3p.nsg13_lv_nmos', 'ids')) * 1e6:.2f}")
-print(f"follower_ua = {abs(device('xbiquad.xm4p.nsg13_lv_nmos', 'ids')) * 1e6:.2f}")
-print(f"pole_ua = {abs(device('xpole.xmdp.nsg13_lv_pmos', 'ids')) * 1e6:.2f}")
-print(f"tap_ua = {abs(device('xsumming.xminput_p.nsg13_lv_pmos', 'ids')) * 1e6:.2f}")
-print(f"copy_ua = {abs(device('xsumming.xmcopy_p.nsg13_lv_pmos', 'ids')) * 1e6:.2f}")
+NMOS = "nsg13_lv_nmos"
+PMOS = "nsg13_lv_pmos"
 
-in_v, gate_v = mean("v(in_p)"), mean("v(xdut.gate_p)")
-print(f"m1_margin_v = {in_v - device('xbiquad.xm1p.nsg13_lv_nmos', 'vdss'):.3f}")
-print(f"m3_margin_v = {gate_v - in_v - device('xbiquad.xm3p.nsg13_lv_nmos', 'vdss'):.3f}")
-output_vsd = mean("v(xdut.xpole.sourceo_p)") - mean("v(out_p)")
-print(f"out_margin_v = {output_vsd - device('xpole.xmop.nsg13_lv_pmos', 'vdss'):.3f}")
+vdd = node("vdd")
+in_v, gate_v, sum_v = node("in_p"), node("xdut.gate_p"), node("xdut.sum_p")
+follow_v, shift_v = node("xdut.xbiquad.follow_p"), node("xdut.xbiquad.shift_p")
 
-resistor = mean("v(xdut.xbias.ns)") / abs(device('xbias.xmn2.nsg13_lv_nmos', 'ids'))
-print(f"gm_r = {device('xbias.xmn1.nsg13_lv_nmos', 'gm') * resistor:.4f}")
-print(f"in_v = {in_v:.3f}")
-print(f"gate_v = {gate_v:.3f}")
-print(f"sum_v = {mean('v(xdut.sum_p)'):.3f}")
+for label, path in (("m1", f"xbiquad.xm1_p.{NMOS}"), ("m2", f"xbiquad.xm2_p.{NMOS}"),
+                    ("m3", f"xbiquad.xm3_p.{NMOS}"), ("follower", f"xbiquad.xmfollower_p.{NMOS}"),
+                    ("lift", f"xbiquad.xmlift_p.{NMOS}"), ("pole", f"xpole.xmdiode_p.{PMOS}"),
+                    ("tap", f"xsumming.xminput_p.{PMOS}"), ("copy", f"xsumming.xmcopy_p.{PMOS}")):
+    print(f"{label}_ua = {abs(device(path, 'ids')) * 1e6:.2f}")
+
+# vds - vdsat of every device that must stay saturated, p half
+margins = {
+    "m1": in_v - device(f"xbiquad.xm1_p.{NMOS}", "vdss"),
+    "m2": sum_v - device(f"xbiquad.xm2_p.{NMOS}", "vdss"),
+    "m3": gate_v - in_v - device(f"xbiquad.xm3_p.{NMOS}", "vdss"),
+    "follower": vdd - follow_v - device(f"xbiquad.xmfollower_p.{NMOS}", "vdss"),
+    "follower_sink": follow_v - device(f"xbiquad.xmfollower_sink_p.{NMOS}", "vdss"),
+    "source_in": vdd - in_v - device(f"xbiquad.xmsource_in_p.{PMOS}", "vdss"),
+    "source_gate": vdd - gate_v - device(f"xbiquad.xmsource_gate_p.{PMOS}", "vdss"),
+    "out": node("xdut.xpole.source_output_p") - node("out_p") - device(f"xpole.xmoutput_p.{PMOS}", "vdss"),
+}
+for label, value in margins.items():
+    print(f"{label}_margin_v = {value:.3f}")
+print(f"least_margin_v = {min(margins.values()):.3f}")
+
+resistor = node("xdut.xbias.ns") / abs(device(f"xbias.xmn2.{NMOS}", "ids"))
+print(f"gm_r = {device(f'xbias.xmn1.{NMOS}', 'gm') * resistor:.4f}")
+for label, name in (("in", "in_p"), ("gate", "xdut.gate_p"), ("shift", "xdut.xbiquad.shift_p"),
+                    ("sum", "xdut.sum_p"), ("hold", "xdut.xbias.hold"), ("lift", "xdut.vlift")):
+    print(f"{label}_v = {node(name):.3f}")

@@ -1,35 +1,38 @@
 * current biquad, both halves
-* The gate node holds C2 and the drain of m3; a source follower shifts it down to the gates
-* of m1 and m2, so the node can sit high enough for m3 to stay saturated while m1 keeps its
-* own drain voltage at the fast, hot corner, where vgs1 alone leaves no window for both.
-* m1 and m2 are not degenerated: at slow, -40 C and 1.08 V the follower stack already uses
-* the headroom below the gate source, and an i r drop in the sources would push it into triode.
-.subckt biquad in_p in_n gate_p gate_n lp_p lp_n vbp vcg vdd vss
+.subckt biquad in_p in_n gate_p gate_n lp_p lp_n vbp vbn vcg vlift vdd vss
 
 * p half
-XM1P in_p shift_p vss vss sg13_lv_nmos w=19.2u l=1u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u $ 120 uA at gm/id 9.6, vdsat 0.25 v at 1.5x current hot, l 1u for matching to m2 and flicker
-XM2P lp_p shift_p vss vss sg13_lv_nmos w=19.2u l=1u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u $ copy of m1, sets the unity dc gain
-XM3P gate_p vcg in_p vss sg13_lv_nmos w=18u l=0.5u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u $ 60 uA at gm/id 15, low vdsat for the input-node window, 3u fingers as the vcg replica
-XM4P vdd gate_p shift_p vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ follower at 15 uA, weak inversion for a small shift at -40 C
-XR4P shift_p vss vss rppd w=0.5u l=59u $ follower load, about 15 uA at the tt vgs1 of 0.46 V
-XMPIP in_p vbp vdd vdd sg13_lv_pmos w=27u l=1u ng=6 as=6.48p ad=5.13p ps=38.88u pd=29.28u $ six bias units, 60 uA into the input node
-XMPGP gate_p vbp vdd vdd sg13_lv_pmos w=27u l=1u ng=6 as=6.48p ad=5.13p ps=38.88u pd=29.28u $ six bias units, 60 uA through m3
-CWIP in_p vss 40f $ estimated wire load, input node
-CWGP gate_p vss 20f $ estimated wire load, gate node
-CWSP shift_p vss 10f $ estimated wire load, follower output
-CWLP lp_p vss 20f $ estimated wire load, low-pass output
+XM1_p in_p shift_p vss vss sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ 190 ua at gm/id 11, l 2u and 192 um2 for the m2 ratio and a low vdsat hot
+XM2_p lp_p shift_p vss vss sg13_lv_nmos w=48u l=2u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ six of m1's twelve fingers, dc current gain 0.5
+XM3_p gate_p vcg in_p vss sg13_lv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ 100 ua at gm/id 15, low vdsat for the input-node window, 4u fingers as the vcg replica
+XMsource_in_p in_p vbp vdd vdd sg13_lv_pmos w=81u l=1u ng=9 as=16.74p ad=16.74p ps=93.72u pd=93.72u $ nine bias units, 90 ua into the input node
+XMsource_gate_p gate_p vbp vdd vdd sg13_lv_pmos w=90u l=1u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u $ ten bias units, 100 ua through m3
+XMfollower_p vdd gate_p follow_p vss sg13_lv_nmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ weak inversion for a small shift at -40 c
+XMfollower_sink_p follow_p vbn vss vss sg13_lv_nmos w=7u l=2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u $ two vbn units, 20 ua keeps the follower pole above 40 mhz
+XRshift_p follow_p shift_p vss rppd w=0.5u l=38.5u $ 20 kohm, up to 0.3 v of extra shift at 15 ua of lift
+XCbypass_p follow_p shift_p cap_cmim w=81.6u l=81.6u $ 10 pf, carries the signal past the shift resistor and shorts its noise above 0.8 mhz
+XMlift_p shift_p vlift vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ lift current of the level servo
+Cwire_in_p in_p vss 40f $ estimated wire load, input node
+Cwire_gate_p gate_p vss 20f $ estimated wire load, gate node
+Cwire_follow_p follow_p vss 10f $ estimated wire load, follower output
+Cwire_shift_p shift_p vss 20f $ estimated wire load, gates of m1 and m2
+Cwire_lp_p lp_p vss 20f $ estimated wire load, low-pass output
 
 * n half
-XM1N in_n shift_n vss vss sg13_lv_nmos w=19.2u l=1u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u $ 120 uA at gm/id 9.6, vdsat 0.25 v at 1.5x current hot, l 1u for matching to m2 and flicker
-XM2N lp_n shift_n vss vss sg13_lv_nmos w=19.2u l=1u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u $ copy of m1, sets the unity dc gain
-XM3N gate_n vcg in_n vss sg13_lv_nmos w=18u l=0.5u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u $ 60 uA at gm/id 15, low vdsat for the input-node window, 3u fingers as the vcg replica
-XM4N vdd gate_n shift_n vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ follower at 15 uA, weak inversion for a small shift at -40 C
-XR4N shift_n vss vss rppd w=0.5u l=59u $ follower load, about 15 uA at the tt vgs1 of 0.46 V
-XMPIN in_n vbp vdd vdd sg13_lv_pmos w=27u l=1u ng=6 as=6.48p ad=5.13p ps=38.88u pd=29.28u $ six bias units, 60 uA into the input node
-XMPGN gate_n vbp vdd vdd sg13_lv_pmos w=27u l=1u ng=6 as=6.48p ad=5.13p ps=38.88u pd=29.28u $ six bias units, 60 uA through m3
-CWIN in_n vss 40f $ estimated wire load, input node
-CWGN gate_n vss 20f $ estimated wire load, gate node
-CWSN shift_n vss 10f $ estimated wire load, follower output
-CWLN lp_n vss 20f $ estimated wire load, low-pass output
+XM1_n in_n shift_n vss vss sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ 190 ua at gm/id 11, l 2u and 192 um2 for the m2 ratio and a low vdsat hot
+XM2_n lp_n shift_n vss vss sg13_lv_nmos w=48u l=2u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ six of m1's twelve fingers, dc current gain 0.5
+XM3_n gate_n vcg in_n vss sg13_lv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ 100 ua at gm/id 15, low vdsat for the input-node window, 4u fingers as the vcg replica
+XMsource_in_n in_n vbp vdd vdd sg13_lv_pmos w=81u l=1u ng=9 as=16.74p ad=16.74p ps=93.72u pd=93.72u $ nine bias units, 90 ua into the input node
+XMsource_gate_n gate_n vbp vdd vdd sg13_lv_pmos w=90u l=1u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u $ ten bias units, 100 ua through m3
+XMfollower_n vdd gate_n follow_n vss sg13_lv_nmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ weak inversion for a small shift at -40 c
+XMfollower_sink_n follow_n vbn vss vss sg13_lv_nmos w=7u l=2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u $ two vbn units, 20 ua keeps the follower pole above 40 mhz
+XRshift_n follow_n shift_n vss rppd w=0.5u l=38.5u $ 20 kohm, up to 0.3 v of extra shift at 15 ua of lift
+XCbypass_n follow_n shift_n cap_cmim w=81.6u l=81.6u $ 10 pf, carries the signal past the shift resistor and shorts its noise above 0.8 mhz
+XMlift_n shift_n vlift vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ lift current of the level servo
+Cwire_in_n in_n vss 40f $ estimated wire load, input node
+Cwire_gate_n gate_n vss 20f $ estimated wire load, gate node
+Cwire_follow_n follow_n vss 10f $ estimated wire load, follower output
+Cwire_shift_n shift_n vss 20f $ estimated wire load, gates of m1 and m2
+Cwire_lp_n lp_n vss 20f $ estimated wire load, low-pass output
 
 .ends biquad

@@ -1,8 +1,8 @@
-.subckt constant_gm_bias vbp vbn vcg vdd vss
+.subckt constant_gm_bias vbp vbn vcg vlift gate_p gate_n vdd vss
 
 * core mirror
-XMP1 vn vbp vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ reference unit, so vbp copies the core current
-XMP2 vbp vbp vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ reference unit diode, gm/id 8 at tt
+XMP1 vn vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit, so vbp copies the core current
+XMP2 vbp vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit diode, gm/id 8 at tt
 
 * beta multiplier
 XMN1 vn vn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 ua/um, gm/id 10 at tt as the filter devices, l 1u as m1
@@ -12,19 +12,30 @@ Cvn vn vss 4f $ local wire
 Cnd nd vss 2f $ local wire
 Cns ns vss 3f $ local wire
 
-* the dibl of xmn2 moved the current by 8% across the supply range, so its drain is cascoded from the replica
-XMC2 vbp vcg_raw nd vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ replica fingers at half density, nd sits near v_hold
+* the dibl of xmn2 moved the current by 8% across the supply range, so its drain is cascoded.
+* nd follows an i r drop that rises with temperature, which keeps gm r of the core flat.
+XMC2 vbp cascode_gate nd vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2u fingers at 2.3 ua/um, nd one vgs below the cascode gate
+XMP5 cascode_gate vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit
+XMCAS cascode_gate cascode_gate cascode_hold vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3.3 ua/um, a little above xmc2's density
+XRCASA cascode_hold cascode_hold1 vss rppd w=1u l=39.5u $ 3.4 times xr1, 0.30 v at tt
+XRCASB cascode_hold1 cascode_hold2 vss rppd w=1u l=39.5u $ as xrcasa
+XRCASC cascode_hold2 vss vss rppd w=1u l=39.5u $ as xrcasa
+Ccascode_gate cascode_gate vss 4f $ local wire
+Ccascode_hold cascode_hold vss 4f $ local wire
+Ccascode_hold1 cascode_hold1 vss 2f $ resistor link
+Ccascode_hold2 cascode_hold2 vss 2f $ resistor link
 
 * vcg replica
-XMP4 vcg_raw vbp vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ reference unit
-XMR vcg_raw vcg_raw hold vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ one 3u finger of m3 at its 3.3 ua/um, bulk at vss for the same body effect
-XR2A hold hold1 vss rppd w=1u l=39.5u $ 3.4 times xr1, v_hold 0.30 v at tt
-XR2B hold1 hold2 vss rppd w=1u l=39.5u $ as xr2a
-XR2C hold2 vss vss rppd w=1u l=39.5u $ as xr2a
+* the replica's source copies the summing node (a ninth of a pole diode and its degeneration),
+* so m1's drain follows m2's over supply, process and temperature.
+XMP4 vcg_raw vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit
+XMR vcg_raw vcg_raw hold vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one 4u finger of m3 at its 2.5 ua/um, bulk at vss for the same body effect
+XMPOLE hold hold pole_source vdd sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one finger of the pole diode at its density
+XRPOLE vdd pole_source vss rppd w=0.5u l=10.4u $ nine times the pole degeneration
+XMHOLD hold vbn vss vss sg13_lv_nmos w=7u l=2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u $ two vbn units, 20 ua less the 10 ua of xmr leaves 10 ua in the pole replica
 Cvcg_raw vcg_raw vss 4f $ local wire
 Chold hold vss 4f $ local wire
-Chold1 hold1 vss 2f $ resistor link
-Chold2 hold2 vss 2f $ resistor link
+Cpole_source pole_source vss 2f $ resistor link
 
 * vcg filter
 XR3A vcg_raw vcg_mid vss rppd w=0.5u l=97u $ 100 kohm with xr3b, gate load only so no dc drop
@@ -34,7 +45,7 @@ XC5 vcg vss cap_cmim w=60u l=60u $ as xc4
 Cvcg_mid vcg_mid vss 3f $ resistor link
 
 * vbn leg
-XMP3 vbn_raw vbp vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ reference unit
+XMP3 vbn_raw vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit
 XMN3 vbn_raw vbn_raw vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ reference unit of the sinks, 2.9 ua/um
 Cvbn_raw vbn_raw vss 3f $ local wire
 
@@ -58,5 +69,17 @@ XMS1 vbp sense vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u 
 Csense sense vss 2f $ local wire
 Csense1 sense1 vss 1f $ local wire
 Csense2 sense2 vss 1f $ local wire
+
+* gate-node level servo
+* the sense pair turns on once the gate nodes average about 0.4 v below vdd, and raises the
+* lift current. its source resistor makes that level rise with temperature along with the
+* vdsat of the gate-side source.
+XRsense vdd sense_source vss rppd w=0.5u l=231u $ 120 kohm, 0.12 v at 1 ua
+XMsense_p vlift gate_p sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ two bias units at 0.7 ua, a thirtieth of the source density
+XMsense_n vlift gate_n sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ as xmsense_p
+XMreference vlift vbn vss vss sg13_lv_nmos w=0.7u l=4u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ about 1.4 ua, a seventh of a vbn unit
+XClift vlift vss cap_cmim w=81.6u l=81.6u $ 10 pf, servo crossover well below the biquad and the bypass doublet
+Cwire_lift vlift vss 20f $ estimated wire load, runs to both halves
+Cwire_sense sense_source vss 5f $ estimated wire load, sense pair sources
 
 .ends constant_gm_bias

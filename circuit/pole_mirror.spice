@@ -1,27 +1,27 @@
 * pole mirror, both halves
-* The pair is degenerated with rppd at gm r of about 2. Its gm then follows 1/r like the nmos
+* The pair is degenerated with rppd at gm r of about 1.7. Its gm then follows 1/r like the nmos
 * core of the bias, which keeps the real pole on the trim's 1/(r c) law over temperature, and
 * the node nonlinearity and the c3 needed for the pole both shrink by about 1 + gm r.
 .subckt pole_mirror sum_p sum_n out_p out_n vdd vss
 
 * p half
-XMDP sum_p sum_p sourced_p vdd sg13_lv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ diode at 110 uA, gm/id 13 for a low vsg, l 1u for matching and flicker
-XMOP out_p sum_p sourceo_p vdd sg13_lv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ unity copy of the diode
-XRDP vdd sourced_p vss rppd w=2u l=9u $ 1.2 kOhm, gm r about 1.7 at 110 uA
-XROP vdd sourceo_p vss rppd w=2u l=9u $ equal to the diode's degeneration
-CWDP sum_p vss 30f $ estimated wire load, summing node
-CWSDP sourced_p vss 10f $ estimated wire load, diode source
-CWSOP sourceo_p vss 10f $ estimated wire load, copy source
-CWOP out_p vss 60f $ estimated wire load, output route
+XMdiode_p sum_p sum_p source_diode_p vdd sg13_lv_pmos w=108u l=1u ng=9 as=22.32p ad=22.32p ps=123.7u pd=123.7u $ 90 ua at gm/id 12, nine fingers of the bias replica
+XMoutput_p out_p sum_p source_output_p vdd sg13_lv_pmos w=108u l=1u ng=9 as=22.32p ad=22.32p ps=123.7u pd=123.7u $ unity copy of the diode
+XRdiode_p vdd source_diode_p vss rppd w=2u l=4.6u $ 0.6 kohm, gm r about 0.65 at 90 ua
+XRoutput_p vdd source_output_p vss rppd w=2u l=4.6u $ equal to the diode's degeneration
+Cwire_sum_p sum_p vss 30f $ estimated wire load, summing node
+Cwire_source_diode_p source_diode_p vss 10f $ estimated wire load, diode source
+Cwire_source_output_p source_output_p vss 10f $ estimated wire load, copy source
+Cwire_out_p out_p vss 60f $ estimated wire load, output route
 
 * n half
-XMDN sum_n sum_n sourced_n vdd sg13_lv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ diode at 110 uA, gm/id 13 for a low vsg, l 1u for matching and flicker
-XMON out_n sum_n sourceo_n vdd sg13_lv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ unity copy of the diode
-XRDN vdd sourced_n vss rppd w=2u l=9u $ 1.2 kOhm, gm r about 1.7 at 110 uA
-XRON vdd sourceo_n vss rppd w=2u l=9u $ equal to the diode's degeneration
-CWDN sum_n vss 30f $ estimated wire load, summing node
-CWSDN sourced_n vss 10f $ estimated wire load, diode source
-CWSON sourceo_n vss 10f $ estimated wire load, copy source
-CWON out_n vss 60f $ estimated wire load, output route
+XMdiode_n sum_n sum_n source_diode_n vdd sg13_lv_pmos w=108u l=1u ng=9 as=22.32p ad=22.32p ps=123.7u pd=123.7u $ 90 ua at gm/id 12, nine fingers of the bias replica
+XMoutput_n out_n sum_n source_output_n vdd sg13_lv_pmos w=108u l=1u ng=9 as=22.32p ad=22.32p ps=123.7u pd=123.7u $ unity copy of the diode
+XRdiode_n vdd source_diode_n vss rppd w=2u l=4.6u $ 0.6 kohm, gm r about 0.65 at 90 ua
+XRoutput_n vdd source_output_n vss rppd w=2u l=4.6u $ equal to the diode's degeneration
+Cwire_sum_n sum_n vss 30f $ estimated wire load, summing node
+Cwire_source_diode_n source_diode_n vss 10f $ estimated wire load, diode source
+Cwire_source_output_n source_output_n vss 10f $ estimated wire load, copy source
+Cwire_out_n out_n vss 60f $ estimated wire load, output route
 
 .ends pole_mirror

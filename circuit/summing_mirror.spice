@@ -8,7 +8,7 @@
 
 * positive half
 XMinput_p drain_p mirror_p vdd vdd sg13_lv_pmos w=10.4u l=0.5u ng=13 as=2.096p ad=2.096p ps=16.44u pd=16.44u $ 13 units of 0.8u, gm/id 7.5 at 60 ua, l 0.5u keeps the gate load within the hp impedance target
-XMcopy_p sum_p mirror_p vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u $ 2 units of the input device, k = 2/13
+XMcopy_p sum_p mirror_p vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 2 units of the input device, k = 2/13
 XRdrain_p drain_p hp_p vss rppd w=0.5u l=4.5u $ about 2.5k at 60 ua lowers the input device's vsd toward the copy's, keeping the copy within 1.5% for sum at 0.35 to 0.75 v (3% low without it)
 XMloop_p mirror_p loop_gate hp_p vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ gm/id 18 at 20 ua for loop gain, l 1u for output resistance
 XMpullup_p mirror_p pbias vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u $ 4 units at the input device's density, 20 ua loop current
@@ -18,7 +18,7 @@ Cwire_drain_p drain_p vss 2f $ short link to the drain resistor
 
 * negative half
 XMinput_n drain_n mirror_n vdd vdd sg13_lv_pmos w=10.4u l=0.5u ng=13 as=2.096p ad=2.096p ps=16.44u pd=16.44u $ 13 units of 0.8u, gm/id 7.5 at 60 ua, l 0.5u keeps the gate load within the hp impedance target
-XMcopy_n sum_n mirror_n vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u $ 2 units of the input device, k = 2/13
+XMcopy_n sum_n mirror_n vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 2 units of the input device, k = 2/13
 XRdrain_n drain_n hp_n vss rppd w=0.5u l=4.5u $ about 2.5k at 60 ua lowers the input device's vsd toward the copy's, keeping the copy within 1.5% for sum at 0.35 to 0.75 v (3% low without it)
 XMloop_n mirror_n loop_gate hp_n vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ gm/id 18 at 20 ua for loop gain, l 1u for output resistance
 XMpullup_n mirror_n pbias vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u $ 4 units at the input device's density, 20 ua loop current

@@ -15,7 +15,7 @@ from junctions import junctions  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-NOMINAL_PF = {"c1": 30.0, "c2": 24.0, "c3": 10.5}
+NOMINAL_PF = {"c1": 73.8, "c2": 32.7, "c3": 16.5}
 FIXED_FRACTION = 0.800
 STEP_FRACTION = 0.0686
 # one unit on bit 0, two on bit 1, four on bit 2
