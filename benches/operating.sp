@@ -21,7 +21,7 @@ save v(in_p) v(xdut.gate_p) v(xdut.sum_p) v(out_p) v(vdd) v(xdut.vlift)
 + @n.xdut.xbiquad.xmsource_in_p.nsg13_lv_pmos[vdss] @n.xdut.xbiquad.xmsource_gate_p.nsg13_lv_pmos[vdss]
 + @n.xdut.xpole.xmdiode_p.nsg13_lv_pmos[ids] @n.xdut.xpole.xmoutput_p.nsg13_lv_pmos[vdss]
 + @n.xdut.xsumming.xminput_p.nsg13_lv_pmos[ids] @n.xdut.xsumming.xmcopy_p.nsg13_lv_pmos[ids]
-+ @n.xdut.xbias.xmn1.nsg13_lv_nmos[gm] @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
++ @n.xdut.xbias.xmcore_diode.nsg13_lv_nmos[gm] @n.xdut.xbias.xmcore_wide.nsg13_lv_nmos[ids]
 tran 10n 40u 0 20n
 write operating.raw all
 .endc

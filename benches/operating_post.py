@@ -55,8 +55,8 @@ for label, value in margins.items():
     print(f"{label}_margin_v = {value:.3f}")
 print(f"least_margin_v = {min(margins.values()):.3f}")
 
-resistor = node("xdut.xbias.ns") / abs(device(f"xbias.xmn2.{NMOS}", "ids"))
-print(f"gm_r = {device(f'xbias.xmn1.{NMOS}', 'gm') * resistor:.4f}")
+resistor = node("xdut.xbias.ns") / abs(device(f"xbias.xmcore_wide.{NMOS}", "ids"))
+print(f"gm_r = {device(f'xbias.xmcore_diode.{NMOS}', 'gm') * resistor:.4f}")
 for label, name in (("in", "in_p"), ("gate", "xdut.gate_p"), ("shift", "xdut.xbiquad.shift_p"),
                     ("sum", "xdut.sum_p"), ("hold", "xdut.xbias.hold"), ("lift", "xdut.vlift")):
     print(f"{label}_v = {node(name):.3f}")

@@ -7,18 +7,21 @@
 * the dc value serves the live operating point, the ramp serves the transient
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 iin in_n in_p dc 0
-.nodeset v(xdut.vbp)={vdd-0.6} v(xdut.xbias.vn)=0.4 v(xdut.xbias.vcg_raw)=0.7 v(xdut.vcg)=0.7
-+ v(xdut.xbias.vbn_raw)=0.4 v(xdut.vbn)=0.4 v(xdut.xbias.hold)=0.3 v(xdut.xbias.nd)=0.3
+.nodeset v(xdut.vbp)={vdd-0.5} v(xdut.xbias.vn)=0.4 v(xdut.xbias.vcg_raw)={vdd-0.35} v(xdut.vcg)={vdd-0.35}
++ v(xdut.xbias.vbn_raw)=0.4 v(xdut.vbn)=0.4 v(xdut.xbias.hold)={vdd-0.7} v(xdut.xbias.nd)=0.3
++ v(xdut.xbias.cascode_gate)=0.65 v(xdut.xbias.cascode_hold)=0.3
 
 .control
-save all @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbias.xms1.nsg13_lv_nmos[ids]
+save all @n.xdut.xbias.xmcore_diode.nsg13_lv_nmos[ids] @n.xdut.xbias.xmstart_kick.nsg13_lv_nmos[ids]
 
 * live operating point
 op
-let live = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
+let live = @n.xdut.xbias.xmcore_diode.nsg13_lv_nmos[ids]
 let live_ua = live * 1e6
-print live_ua
+let live_gate = v(xdut.gate_p)
+print live_ua live_gate
 set live_text = "$&live"
+set live_gate_text = "$&live_gate"
 
 * power-up
 let stop = (ramp_us + 20) * 1e-6
@@ -26,12 +29,14 @@ let max_step = ramp_us * 2e-10
 tran 1n $&stop 0 $&max_step uic
 let live = $live_text
 let ramp = ramp_us * 1e-6
-let core = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
+let core = @n.xdut.xbias.xmcore_diode.nsg13_lv_nmos[ids]
 let error = abs(core - live) / live
 let last = length(core) - 1
 let settled = core[last]
-let startup_leak = @n.xdut.xbias.xms1.nsg13_lv_nmos[ids][last]
+let startup_leak = @n.xdut.xbias.xmstart_kick.nsg13_lv_nmos[ids][last]
 meas tran entered when error=0.02 fall=last
+let gate_error = abs(v(xdut.gate_p) - $live_gate_text)
+meas tran gate_entered when gate_error=0.01 fall=last
 let settled_ua = settled * 1e6
 let startup_leak_na = startup_leak * 1e9
 print settled_ua startup_leak_na
@@ -44,6 +49,16 @@ if live > 1e-6 and abs(settled - live) < 0.02 * live
     let settle_us = 0
   end
   print settle_us
+  if abs(v(xdut.gate_p)[last] - $live_gate_text) < 0.01
+    if gate_entered > ramp
+      let gate_settle_us = (gate_entered - ramp) * 1e6
+    else
+      let gate_settle_us = 0
+    end
+    print gate_settle_us
+  else
+    echo "gate node did not reach its live operating point"
+  end
 else
   echo "core current did not reach the live operating point"
 end

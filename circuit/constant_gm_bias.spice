@@ -1,85 +1,85 @@
 .subckt constant_gm_bias vbp vbn vcg vlift gate_p gate_n vdd vss
 
 * core mirror
-XMP1 vn vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit, so vbp copies the core current
-XMP2 vbp vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit diode, gm/id 8 at tt
+XMmirror vn vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit, so vbp copies the core current
+XMmirror_diode vbp vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit diode, 1.1 ua/um keeps the vdsat of every pmos source low
 
 * beta multiplier
-XMN1 vn vn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 ua/um, gm/id 10 at tt as the filter devices, l 1u as m1
-XMN2 nd vn ns vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ four fingers of xmn1, ratio 4 gives gm r near 1
-XR1 ns vss vss rppd w=1u l=34.5u $ 8.9 kohm for 10 ua at tt, w 1u as xr2
-Cvn vn vss 4f $ local wire
-Cnd nd vss 2f $ local wire
-Cns ns vss 3f $ local wire
+XMcore_diode vn vn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 ua/um, gm/id 10 at tt as the filter devices, l 1u as m1
+XMcore_wide nd vn ns vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ four fingers of xmcore_diode, ratio 4 gives gm r near 1
+XRcore ns vss vss rppd w=1u l=34.5u $ 8.9 kohm for 10 ua at tt
+Cwire_vn vn vss 4f $ local wire
+Cwire_nd nd vss 2f $ local wire
+Cwire_ns ns vss 3f $ local wire
 
-* the dibl of xmn2 moved the current by 8% across the supply range, so its drain is cascoded.
+* the dibl of xmcore_wide moved the current by 8% across the supply range, so its drain is cascoded.
 * nd follows an i r drop that rises with temperature, which keeps gm r of the core flat.
-XMC2 vbp cascode_gate nd vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2u fingers at 2.3 ua/um, nd one vgs below the cascode gate
-XMP5 cascode_gate vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit
-XMCAS cascode_gate cascode_gate cascode_hold vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3.3 ua/um, a little above xmc2's density
-XRCASA cascode_hold cascode_hold1 vss rppd w=1u l=39.5u $ 3.4 times xr1, 0.30 v at tt
-XRCASB cascode_hold1 cascode_hold2 vss rppd w=1u l=39.5u $ as xrcasa
-XRCASC cascode_hold2 vss vss rppd w=1u l=39.5u $ as xrcasa
-Ccascode_gate cascode_gate vss 4f $ local wire
-Ccascode_hold cascode_hold vss 4f $ local wire
-Ccascode_hold1 cascode_hold1 vss 2f $ resistor link
-Ccascode_hold2 cascode_hold2 vss 2f $ resistor link
+XMcore_cascode vbp cascode_gate nd vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2u fingers at 2.3 ua/um, nd one vgs below the cascode gate
+XMcascode_source cascode_gate vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit
+XMcascode_diode cascode_gate cascode_gate cascode_hold vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3.3 ua/um, a little above xmcore_cascode's density
+XRcascode_a cascode_hold cascode_hold1 vss rppd w=1u l=39.5u $ 3.4 times xrcore, 0.30 v at tt
+XRcascode_b cascode_hold1 cascode_hold2 vss rppd w=1u l=39.5u $ as xrcascode_a
+XRcascode_c cascode_hold2 vss vss rppd w=1u l=39.5u $ as xrcascode_a
+Cwire_cascode_gate cascode_gate vss 4f $ local wire
+Cwire_cascode_hold cascode_hold vss 4f $ local wire
+Cwire_cascode_hold1 cascode_hold1 vss 2f $ resistor link
+Cwire_cascode_hold2 cascode_hold2 vss 2f $ resistor link
 
 * vcg replica
 * the replica's source copies the summing node (a ninth of a pole diode and its degeneration),
 * so m1's drain follows m2's over supply, process and temperature.
-XMP4 vcg_raw vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit
-XMR vcg_raw vcg_raw hold vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one 4u finger of m3 at its 2.5 ua/um, bulk at vss for the same body effect
-XMPOLE hold hold pole_source vdd sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one finger of the pole diode at its density
-XRPOLE vdd pole_source vss rppd w=0.5u l=10.4u $ nine times the pole degeneration
-XMHOLD hold vbn vss vss sg13_lv_nmos w=7u l=2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u $ two vbn units, 20 ua less the 10 ua of xmr leaves 10 ua in the pole replica
-Cvcg_raw vcg_raw vss 4f $ local wire
-Chold hold vss 4f $ local wire
-Cpole_source pole_source vss 2f $ resistor link
+XMvcg_source vcg_raw vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit
+XMvcg_replica vcg_raw vcg_raw hold vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one 4u finger of m3 at its 2.5 ua/um, bulk at vss for the same body effect
+XMhold_pole hold hold pole_source vdd sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one finger of the pole diode at its density
+XRhold_pole vdd pole_source vss rppd w=0.5u l=10.4u $ nine times the pole degeneration
+XMhold_sink hold vbn vss vss sg13_lv_nmos w=7u l=2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u $ two vbn units, 20 ua less the 10 ua of xmvcg_replica leaves 10 ua in the pole replica
+Cwire_vcg_raw vcg_raw vss 4f $ local wire
+Cwire_hold hold vss 4f $ local wire
+Cwire_pole_source pole_source vss 2f $ resistor link
 
 * vcg filter
-XR3A vcg_raw vcg_mid vss rppd w=0.5u l=97u $ 100 kohm with xr3b, gate load only so no dc drop
-XR3B vcg_mid vcg vss rppd w=0.5u l=97u $ as xr3a
-XC4 vcg vss cap_cmim w=60u l=60u $ 5.4 pf, with xc5 a 110 khz pole
-XC5 vcg vss cap_cmim w=60u l=60u $ as xc4
-Cvcg_mid vcg_mid vss 3f $ resistor link
+XRvcg_a vcg_raw vcg_mid vss rppd w=0.5u l=97u $ 100 kohm with xrvcg_b, gate load only so no dc drop
+XRvcg_b vcg_mid vcg vss rppd w=0.5u l=97u $ as xrvcg_a
+XCvcg_a vcg vss cap_cmim w=60u l=60u $ 5.4 pf, with xcvcg_b a 110 khz pole
+XCvcg_b vcg vss cap_cmim w=60u l=60u $ as xcvcg_a
+Cwire_vcg_mid vcg_mid vss 3f $ resistor link
 
 * vbn leg
-XMP3 vbn_raw vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit
-XMN3 vbn_raw vbn_raw vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ reference unit of the sinks, 2.9 ua/um
-Cvbn_raw vbn_raw vss 3f $ local wire
+XMvbn_source vbn_raw vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit
+XMvbn_diode vbn_raw vbn_raw vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ reference unit of the sinks, 2.9 ua/um
+Cwire_vbn_raw vbn_raw vss 3f $ local wire
 
 * vbn filter
-XR4A vbn_raw vbn_mid vss rppd w=0.5u l=97u $ 100 kohm with xr4b, gate load only so no dc drop
-XR4B vbn_mid vbn vss rppd w=0.5u l=97u $ as xr4a
-XC2 vbn vss cap_cmim w=60u l=60u $ 5.4 pf, with xc3 a 130 khz pole
-XC3 vbn vss cap_cmim w=60u l=60u $ as xc2
-Cvbn_mid vbn_mid vss 3f $ resistor link
+XRvbn_a vbn_raw vbn_mid vss rppd w=0.5u l=97u $ 100 kohm with xrvbn_b, gate load only so no dc drop
+XRvbn_b vbn_mid vbn vss rppd w=0.5u l=97u $ as xrvbn_a
+XCvbn_a vbn vss cap_cmim w=60u l=60u $ 5.4 pf, with xcvbn_b a 130 khz pole
+XCvbn_b vbn vss cap_cmim w=60u l=60u $ as xcvbn_a
+Cwire_vbn_mid vbn_mid vss 3f $ resistor link
 
 * vbp decoupling
-XC1 vbp vdd cap_cmim w=40u l=40u $ 2.4 pf to vdd, so supply steps keep the source-gate voltage
-Cbottom vdd vss 11f $ bottom plate of xc1, the other bottom plates sit on vss
+XCvbp vbp vdd cap_cmim w=40u l=40u $ 2.4 pf to vdd, so supply steps keep the source-gate voltage
+Cplate_vbp vdd vss 11f $ bottom plate of xcvbp, the other bottom plates sit on vss
 
 * start-up
-XML1 sense1 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, two in series for about 0.3 ua
-XML2 sense vss sense1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xml1
-XMS2 sense vn sense2 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of xmn1, far stronger than the pull-up once the core runs
-XMS3 sense2 vcg_raw vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, so the start-up holds until vcg is near 0.5 v even at 125 c
-XMS1 vbp sense vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls vbp down from the zero-current state
-Csense sense vss 2f $ local wire
-Csense1 sense1 vss 1f $ local wire
-Csense2 sense2 vss 1f $ local wire
+XMstart_pullup_a sense1 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, two in series for about 0.3 ua
+XMstart_pullup_b sense vss sense1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xmstart_pullup_a
+XMstart_sense sense vn sense2 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of xmcore_diode, far stronger than the pull-up once the core runs
+XMstart_vcg sense2 vcg_raw vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, so the start-up holds until vcg is well up even at 125 c
+XMstart_kick vbp sense vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls vbp down from the zero-current state
+Cwire_start_sense sense vss 2f $ local wire
+Cwire_start_sense1 sense1 vss 1f $ local wire
+Cwire_start_sense2 sense2 vss 1f $ local wire
 
 * gate-node level servo
 * the sense pair turns on once the gate nodes average about 0.4 v below vdd, and raises the
 * lift current. its source resistor makes that level rise with temperature along with the
 * vdsat of the gate-side source.
 XRsense vdd sense_source vss rppd w=0.5u l=231u $ 120 kohm, 0.12 v at 1 ua
-XMsense_p vlift gate_p sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ two bias units at 0.7 ua, a thirtieth of the source density
+XMsense_p vlift gate_p sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ eight bias-unit fingers at 0.5 ua, deep weak inversion
 XMsense_n vlift gate_n sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ as xmsense_p
-XMreference vlift vbn vss vss sg13_lv_nmos w=0.7u l=4u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ about 1.4 ua, a seventh of a vbn unit
-XClift vlift vss cap_cmim w=81.6u l=81.6u $ 10 pf, servo crossover well below the biquad and the bypass doublet
-Cwire_lift vlift vss 20f $ estimated wire load, runs to both halves
+XMservo_reference vlift vbn vss vss sg13_lv_nmos w=0.7u l=4u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ about 1 ua, long so it stays a weak sink
+XCservo vlift vss cap_cmim w=81.6u l=81.6u $ 10 pf, servo crossover well below the biquad and the bypass doublet
+Cwire_vlift vlift vss 20f $ estimated wire load, runs to both halves
 Cwire_sense sense_source vss 5f $ estimated wire load, sense pair sources
 
 .ends constant_gm_bias
