@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CONFIG := signoff/homodyne_pipe.toml
 
-.PHONY: setup test tables trim-bank signoff ci review-runs
+.PHONY: setup test tables trim-bank trim signoff ci review-runs crossings
 
 setup:
 	/usr/bin/python3 -m venv $(VENV)
@@ -17,6 +17,9 @@ tables:
 trim-bank:
 	$(PYTHON) design/trim_bank.py
 
+trim:
+	$(PYTHON) trim/store.py
+
 signoff:
 	signoff run $(CONFIG)
 
@@ -27,3 +30,7 @@ ci:
 review-runs:
 	signoff sim $(CONFIG) thd --corner tt,slow
 	signoff sim $(CONFIG) operating --corner tt,slow,fast --at temp=-40,27,125
+
+# searched code and short benches at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) crossings/run.py
