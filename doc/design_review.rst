@@ -53,8 +53,8 @@ Findings
    * - R8
      - A trim search that writes trim/codes.spice while decks read it breaks a clean-clone run.
      - serious
-     - trim/codes.spice is committed and read only. The search is not built yet.
-     - CI from a clean clone.
+     - trim/codes.spice is committed and read only, and ``make trim`` writes it. In CI the trim bench (trim/search.py) only compares its searched code with the stored one.
+     - CI from a clean clone. trim_code row at tt, slow and fast (codes 3, 0 and 7 searched and stored). The planted fault swapped_skew, which maps the slow and fast codes to the opposite skew, fails it with a code error of 7.
    * - R9
      - Output noise budget: m1's drain noise reaches the output at unity, and the copy device is not scaled by k.
      - minor
@@ -69,7 +69,7 @@ Findings
      - Crossings outside CI cannot be mapped by the skew parameter.
      - minor
      - A crossing passes its own code with ``--at trim_code=N``.
-     - Run at ss MOS with bcs passives, 1.08 V, -40 C, codes 3 to 7: code 5 gives 5.02 MHz, 0.16 dB and 31.4 dB.
+     - ``make crossings`` at six crossings at 1.08 V, each with its own searched code (doc/crossings.rst). At ss MOS with bcs passives the search picks code 6, which gives 4.74 MHz, 0.33 dB and 31.4 dB at -40 C.
    * - R12
      - A 5 kOhm load limits the output at 1.08 V.
      - minor
