@@ -56,6 +56,16 @@ def open_loop(cells, subckt, driver, drain, voltage, current):
     return cells[:block.start()] + text + cells[block.end():]
 
 
+def loop_gain(voltage_ratio, into_break):
+    """Middlebrook's loop gain from the voltage ratio -v(driver)/v(break) of the voltage injection and
+    the share of the injected current that flows on into the break side in the current injection."""
+    # the driver side returns 1 - into_break of the unit injection towards the break, so Ti is
+    # +(1 - into_break)/into_break. The sign shows only where both sides load the break: a break
+    # between two plain capacitors must read zero, and with the sign flipped it reads about -0.6.
+    current_ratio = (1 - into_break) / into_break
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
 def margin(folder, header, cells, subckt, driver, drain, label):
     instance = INSTANCES[subckt]
     vectors = {}
@@ -72,9 +82,7 @@ def margin(folder, header, cells, subckt, driver, drain, label):
     break_node = f"v(xdut.{instance}.{driver}_break)"
     branch = f"i(v.xdut.{instance}.vloopinj)"
     voltage_ratio = -vectors["voltage"][driver_node] / vectors["voltage"][break_node]
-    into_break = -vectors["current"][branch]
-    current_ratio = -(1 - into_break) / into_break
-    loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+    loop = loop_gain(voltage_ratio, -vectors["current"][branch])
 
     magnitude = np.abs(loop)
     if magnitude[0] <= 1:

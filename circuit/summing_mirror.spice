@@ -1,44 +1,57 @@
 .subckt summing_mirror hp_p hp_n sum_p sum_n vbn vdd vss
 
 * a common-gate nmos senses hp and drives the gates of the input pmos and its copy.
-* hp stays class a with no class ab path. the input device carries 60 ua (39 ua at slow, -40 c),
-* which holds a 20 ua peak at 20 mhz, and a 40 ua peak takes it to the edge of cut-off.
-* the input pair has no source degeneration. at gm r of 0.5 it would cut the pair's noise at sum
-* by a third, but it lifts |z_hp| at 30 mhz above 200 ohm at slow.
+* hp stays class a with no class ab path. the input device carries 62 ua at tt (30 ua at slow, -40 c).
+* the branch currents follow vbn, so the loop gm and |z_hp| hold over temperature. the loop device's
+* vds does not: it comes from a self-biased replica as a fixed share of vdd - vsg, because a
+* constant-gm i r drop doubles from -40 c to 125 c and leaves the sink no headroom when hot.
+* the input pair has no source degeneration, because the i r drop would come out of the loop device's vds.
 
 * positive half
-XMinput_p drain_p mirror_p vdd vdd sg13_lv_pmos w=10.4u l=0.5u ng=13 as=2.096p ad=2.096p ps=16.44u pd=16.44u $ 13 units of 0.8u, gm/id 7.5 at 60 ua, l 0.5u keeps the gate load within the hp impedance target
-XMcopy_p sum_p mirror_p vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u $ 2 units of the input device, k = 2/13
-XRdrain_p drain_p hp_p vss rppd w=0.5u l=4.5u $ about 2.5k at 60 ua lowers the input device's vsd toward the copy's, keeping the copy within 1.5% for sum at 0.35 to 0.75 v (3% low without it)
-XMloop_p mirror_p loop_gate hp_p vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ gm/id 18 at 20 ua for loop gain, l 1u for output resistance
-XMpullup_p mirror_p pbias vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u $ 4 units at the input device's density, 20 ua loop current
-XMsink_p hp_p vbn vss vss sg13_lv_nmos w=28u l=2u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u $ 8 vbn units, 80 ua for the input device and the loop
+XMinput_p drain_p mirror_p vdd vdd sg13_lv_pmos w=31.2u l=0.5u ng=13 as=6.288p ad=6.288p ps=38.84u pd=38.84u $ 13 units of 2.4u, low vsg for the stack at slow, 125 c; l 0.5u keeps the gate load within the hp impedance target
+XMcopy_p sum_p mirror_p vdd vdd sg13_lv_pmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ one unit, k = 1/13; the 2.4u unit gives the copy 1.2 um2 of gate for matching
+XMdrain_p drain_p drain_p hp_p vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ diode, lifts the input's drain to 0.6 v to 0.77 v, near the middle of the sum window
+XMloop_p mirror_p loop_gate hp_p vss sg13_lv_nmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ weak inversion at 21 ua for loop gain and a low vdsat when hot
+XMpullup_p mirror_p pref vdd vdd sg13_lv_pmos w=9.6u l=0.5u ng=4 as=2.544p ad=1.824p ps=16.52u pd=11.12u $ 4 units on pref, twice the reference current
+XMsink_p hp_p sink_gate vss vss sg13_lv_nmos w=168u l=2u ng=14 as=35.52p ad=31.92p ps=197.9u pd=173.3u $ 14 sink units, 83 ua; low density so that vdsat stays below 0.19 v at 125 c
 Cwire_mirror_p mirror_p vss 5f $ gates of the pair, drains of loop and pull-up
-Cwire_drain_p drain_p vss 2f $ short link to the drain resistor
+Cwire_drain_p drain_p vss 2f $ short link to the drain diode
 
 * negative half
-XMinput_n drain_n mirror_n vdd vdd sg13_lv_pmos w=10.4u l=0.5u ng=13 as=2.096p ad=2.096p ps=16.44u pd=16.44u $ 13 units of 0.8u, gm/id 7.5 at 60 ua, l 0.5u keeps the gate load within the hp impedance target
-XMcopy_n sum_n mirror_n vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u $ 2 units of the input device, k = 2/13
-XRdrain_n drain_n hp_n vss rppd w=0.5u l=4.5u $ about 2.5k at 60 ua lowers the input device's vsd toward the copy's, keeping the copy within 1.5% for sum at 0.35 to 0.75 v (3% low without it)
-XMloop_n mirror_n loop_gate hp_n vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ gm/id 18 at 20 ua for loop gain, l 1u for output resistance
-XMpullup_n mirror_n pbias vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u $ 4 units at the input device's density, 20 ua loop current
-XMsink_n hp_n vbn vss vss sg13_lv_nmos w=28u l=2u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u $ 8 vbn units, 80 ua for the input device and the loop
+XMinput_n drain_n mirror_n vdd vdd sg13_lv_pmos w=31.2u l=0.5u ng=13 as=6.288p ad=6.288p ps=38.84u pd=38.84u $ 13 units of 2.4u, low vsg for the stack at slow, 125 c; l 0.5u keeps the gate load within the hp impedance target
+XMcopy_n sum_n mirror_n vdd vdd sg13_lv_pmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ one unit, k = 1/13; the 2.4u unit gives the copy 1.2 um2 of gate for matching
+XMdrain_n drain_n drain_n hp_n vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ diode, lifts the input's drain to 0.6 v to 0.77 v, near the middle of the sum window
+XMloop_n mirror_n loop_gate hp_n vss sg13_lv_nmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ weak inversion at 21 ua for loop gain and a low vdsat when hot
+XMpullup_n mirror_n pref vdd vdd sg13_lv_pmos w=9.6u l=0.5u ng=4 as=2.544p ad=1.824p ps=16.52u pd=11.12u $ 4 units on pref, twice the reference current
+XMsink_n hp_n sink_gate vss vss sg13_lv_nmos w=168u l=2u ng=14 as=35.52p ad=31.92p ps=197.9u pd=173.3u $ 14 sink units, 83 ua; low density so that vdsat stays below 0.19 v at 125 c
 Cwire_mirror_n mirror_n vss 5f $ gates of the pair, drains of loop and pull-up
-Cwire_drain_n drain_n vss 2f $ short link to the drain resistor
+Cwire_drain_n drain_n vss 2f $ short link to the drain diode
+
+* current reference from vbn
+XMreference_sink pref vbn vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ one vbn unit, 10 ua at tt
+XMreference pref pref vdd vdd sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u $ 2 units of the input device
+XMsink_bias sink_gate pref vdd vdd sg13_lv_pmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ one unit, 5 ua into the sink diode
+XMsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one sink unit
+XCreference pref vdd cap_cmim w=18u l=18u $ 0.5 pf keeps the pull-up gates on vdd
+XCsink sink_gate vss cap_cmim w=18u l=18u $ 0.5 pf, the sink gate is shared by both halves
+Cplate_reference vdd vss 4f $ bottom plate of the reference capacitor
+Cwire_pref pref vss 10f $ runs to both halves
+Cwire_sink_gate sink_gate vss 10f $ runs to both halves
 
 * loop gate reference
-* a replica of one half sets hp. pbias sits one input-device vsg below vdd, as mirror does,
-* and the replica source sits one resistor drop below pbias, which the loop device keeps as its vds.
-XMdiode pbias pbias vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u $ 2 units, 10 ua, about the input device's density
-XRshift pbias replica_source vss rppd w=0.5u l=48u $ about 25k at 10 ua, 0.25 v of vds for the loop device at tt
-XMsource loop_gate pbias vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u $ 2 units, 10 ua into the replica
-XMreplica loop_gate loop_gate replica_source vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ half of a loop device at its density and source level
-XMreplica_sink replica_source vbn vss vss sg13_lv_nmos w=7u l=2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u $ 2 vbn units for both replica legs
+* the replica sets hp through the loop gate. pbias sits one vsg below vdd, as mirror does, and the
+* replica source sits one resistor drop below it, which the loop device keeps as its vds. the leg current
+* is (vdd - vsg)/(rshift + 2 rreplica), so the drop stays near half of vdd - vsg at every corner.
+XMdiode pbias pbias vdd vdd sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u $ 2 units, 7 ua at tt
+XRshift pbias replica_source vss rppd w=0.5u l=93u $ 48k, 0.27 v at slow, -40 c and 0.35 v at tt
+XMsource loop_gate pbias vdd vdd sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u $ 2 units, the replica's current
+XMreplica loop_gate loop_gate replica_source vss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ half of a loop device at its density and source level
+XRreplica replica_source vss vss rppd w=0.5u l=48u $ 25k carries both replica legs; about half of rshift so hp takes the other half of vdd - vsg
 XCgate loop_gate vss cap_cmim w=26u l=26u $ 1 pf holds the common gate of both loop devices, bottom plate on vss
-XCbias pbias vdd cap_cmim w=18u l=18u $ 0.5 pf keeps the pull-up gates on vdd
+XCbias pbias vdd cap_cmim w=18u l=18u $ 0.5 pf holds pbias to vdd
 Cplate_bias vdd vss 4f $ bottom plate of the bias capacitor
 Cwire_loop_gate loop_gate vss 10f $ runs to both halves
-Cwire_vbp pbias vss 10f $ runs to both halves
+Cwire_pbias pbias vss 3f $ local
 Cwire_replica_source replica_source vss 3f $ local
 
 .ends summing_mirror
