@@ -2,11 +2,11 @@ VENV := build/venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CONFIG := signoff/homodyne_pipe.toml
 
-.PHONY: setup test tables trim-bank signoff ci review-runs
+.PHONY: setup test tables trim-bank layout signoff ci review-runs
 
 setup:
 	/usr/bin/python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -16,6 +16,9 @@ tables:
 
 trim-bank:
 	$(PYTHON) design/trim_bank.py
+
+layout:
+	$(PYTHON) layout/draw_core.py
 
 signoff:
 	signoff run $(CONFIG)

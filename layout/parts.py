@@ -1,0 +1,455 @@
+import math
+
+import gdstk
+
+GRID = 0.005
+
+LAYERS = {
+    "activ": (1, 0),
+    "gatpoly": (5, 0),
+    "cont": (6, 0),
+    "metal1": (8, 0),
+    "metal2": (10, 0),
+    "metal3": (30, 0),
+    "metal4": (50, 0),
+    "metal5": (67, 0),
+    "topmetal1": (126, 0),
+    "topmetal2": (134, 0),
+    "via1": (19, 0),
+    "via2": (29, 0),
+    "via3": (49, 0),
+    "via4": (66, 0),
+    "topvia1": (125, 0),
+    "topvia2": (133, 0),
+    "psd": (14, 0),
+    "nwell": (31, 0),
+    "salblock": (28, 0),
+    "polyres": (128, 0),
+    "extblock": (111, 0),
+    "mim": (36, 0),
+    "vmim": (129, 0),
+}
+
+PIN_LAYERS = {"metal2": (10, 2), "metal3": (30, 2), "metal4": (50, 2)}
+
+# via size, space, enclosure below and above (side, end)
+VIAS = {
+    "via1": ("metal1", "metal2", 0.19, 0.22, (0.01, 0.05), (0.005, 0.05)),
+    "via2": ("metal2", "metal3", 0.19, 0.22, (0.005, 0.05), (0.005, 0.05)),
+    "via3": ("metal3", "metal4", 0.19, 0.22, (0.005, 0.05), (0.005, 0.05)),
+    "via4": ("metal4", "metal5", 0.19, 0.22, (0.005, 0.05), (0.005, 0.05)),
+}
+
+METAL_ORDER = ["metal1", "metal2", "metal3", "metal4", "metal5"]
+
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.6
+STRAP_WIDTH = 0.3
+STRAP_PITCH = 0.7
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+
+def via(cell, name, x, y, columns=1, rows=1):
+    """Via array centred on (x, y), with landing pads on both metals."""
+    below, above, size, space, _, _ = VIAS[name]
+    pitch = size + space
+    width = columns * size + (columns - 1) * space
+    height = rows * size + (rows - 1) * space
+    x0 = snap(x - width / 2)
+    y0 = snap(y - height / 2)
+    for i in range(columns):
+        for j in range(rows):
+            rect(cell, name, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+    pad = 0.05
+    for metal in (below, above):
+        # landing pads keep the end enclosure on all four sides and the metals' least area
+        half_x = max(width / 2 + pad, 0.19)
+        half_y = max(height / 2 + pad, 0.19)
+        rect(cell, metal, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def stack(cell, x, y, bottom, top, columns=1, rows=1):
+    """Vias from metal `bottom` up to metal `top` (metal1 to metal5)."""
+    start = METAL_ORDER.index(bottom)
+    end = METAL_ORDER.index(top)
+    for index in range(start, end):
+        via(cell, "via%d" % (index + 1), x, y, columns, rows)
+
+
+def label(cell, layer, text, x, y):
+    number, datatype = PIN_LAYERS[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=25))
+
+
+def pin(cell, layer, text, x0, y0, x1, y1):
+    number, datatype = PIN_LAYERS[layer]
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
+    label(cell, layer, text, (x0 + x1) / 2, (y0 + y1) / 2)
+
+
+class Track:
+    """A horizontal metal2 line that carries one net along a row."""
+
+    def __init__(self, net, y, x0, x1):
+        self.net = net
+        self.y = snap(y)
+        self.x0 = x0
+        self.x1 = x1
+        self.taps = []
+
+    def tap(self, x):
+        self.taps.append(snap(x))
+        self.x0 = min(self.x0, x - 0.3)
+        self.x1 = max(self.x1, x + 0.3)
+
+    def draw(self, cell):
+        half = TRACK_WIDTH / 2
+        rect(cell, "metal2", self.x0, self.y - half, self.x1, self.y + half)
+        for x in self.taps:
+            via(cell, "via1", x, self.y)
+
+
+class MosRow:
+    """One diffusion row of equal fingers.
+
+    fingers: list of (gate, left, right) nets. Neighbours whose facing nets agree share the
+    diffusion, others get a break. Source and drain strips run down on metal1 to the
+    metal2 tracks below the row, and the gates are strapped on poly above it to the gate
+    tracks there.
+    """
+
+    END = 0.34
+    INNER = 0.38
+
+    def __init__(self, kind, width, length, fingers, tap_net):
+        self.kind = kind
+        self.width = snap(width)
+        self.length = snap(length)
+        self.fingers = fingers
+        self.tap_net = tap_net
+
+    def place(self, cell, x, y):
+        length = self.length
+        width = self.width
+        regions = []
+        gates = []
+        activ = []
+        cursor = x
+        previous = None
+        for gate, left, right in self.fingers:
+            if previous is None or previous != left:
+                if previous is not None:
+                    regions.append((cursor + self.END - 0.15, previous))
+                    cursor += self.END
+                    activ[-1][1] = cursor
+                    cursor += 0.3
+                activ.append([cursor, None])
+                regions.append((cursor + 0.15, left))
+                cursor += self.END
+            else:
+                regions.append((cursor + self.INNER / 2, left))
+                cursor += self.INNER
+            gates.append((cursor, gate))
+            cursor += length
+            previous = right
+        regions.append((cursor + self.END - 0.15, previous))
+        cursor += self.END
+        activ[-1][1] = cursor
+        regions = [(snap(cx), net) for cx, net in regions]
+        self.x0 = x
+        self.x1 = cursor
+
+        y0 = y
+        y1 = y + width
+        for start, stop in activ:
+            rect(cell, "activ", start, y0, stop, y1)
+
+        # contacts and strips
+        count = max(1, int((width - 0.14 - 0.16) / 0.34 + 1e-9) + 1)
+        span = (count - 1) * 0.34 + 0.16
+        c0 = y0 + (width - span) / 2
+        nets_below = []
+        for cx, net in regions:
+            for k in range(count):
+                rect(cell, "cont", cx - 0.08, c0 + k * 0.34, cx + 0.08, c0 + k * 0.34 + 0.16)
+            if net not in nets_below:
+                nets_below.append(net)
+
+        # metal2 tracks below, one a net
+        self.tracks = []
+        below = {}
+        for index, net in enumerate(nets_below):
+            track = Track(net, y0 - 0.5 - index * TRACK_PITCH, x - 0.2, cursor + 0.2)
+            below[net] = track
+            self.tracks.append(track)
+        for cx, net in regions:
+            track = below[net]
+            rect(cell, "metal1", cx - 0.08, track.y - 0.145, cx + 0.08, y1)
+            track.tap(cx)
+        bottom = y0 - 0.5 - (len(nets_below) - 1) * TRACK_PITCH - 0.35
+
+        # gate straps, grouped by neighbouring fingers of one net
+        poly_top = y1 + 0.25
+        groups = []
+        for gx, net in gates:
+            if groups and groups[-1][2] == net and abs(groups[-1][1] - gx) < self.INNER + 1e-6:
+                groups[-1][1] = gx + length
+            else:
+                groups.append([gx, gx + length, net])
+        for gx, net in gates:
+            rect(cell, "gatpoly", gx, y0 - 0.18, gx + length, poly_top)
+        gate_nets = []
+        for g0, g1, net in groups:
+            if net not in gate_nets:
+                gate_nets.append(net)
+        above = {}
+        for index, net in enumerate(gate_nets):
+            track = Track(net, poly_top + 0.15 + index * TRACK_PITCH, x - 0.2, cursor + 0.2)
+            above[net] = track
+            self.tracks.append(track)
+        for g0, g1, net in groups:
+            middle = (g0 + g1) / 2
+            b0 = min(g0, middle - 0.15)
+            b1 = max(g1, middle + 0.15)
+            rect(cell, "gatpoly", b0, poly_top, b1, poly_top + 0.30)
+            contacts = max(1, int((b1 - b0 - 0.14 - 0.16) / 0.36 + 1e-9) + 1)
+            span = (contacts - 1) * 0.36 + 0.16
+            cx0 = (b0 + b1) / 2 - span / 2
+            for k in range(contacts):
+                rect(cell, "cont", cx0 + k * 0.36, poly_top + 0.07, cx0 + k * 0.36 + 0.16, poly_top + 0.23)
+            rect(cell, "metal1", b0, poly_top + 0.02, b1, poly_top + 0.28)
+            track = above[net]
+            if abs(track.y - (poly_top + 0.15)) < 1e-6:
+                track.tap(middle)
+            else:
+                rect(cell, "metal1", middle - 0.08, poly_top + 0.02, middle + 0.08, track.y + 0.145)
+                track.tap(middle)
+        top = poly_top + 0.15 + (len(gate_nets) - 1) * TRACK_PITCH + 0.35
+
+        # body tie beside the row
+        if self.kind == "nmos":
+            tap_y0 = bottom - 0.5 - 0.6
+            self.tracks.append(tap_strip(cell, "ptap", self.tap_net, x, cursor, tap_y0))
+            self.y0 = tap_y0 - 0.3
+            self.y1 = top
+            rect(cell, "psd", x - 0.03, tap_y0 - 0.03, cursor + 0.03, tap_y0 + 0.6 + 0.03)
+        else:
+            tap_y0 = top + 0.5
+            self.tracks.append(tap_strip(cell, "ntap", self.tap_net, x, cursor, tap_y0))
+            rect(cell, "psd", x - 0.18, y0 - 0.3, cursor + 0.18, poly_top + 0.42)
+            rect(cell, "nwell", x - 0.31 - 0.1, bottom - 0.1, cursor + 0.41, tap_y0 + 0.6 + 0.34)
+            self.y0 = bottom - 0.1
+            self.y1 = tap_y0 + 0.6 + 0.34
+        return self
+
+
+def tap_strip(cell, kind, net, x0, x1, y0):
+    """A contacted diffusion strip 0.6 um high under a metal2 line of its net."""
+    height = 0.6
+    rect(cell, "activ", x0, y0, x1, y0 + height)
+    count = int((x1 - x0 - 0.14 - 0.16) / 0.36) + 1
+    span = (count - 1) * 0.36 + 0.16
+    cx0 = (x0 + x1) / 2 - span / 2
+    for k in range(count):
+        rect(cell, "cont", cx0 + k * 0.36, y0 + 0.22, cx0 + k * 0.36 + 0.16, y0 + 0.38)
+    rect(cell, "metal1", x0 + 0.02, y0 + 0.15, x1 - 0.02, y0 + 0.45)
+    track = Track(net, y0 + 0.3, x0 - 0.2, x1 + 0.2)
+    spacing = 2.0
+    steps = max(1, int((x1 - x0 - 0.6) / spacing))
+    for k in range(steps + 1):
+        track.tap(x0 + 0.3 + k * (x1 - x0 - 0.6) / steps)
+    return track
+
+
+class ResistorRow:
+    """rppd resistors standing side by side, heads contacted at both ends.
+
+    resistors: list of (bottom net, top net, width, length), each drawn as the kit's cell.
+    """
+
+    def __init__(self, resistors):
+        self.resistors = resistors
+
+    def place(self, cell, x, y):
+        cursor = x
+        bodies = []
+        for bottom, top, width, length in self.resistors:
+            bodies.append((cursor, bottom, top, snap(width), snap(length)))
+            cursor += snap(width) + 1.2
+        self.x0 = x
+        self.x1 = cursor - 1.2
+        length_max = max(body[4] for body in bodies)
+        nets_below = []
+        nets_above = []
+        for _, bottom, top, _, _ in bodies:
+            if bottom not in nets_below:
+                nets_below.append(bottom)
+            if top not in nets_above:
+                nets_above.append(top)
+        self.tracks = []
+        below = {}
+        above = {}
+        for index, net in enumerate(nets_below):
+            below[net] = Track(net, y - 1.2 - index * TRACK_PITCH, x - 0.2, self.x1 + 0.2)
+            self.tracks.append(below[net])
+        for index, net in enumerate(nets_above):
+            above[net] = Track(net, y + length_max + 1.2 + index * TRACK_PITCH, x - 0.2, self.x1 + 0.2)
+            self.tracks.append(above[net])
+        for rx, bottom, top, width, length in bodies:
+            draw_rppd(cell, rx, y, width, length)
+            middle = rx + width / 2
+            strip = min(width - 0.04, 0.3)
+            track = below[bottom]
+            rect(cell, "metal1", middle - strip / 2, track.y - 0.145, middle + strip / 2, y - 0.13)
+            track.tap(middle)
+            track = above[top]
+            rect(cell, "metal1", middle - strip / 2, y + length + 0.13, middle + strip / 2, track.y + 0.145)
+            track.tap(middle)
+        self.y0 = y - 1.2 - (len(nets_below) - 1) * TRACK_PITCH - 0.4
+        self.y1 = y + length_max + 1.2 + (len(nets_above) - 1) * TRACK_PITCH + 0.4
+        return self
+
+
+def draw_rppd(cell, x, y, width, length):
+    rect(cell, "gatpoly", x, y - 0.43, x + width, y + length + 0.43)
+    rect(cell, "cont", x + 0.07, y - 0.36, x + width - 0.07, y - 0.2)
+    rect(cell, "cont", x + 0.07, y + length + 0.2, x + width - 0.07, y + length + 0.36)
+    rect(cell, "metal1", x + 0.02, y - 0.43, x + width - 0.02, y - 0.13)
+    rect(cell, "metal1", x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)
+    rect(cell, "psd", x - 0.18, y - 0.61, x + width + 0.18, y + length + 0.61)
+    rect(cell, "salblock", x - 0.2, y, x + width + 0.2, y + length)
+    rect(cell, "polyres", x, y, x + width, y + length)
+    rect(cell, "extblock", x - 0.2, y, x + width + 0.2, y + length)
+    rect(cell, "extblock", x - 0.18, y - 0.61, x + width + 0.18, y)
+    rect(cell, "extblock", x - 0.18, y + length, x + width + 0.18, y + length + 0.61)
+
+
+def draw_cmim(cell, x, y, side):
+    """cap_cmim of side x side um at (x, y), drawn as the kit's cell. Returns its outline."""
+    side = snap(side)
+    rect(cell, "mim", x, y, x + side, y + side)
+    rect(cell, "metal5", x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
+    count = int((side - 0.72 - 0.42) / 1.26 + 1e-9) + 1
+    span = (count - 1) * 1.26 + 0.42
+    offset = snap((side - span) / 2)
+    for i in range(count):
+        for j in range(count):
+            vx = x + offset + i * 1.26
+            vy = y + offset + j * 1.26
+            rect(cell, "vmim", vx, vy, vx + 0.42, vy + 0.42)
+    rect(cell, "topmetal1", x + offset - 0.42, y + offset - 0.42, x + offset + span + 0.42, y + offset + span + 0.42)
+    return (x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
+
+
+def topvia_array(cell, x0, y0, x1, y1):
+    """TopVia1 array between metal5 and topmetal1 over a box, with both metals drawn."""
+    rect(cell, "metal5", x0, y0, x1, y1)
+    rect(cell, "topmetal1", x0, y0, x1, y1)
+    columns = int((x1 - x0 - 0.84) / 0.84) + 1
+    rows = int((y1 - y0 - 0.84) / 0.84) + 1
+    width = columns * 0.42 + (columns - 1) * 0.42
+    height = rows * 0.42 + (rows - 1) * 0.42
+    vx0 = (x0 + x1) / 2 - width / 2
+    vy0 = (y0 + y1) / 2 - height / 2
+    for i in range(columns):
+        for j in range(rows):
+            rect(cell, "topvia1", vx0 + i * 0.84, vy0 + j * 0.84, vx0 + i * 0.84 + 0.42, vy0 + j * 0.84 + 0.42)
+
+
+class Router:
+    """Vertical metal3 straps, one a net, that collect every track of that net."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.tracks = []
+        self.straps = {}
+        self.extra = {}
+
+    def add(self, row):
+        self.tracks.extend(row.tracks)
+
+    def strap(self, net, x):
+        self.straps[net] = snap(x)
+
+    def reach(self, net, y):
+        """Extends a net's strap to y (for a landing made elsewhere)."""
+        self.extra.setdefault(net, []).append(y)
+
+    def draw(self):
+        spans = {}
+        for track in self.tracks:
+            if track.net not in self.straps:
+                raise KeyError("no strap for net %s" % track.net)
+            x = self.straps[track.net]
+            track.x0 = min(track.x0, x - 0.3)
+            track.x1 = max(track.x1, x + 0.3)
+            track.draw(self.cell)
+            via(self.cell, "via2", x, track.y)
+            spans.setdefault(track.net, []).append(track.y)
+        for net, ys in self.extra.items():
+            spans.setdefault(net, []).extend(ys)
+        self.spans = {}
+        for net, ys in spans.items():
+            x = self.straps[net]
+            y0 = min(ys) - 0.3
+            y1 = max(ys) + 0.3
+            rect(self.cell, "metal3", x - STRAP_WIDTH / 2, y0, x + STRAP_WIDTH / 2, y1)
+            self.spans[net] = (y0, y1)
+
+
+def units(device_order):
+    """Fingers of a row from a unit order: each unit is two fingers around its own drain.
+
+    device_order: list of (gate, source, drain).
+    """
+    fingers = []
+    for gate, source, drain in device_order:
+        fingers.append((gate, source, drain))
+        fingers.append((gate, drain, source))
+    return fingers
+
+
+def centroid_order(counts):
+    """An order of units whose centroids lie near the middle for every device.
+
+    counts: dict name -> units. Greedy fill from both ends inwards, taking the device
+    whose running centroid is furthest from the middle.
+    """
+    total = sum(counts.values())
+    slots = [None] * total
+    left, right = 0, total - 1
+    remaining = dict(counts)
+    names = sorted(counts)
+    turn = 0
+    while left <= right:
+        # pairs from the ends keep the centroid in the middle
+        pairable = [n for n in names if remaining[n] >= 2]
+        if pairable and left < right:
+            name = pairable[turn % len(pairable)]
+            slots[left] = name
+            slots[right] = name
+            remaining[name] -= 2
+            left += 1
+            right -= 1
+        else:
+            singles = [n for n in names if remaining[n] > 0]
+            name = singles[turn % len(singles)]
+            slots[left if turn % 2 == 0 else right] = name
+            if turn % 2 == 0:
+                left += 1
+            else:
+                right -= 1
+            remaining[name] -= 1
+        turn += 1
+    return slots
