@@ -14,10 +14,6 @@ XM4P vdd gate_p shift_p vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32
 XR4P shift_p vss vss rppd w=0.5u l=59u $ follower load, about 15 uA at the tt vgs1 of 0.46 V
 XMPIP in_p vbp vdd vdd sg13_lv_pmos w=27u l=1u ng=6 as=6.48p ad=5.13p ps=38.88u pd=29.28u $ six bias units, 60 uA into the input node
 XMPGP gate_p vbp vdd vdd sg13_lv_pmos w=27u l=1u ng=6 as=6.48p ad=5.13p ps=38.88u pd=29.28u $ six bias units, 60 uA through m3
-CWIP in_p vss 40f $ estimated wire load, input node
-CWGP gate_p vss 20f $ estimated wire load, gate node
-CWSP shift_p vss 10f $ estimated wire load, follower output
-CWLP lp_p vss 20f $ estimated wire load, low-pass output
 
 * n half
 XM1N in_n shift_n vss vss sg13_lv_nmos w=19.2u l=1u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u $ 120 uA at gm/id 9.6, vdsat 0.25 v at 1.5x current hot, l 1u for matching to m2 and flicker
@@ -27,9 +23,5 @@ XM4N vdd gate_n shift_n vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32
 XR4N shift_n vss vss rppd w=0.5u l=59u $ follower load, about 15 uA at the tt vgs1 of 0.46 V
 XMPIN in_n vbp vdd vdd sg13_lv_pmos w=27u l=1u ng=6 as=6.48p ad=5.13p ps=38.88u pd=29.28u $ six bias units, 60 uA into the input node
 XMPGN gate_n vbp vdd vdd sg13_lv_pmos w=27u l=1u ng=6 as=6.48p ad=5.13p ps=38.88u pd=29.28u $ six bias units, 60 uA through m3
-CWIN in_n vss 40f $ estimated wire load, input node
-CWGN gate_n vss 20f $ estimated wire load, gate node
-CWSN shift_n vss 10f $ estimated wire load, follower output
-CWLN lp_n vss 20f $ estimated wire load, low-pass output
 
 .ends biquad

@@ -13,8 +13,6 @@ XRdrain_p drain_p hp_p vss rppd w=0.5u l=4.5u $ about 2.5k at 60 ua lowers the i
 XMloop_p mirror_p loop_gate hp_p vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ gm/id 18 at 20 ua for loop gain, l 1u for output resistance
 XMpullup_p mirror_p pbias vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u $ 4 units at the input device's density, 20 ua loop current
 XMsink_p hp_p vbn vss vss sg13_lv_nmos w=28u l=2u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u $ 8 vbn units, 80 ua for the input device and the loop
-Cwire_mirror_p mirror_p vss 5f $ gates of the pair, drains of loop and pull-up
-Cwire_drain_p drain_p vss 2f $ short link to the drain resistor
 
 * negative half
 XMinput_n drain_n mirror_n vdd vdd sg13_lv_pmos w=10.4u l=0.5u ng=13 as=2.096p ad=2.096p ps=16.44u pd=16.44u $ 13 units of 0.8u, gm/id 7.5 at 60 ua, l 0.5u keeps the gate load within the hp impedance target
@@ -23,8 +21,6 @@ XRdrain_n drain_n hp_n vss rppd w=0.5u l=4.5u $ about 2.5k at 60 ua lowers the i
 XMloop_n mirror_n loop_gate hp_n vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ gm/id 18 at 20 ua for loop gain, l 1u for output resistance
 XMpullup_n mirror_n pbias vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u $ 4 units at the input device's density, 20 ua loop current
 XMsink_n hp_n vbn vss vss sg13_lv_nmos w=28u l=2u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u $ 8 vbn units, 80 ua for the input device and the loop
-Cwire_mirror_n mirror_n vss 5f $ gates of the pair, drains of loop and pull-up
-Cwire_drain_n drain_n vss 2f $ short link to the drain resistor
 
 * loop gate reference
 * a replica of one half sets hp. pbias sits one input-device vsg below vdd, as mirror does,
@@ -36,9 +32,5 @@ XMreplica loop_gate loop_gate replica_source vss sg13_lv_nmos w=10u l=1u ng=2 as
 XMreplica_sink replica_source vbn vss vss sg13_lv_nmos w=7u l=2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u $ 2 vbn units for both replica legs
 XCgate loop_gate vss cap_cmim w=26u l=26u $ 1 pf holds the common gate of both loop devices, bottom plate on vss
 XCbias pbias vdd cap_cmim w=18u l=18u $ 0.5 pf keeps the pull-up gates on vdd
-Cplate_bias vdd vss 4f $ bottom plate of the bias capacitor
-Cwire_loop_gate loop_gate vss 10f $ runs to both halves
-Cwire_vbp pbias vss 10f $ runs to both halves
-Cwire_replica_source replica_source vss 3f $ local
 
 .ends summing_mirror

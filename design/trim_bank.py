@@ -15,7 +15,7 @@ from junctions import junctions  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-NOMINAL_PF = {"c1": 30.0, "c2": 24.0, "c3": 10.5}
+NOMINAL_PF = {"c1": 41.2, "c2": 18.9, "c3": 13.6}
 FIXED_FRACTION = 0.800
 STEP_FRACTION = 0.0686
 # one unit on bit 0, two on bit 1, four on bit 2
@@ -37,10 +37,9 @@ OFF_FF_PER_UM = {"c1": 0.60, "c2": 0.73, "c3": 0.63}
 FINGER_MAX_UM = 5.0
 SWITCH_L_UM = 0.13
 
-# estimated wire loads
+# wire loads assumed in the sizing; the drawn bank's extraction supplies the real ones
 UNIT_NODE_WIRE_FF = 2.0
 PORT_WIRE_FF = {"in": 20.0, "hp": 20.0, "gate": 15.0, "sum": 10.0}
-TRIM_WIRE_FF = 30.0
 
 # signal node and far plate of each capacitor
 CAPACITORS = {
@@ -124,12 +123,6 @@ def half(sizes, side):
         for index in range(1, s["plates"] + 1):
             lines.append(f"X{upper}{side.upper()}F{index} {signal_node} {plate_node} cap_cmim "
                          f"w={s['fixed_side']:g}u l={s['fixed_side']:g}u $ {reason}")
-        if name == "c1":
-            bottom = BOTTOM_PLATE_FRACTION * s["plates"] * s["fixed_ff"]
-            lines.append(f"C{upper}{side.upper()}FB {plate_node} vss {bottom:.4g}f $ bottom plate, 1% of the fixed part")
-        elif name == "c3":
-            bottom = BOTTOM_PLATE_FRACTION * s["plates"] * s["fixed_ff"]
-            lines.append(f"C{upper}{side.upper()}FB vdd vss {bottom:.4g}f $ bottom plate, 1% of the fixed part")
 
         # switched units
         if name == "c1":
@@ -140,7 +133,6 @@ def half(sizes, side):
         switch_reason = f"ron x c unit {s['ron_c_ns']:.2f} ns at slow, 1.08 v"
         if name == "c1":
             switch_reason += ", source at 0.36 v"
-        bottom = BOTTOM_PLATE_FRACTION * s["unit_ff"]
         for index, bit in enumerate(UNIT_BITS, start=1):
             node = f"{name}_{side}_u{index}"
             tag = f"{upper}{side.upper()}U{index}"
@@ -149,27 +141,17 @@ def half(sizes, side):
                              f"$ {unit_reason}, bottom on hp")
                 lines.append(mos(f"XM{tag}", signal_node, f"bit{bit}", node, "vss", "sg13_lv_nmos",
                                  s["width"], s["fingers"]) + f" $ {switch_reason}")
-                lines.append(f"C{tag}B {plate_node} vss {bottom:.4g}f $ bottom plate, 1% of the unit")
             elif name == "c2":
                 lines.append(f"X{tag} {signal_node} {node} cap_cmim w={s['unit_side']:g}u l={s['unit_side']:g}u "
                              f"$ {unit_reason}, bottom on the switch")
                 lines.append(mos(f"XM{tag}", node, f"bit{bit}", "vss", "vss", "sg13_lv_nmos",
                                  s["width"], s["fingers"]) + f" $ {switch_reason}")
-                lines.append(f"C{tag}B {node} vss {bottom:.4g}f $ bottom plate, 1% of the unit")
             else:
                 lines.append(f"X{tag} {signal_node} {node} cap_cmim w={s['unit_side']:g}u l={s['unit_side']:g}u "
                              f"$ {unit_reason}, bottom on the switch")
                 lines.append(mos(f"XM{tag}", node, f"bit{bit}_bar", "vdd", "vdd", "sg13_lv_pmos",
                                  s["width"], s["fingers"]) + f" $ {switch_reason}")
-                lines.append(f"C{tag}B {node} vss {bottom:.4g}f $ bottom plate, 1% of the unit")
-            lines.append(f"C{tag}W {node} vss {UNIT_NODE_WIRE_FF:g}f $ wire, switch beside its unit")
         lines.append("")
-
-    # port routing
-    for port in ("in", "hp", "gate", "sum"):
-        lines.append(f"CW{port.upper()}{side.upper()} {port}_{side} vss {PORT_WIRE_FF[port]:g}f "
-                     f"$ wire across the {port} array")
-    lines.append("")
     return lines
 
 
@@ -191,8 +173,6 @@ def netlist(sizes):
                      + " $ drives the nmos switch gates, settles in a few ns")
         lines.append(mos(f"XMTP{bit}", f"bit{bit}", f"bit{bit}_bar", "vdd", "vdd", "sg13_lv_pmos", 4.0, 1)
                      + " $ pulls the nmos switch gates to vdd, settles in a few ns")
-        lines.append(f"CWB{bit} bit{bit} vss {TRIM_WIRE_FF:g}f $ wire, runs across both halves")
-        lines.append(f"CWBB{bit} bit{bit}_bar vss {TRIM_WIRE_FF:g}f $ wire, runs across both halves")
     lines.append("")
     for side in ("p", "n"):
         lines += half(sizes, side)

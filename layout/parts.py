@@ -45,7 +45,7 @@ METAL_ORDER = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.6
 STRAP_WIDTH = 0.3
-STRAP_PITCH = 0.7
+STRAP_PITCH = 2.0
 
 
 def snap(value):
@@ -59,8 +59,20 @@ def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
 
 
-def via(cell, name, x, y, columns=1, rows=1):
-    """Via array centred on (x, y), with landing pads on both metals."""
+def square(cell, layer, x, y, width, height=None):
+    """A cut of exact size at its snapped lower left corner."""
+    height = width if height is None else height
+    x, y = snap(x), snap(y)
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x, y), (round(x + width, 4), round(y + height, 4)), layer=number, datatype=datatype))
+
+
+def via(cell, name, x, y, columns=1, rows=1, tall=(0.19, 0.19)):
+    """Via array centred on (x, y), with landing pads on both metals.
+
+    The pads keep the end enclosure on all four sides; tall gives the least half height of the
+    lower and the upper pad, for the metals' least area where nothing else lands on them.
+    """
     below, above, size, space, _, _ = VIAS[name]
     pitch = size + space
     width = columns * size + (columns - 1) * space
@@ -69,12 +81,11 @@ def via(cell, name, x, y, columns=1, rows=1):
     y0 = snap(y - height / 2)
     for i in range(columns):
         for j in range(rows):
-            rect(cell, name, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+            square(cell, name, x0 + i * pitch, y0 + j * pitch, size)
     pad = 0.05
-    for metal in (below, above):
-        # landing pads keep the end enclosure on all four sides and the metals' least area
-        half_x = max(width / 2 + pad, 0.19)
-        half_y = max(height / 2 + pad, 0.19)
+    for metal, least in zip((below, above), tall):
+        half_x = width / 2 + pad
+        half_y = max(height / 2 + pad, least)
         rect(cell, metal, x - half_x, y - half_y, x + half_x, y + half_y)
 
 
@@ -83,7 +94,10 @@ def stack(cell, x, y, bottom, top, columns=1, rows=1):
     start = METAL_ORDER.index(bottom)
     end = METAL_ORDER.index(top)
     for index in range(start, end):
-        via(cell, "via%d" % (index + 1), x, y, columns, rows)
+        # the lowest pad lands on a track and keeps to its width
+        lower = (TRACK_WIDTH / 2 if bottom == "metal2" else 0.19) if index == start else 0.25
+        upper = 0.19 if index + 1 == end else 0.25
+        via(cell, "via%d" % (index + 1), x, y, columns, rows, (lower, upper))
 
 
 def label(cell, layer, text, x, y):
@@ -101,7 +115,7 @@ def pin(cell, layer, text, x0, y0, x1, y1):
 class Track:
     """A horizontal metal2 line that carries one net along a row."""
 
-    def __init__(self, net, y, x0, x1):
+    def __init__(self, net, y, x0=float("inf"), x1=float("-inf")):
         self.net = net
         self.y = snap(y)
         self.x0 = x0
@@ -113,11 +127,15 @@ class Track:
         self.x0 = min(self.x0, x - 0.3)
         self.x1 = max(self.x1, x + 0.3)
 
+    def reach(self, x):
+        self.x0 = min(self.x0, x - 0.3)
+        self.x1 = max(self.x1, x + 0.3)
+
     def draw(self, cell):
         half = TRACK_WIDTH / 2
         rect(cell, "metal2", self.x0, self.y - half, self.x1, self.y + half)
         for x in self.taps:
-            via(cell, "via1", x, self.y)
+            via(cell, "via1", x, self.y, tall=(0.19, TRACK_WIDTH / 2))
 
 
 class MosRow:
@@ -178,11 +196,11 @@ class MosRow:
         # contacts and strips
         count = max(1, int((width - 0.14 - 0.16) / 0.34 + 1e-9) + 1)
         span = (count - 1) * 0.34 + 0.16
-        c0 = y0 + (width - span) / 2
+        c0 = snap(y0 + (width - span) / 2)
         nets_below = []
         for cx, net in regions:
             for k in range(count):
-                rect(cell, "cont", cx - 0.08, c0 + k * 0.34, cx + 0.08, c0 + k * 0.34 + 0.16)
+                square(cell, "cont", cx - 0.08, c0 + k * 0.34, 0.16)
             if net not in nets_below:
                 nets_below.append(net)
 
@@ -190,7 +208,7 @@ class MosRow:
         self.tracks = []
         below = {}
         for index, net in enumerate(nets_below):
-            track = Track(net, y0 - 0.5 - index * TRACK_PITCH, x - 0.2, cursor + 0.2)
+            track = Track(net, y0 - 0.5 - index * TRACK_PITCH)
             below[net] = track
             self.tracks.append(track)
         for cx, net in regions:
@@ -215,7 +233,7 @@ class MosRow:
                 gate_nets.append(net)
         above = {}
         for index, net in enumerate(gate_nets):
-            track = Track(net, poly_top + 0.15 + index * TRACK_PITCH, x - 0.2, cursor + 0.2)
+            track = Track(net, poly_top + 0.15 + index * TRACK_PITCH)
             above[net] = track
             self.tracks.append(track)
         for g0, g1, net in groups:
@@ -225,9 +243,9 @@ class MosRow:
             rect(cell, "gatpoly", b0, poly_top, b1, poly_top + 0.30)
             contacts = max(1, int((b1 - b0 - 0.14 - 0.16) / 0.36 + 1e-9) + 1)
             span = (contacts - 1) * 0.36 + 0.16
-            cx0 = (b0 + b1) / 2 - span / 2
+            cx0 = snap((b0 + b1) / 2 - span / 2)
             for k in range(contacts):
-                rect(cell, "cont", cx0 + k * 0.36, poly_top + 0.07, cx0 + k * 0.36 + 0.16, poly_top + 0.23)
+                square(cell, "cont", cx0 + k * 0.36, poly_top + 0.07, 0.16)
             rect(cell, "metal1", b0, poly_top + 0.02, b1, poly_top + 0.28)
             track = above[net]
             if abs(track.y - (poly_top + 0.15)) < 1e-6:
@@ -260,11 +278,11 @@ def tap_strip(cell, kind, net, x0, x1, y0):
     rect(cell, "activ", x0, y0, x1, y0 + height)
     count = int((x1 - x0 - 0.14 - 0.16) / 0.36) + 1
     span = (count - 1) * 0.36 + 0.16
-    cx0 = (x0 + x1) / 2 - span / 2
+    cx0 = snap((x0 + x1) / 2 - span / 2)
     for k in range(count):
-        rect(cell, "cont", cx0 + k * 0.36, y0 + 0.22, cx0 + k * 0.36 + 0.16, y0 + 0.38)
+        square(cell, "cont", cx0 + k * 0.36, y0 + 0.22, 0.16)
     rect(cell, "metal1", x0 + 0.02, y0 + 0.15, x1 - 0.02, y0 + 0.45)
-    track = Track(net, y0 + 0.3, x0 - 0.2, x1 + 0.2)
+    track = Track(net, y0 + 0.3)
     spacing = 2.0
     steps = max(1, int((x1 - x0 - 0.6) / spacing))
     for k in range(steps + 1):
@@ -301,10 +319,10 @@ class ResistorRow:
         below = {}
         above = {}
         for index, net in enumerate(nets_below):
-            below[net] = Track(net, y - 1.2 - index * TRACK_PITCH, x - 0.2, self.x1 + 0.2)
+            below[net] = Track(net, y - 1.2 - index * TRACK_PITCH)
             self.tracks.append(below[net])
         for index, net in enumerate(nets_above):
-            above[net] = Track(net, y + length_max + 1.2 + index * TRACK_PITCH, x - 0.2, self.x1 + 0.2)
+            above[net] = Track(net, y + length_max + 1.2 + index * TRACK_PITCH)
             self.tracks.append(above[net])
         for rx, bottom, top, width, length in bodies:
             draw_rppd(cell, rx, y, width, length)
@@ -347,7 +365,7 @@ def draw_cmim(cell, x, y, side):
         for j in range(count):
             vx = x + offset + i * 1.26
             vy = y + offset + j * 1.26
-            rect(cell, "vmim", vx, vy, vx + 0.42, vy + 0.42)
+            square(cell, "vmim", vx, vy, 0.42)
     rect(cell, "topmetal1", x + offset - 0.42, y + offset - 0.42, x + offset + span + 0.42, y + offset + span + 0.42)
     return (x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
 
@@ -356,15 +374,15 @@ def topvia_array(cell, x0, y0, x1, y1):
     """TopVia1 array between metal5 and topmetal1 over a box, with both metals drawn."""
     rect(cell, "metal5", x0, y0, x1, y1)
     rect(cell, "topmetal1", x0, y0, x1, y1)
-    columns = int((x1 - x0 - 0.84) / 0.84) + 1
-    rows = int((y1 - y0 - 0.84) / 0.84) + 1
+    columns = int((x1 - x0 - 1.26) / 0.84 + 1e-9) + 1
+    rows = int((y1 - y0 - 1.26) / 0.84 + 1e-9) + 1
     width = columns * 0.42 + (columns - 1) * 0.42
     height = rows * 0.42 + (rows - 1) * 0.42
-    vx0 = (x0 + x1) / 2 - width / 2
-    vy0 = (y0 + y1) / 2 - height / 2
+    vx0 = snap((x0 + x1) / 2 - width / 2)
+    vy0 = snap((y0 + y1) / 2 - height / 2)
     for i in range(columns):
         for j in range(rows):
-            rect(cell, "topvia1", vx0 + i * 0.84, vy0 + j * 0.84, vx0 + i * 0.84 + 0.42, vy0 + j * 0.84 + 0.42)
+            square(cell, "topvia1", vx0 + i * 0.84, vy0 + j * 0.84, 0.42)
 
 
 class Router:
@@ -375,12 +393,30 @@ class Router:
         self.tracks = []
         self.straps = {}
         self.extra = {}
+        self.local = set()
 
     def add(self, row):
         self.tracks.extend(row.tracks)
 
     def strap(self, net, x):
         self.straps[net] = snap(x)
+
+    def spread(self, nets, pitch, least=None):
+        """Places each net's strap near the middle of its taps, at least pitch apart.
+
+        least: net -> smallest x, for straps that must clear something drawn above the rows.
+        """
+        least = least or {}
+        wanted = []
+        for net in nets:
+            xs = [x for track in self.tracks if track.net == net for x in track.taps]
+            middle = sum(xs) / len(xs) if xs else 0.0
+            wanted.append((max(middle, least.get(net, middle)), net))
+        wanted.sort()
+        x = float("-inf")
+        for middle, net in wanted:
+            x = max(middle, x + pitch)
+            self.strap(net, x)
 
     def reach(self, net, y):
         """Extends a net's strap to y (for a landing made elsewhere)."""
@@ -390,12 +426,15 @@ class Router:
         spans = {}
         for track in self.tracks:
             if track.net not in self.straps:
+                if track.net in self.local:
+                    track.draw(self.cell)
+                    continue
                 raise KeyError("no strap for net %s" % track.net)
             x = self.straps[track.net]
             track.x0 = min(track.x0, x - 0.3)
             track.x1 = max(track.x1, x + 0.3)
             track.draw(self.cell)
-            via(self.cell, "via2", x, track.y)
+            via(self.cell, "via2", x, track.y, tall=(TRACK_WIDTH / 2, 0.19))
             spans.setdefault(track.net, []).append(track.y)
         for net, ys in self.extra.items():
             spans.setdefault(net, []).extend(ys)
