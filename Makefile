@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CONFIG := signoff/homodyne_pipe.toml
 
-.PHONY: setup test tables trim-bank layout signoff ci review-runs
+.PHONY: setup test tables trim-bank layout rules signoff ci review-runs
 
 setup:
 	/usr/bin/python3 -m venv $(VENV)
@@ -19,6 +19,10 @@ trim-bank:
 
 layout:
 	$(PYTHON) layout/draw_core.py
+
+# LU.b and the wide-metal spacing rules, measured by the project's own script
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/biquad.gds build/gds/summing_mirror.gds build/gds/trim_bank.gds
 
 signoff:
 	signoff run $(CONFIG)

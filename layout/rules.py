@@ -1,0 +1,140 @@
+"""Measures two of the kit's rules on a drawn cell: LU.b and the wide-metal spacing rules.
+
+Prints "name = number" lines and exits non-zero when a rule is broken or the layout can't be read.
+"""
+
+import argparse
+import sys
+
+import gdstk
+
+ACTIV = (1, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+
+LATCHUP_UM = 20.0
+
+# layer: (width above which a line is wide, parallel run above which the rule applies, space)
+WIDE_RULES = {
+    "metal1": ((8, 0), [(0.3, 1.0, 0.22), (10.0, 10.0, 0.6)]),
+    "metal2": ((10, 0), [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)]),
+    "metal3": ((30, 0), [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)]),
+    "metal4": ((50, 0), [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)]),
+    "metal5": ((67, 0), [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)]),
+    "topmetal2": ((134, 0), [(5.0, 50.0, 5.0)]),
+}
+
+TOLERANCE = 1e-4
+
+
+def layer(polygons, key):
+    return [p for p in polygons if (p.layer, p.datatype) == key]
+
+
+def merge(polygons):
+    if not polygons:
+        return []
+    return gdstk.boolean(polygons, [], "or", precision=1e-4)
+
+
+def latchup(polygons):
+    """N+ areas outside a well that lie more than 20 um from a contacted pSD tie outside a well."""
+    activ = merge(layer(polygons, ACTIV))
+    psd = merge(layer(polygons, PSD))
+    nwell = merge(layer(polygons, NWELL))
+    contacts = merge(layer(polygons, CONT))
+    outside = gdstk.boolean(activ, nwell, "not", precision=1e-4) if nwell else activ
+    n_plus = gdstk.boolean(outside, psd, "not", precision=1e-4) if psd else outside
+    ties = gdstk.boolean(outside, psd, "and", precision=1e-4) if psd else []
+    ties = [tie for tie in ties if gdstk.boolean([tie], contacts, "and", precision=1e-4)]
+    if not n_plus:
+        return [], 0
+    if not ties:
+        return n_plus, len(n_plus)
+    reach = gdstk.offset(ties, LATCHUP_UM, join="round", tolerance=0.01, precision=1e-4)
+    far = gdstk.boolean(n_plus, reach, "not", precision=1e-4)
+    far = [p for p in far if p.area() > TOLERANCE]
+    return far, len(n_plus)
+
+
+def wide_parts(merged, width):
+    """Parts of the merged metal wider than width, by opening with half of it."""
+    shrunk = gdstk.offset(merged, -(width / 2 + TOLERANCE), precision=1e-4)
+    if not shrunk:
+        return []
+    return gdstk.offset(shrunk, width / 2 + TOLERANCE, precision=1e-4)
+
+
+def wide_spacing(polygons, key, rules):
+    """Places where another line comes closer to a wide line than its space, over a run longer than the rule's."""
+    merged = merge(layer(polygons, key))
+    found = []
+    for index, shape in enumerate(merged):
+        others = merged[:index] + merged[index + 1:]
+        if not others:
+            continue
+        for width, run, space in rules:
+            wide = wide_parts([shape], width)
+            if not wide:
+                continue
+            halo = gdstk.offset(wide, space - TOLERANCE, join="miter", precision=1e-4)
+            near = gdstk.boolean(halo, others, "and", precision=1e-4)
+            for piece in near:
+                (x0, y0), (x1, y1) = piece.bounding_box()
+                if max(x1 - x0, y1 - y0) > run + TOLERANCE:
+                    found.append((width, run, space, (round(x0, 3), round(y0, 3))))
+    return found
+
+
+def measure(path):
+    library = gdstk.read_gds(path)
+    tops = library.top_level()
+    if len(tops) != 1:
+        raise ValueError("%s has %d top cells" % (path, len(tops)))
+    polygons = tops[0].get_polygons()
+    if not polygons:
+        raise ValueError("%s holds no shapes" % path)
+
+    results = {}
+    far, areas = latchup(polygons)
+    results["lu_b_areas"] = areas
+    results["lu_b_violations"] = len(far)
+    details = ["LU.b: N+ area beyond 20 um of a tie near (%.3f, %.3f)" % tuple(p.points[0]) for p in far]
+
+    total = 0
+    for name, (key, rules) in WIDE_RULES.items():
+        found = wide_spacing(polygons, key, rules)
+        total += len(found)
+        for width, run, space, where in found:
+            details.append("%s: space under %g um beside a line wider than %g um over %g um, near %s"
+                           % (name, space, width, run, where))
+    results["wide_spacing_violations"] = total
+    return results, details
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", nargs="+")
+    args = parser.parse_args()
+    status = 0
+    totals = {}
+    for path in args.gds:
+        try:
+            results, details = measure(path)
+        except Exception as error:
+            print("error: %s: %s" % (path, error), file=sys.stderr)
+            return 1
+        for line in details:
+            print("%s: %s" % (path, line))
+        for key, value in results.items():
+            totals[key] = totals.get(key, 0) + value
+        if results["lu_b_violations"] or results["wide_spacing_violations"]:
+            status = 1
+    for key, value in totals.items():
+        print("%s = %d" % (key, value))
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+import pathlib
+import sys
+
+import gdstk
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
+
+import rules  # noqa: E402
+
+
+def write(tmp_path, shapes, name="cell"):
+    cell = gdstk.Cell(name)
+    for (layer, datatype), (x0, y0, x1, y1) in shapes:
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+    library = gdstk.Library()
+    library.add(cell)
+    path = tmp_path / (name + ".gds")
+    library.write_gds(str(path))
+    return str(path)
+
+
+def tie(x, y):
+    return [
+        (rules.ACTIV, (x, y, x + 1, y + 1)),
+        (rules.PSD, (x - 0.1, y - 0.1, x + 1.1, y + 1.1)),
+        (rules.CONT, (x + 0.4, y + 0.4, x + 0.56, y + 0.56)),
+    ]
+
+
+def n_plus(x, y):
+    return [(rules.ACTIV, (x, y, x + 2, y + 1))]
+
+
+def test_latchup_near_tie_passes(tmp_path):
+    path = write(tmp_path, tie(0, 0) + n_plus(15, 0))
+    results, _ = rules.measure(path)
+    assert results["lu_b_violations"] == 0
+
+
+def test_latchup_far_from_tie_fails(tmp_path):
+    # the far end of the area sits 21 um from the tie
+    path = write(tmp_path, tie(0, 0) + n_plus(20, 0))
+    results, details = rules.measure(path)
+    assert results["lu_b_violations"] == 1
+    assert details and "LU.b" in details[0]
+
+
+def test_latchup_counts_only_contacted_ties(tmp_path):
+    shapes = [(rules.ACTIV, (0, 0, 1, 1)), (rules.PSD, (-0.1, -0.1, 1.1, 1.1))] + n_plus(5, 0)
+    results, _ = rules.measure(write(tmp_path, shapes))
+    assert results["lu_b_violations"] == 1
+
+
+def test_latchup_ignores_areas_in_a_well(tmp_path):
+    shapes = tie(0, 0) + n_plus(40, 0) + [(rules.NWELL, (39, -1, 43, 2))]
+    results, _ = rules.measure(write(tmp_path, shapes))
+    assert results["lu_b_violations"] == 0
+
+
+def lines(layer, wide, space, run, narrow=0.2):
+    return [
+        (layer, (0, 0, run, wide)),
+        (layer, (0, wide + space, run, wide + space + narrow)),
+    ]
+
+
+@pytest.mark.parametrize("layer, wide, space, violations", [
+    ((8, 0), 0.5, 0.20, 1),
+    ((8, 0), 0.5, 0.23, 0),
+    ((8, 0), 0.25, 0.20, 0),
+    ((10, 0), 0.5, 0.23, 1),
+    ((10, 0), 0.5, 0.25, 0),
+    ((67, 0), 12.0, 0.5, 1),
+    ((67, 0), 12.0, 0.65, 0),
+])
+def test_wide_spacing(tmp_path, layer, wide, space, violations):
+    path = write(tmp_path, lines(layer, wide, space, run=20.0))
+    results, _ = rules.measure(path)
+    assert results["wide_spacing_violations"] == violations
+
+
+def test_wide_spacing_needs_the_run(tmp_path):
+    path = write(tmp_path, lines((8, 0), 0.5, 0.20, run=0.8))
+    results, _ = rules.measure(path)
+    assert results["wide_spacing_violations"] == 0
+
+
+def test_topmetal2_long_wide_lines(tmp_path):
+    near = write(tmp_path, lines((134, 0), 6.0, 4.0, run=60.0, narrow=2.0), "near")
+    short = write(tmp_path, lines((134, 0), 6.0, 4.0, run=40.0, narrow=2.0), "short")
+    assert rules.measure(near)[0]["wide_spacing_violations"] == 1
+    assert rules.measure(short)[0]["wide_spacing_violations"] == 0
+
+
+def test_missing_layout_fails(tmp_path, capsys):
+    sys.argv = ["rules.py", str(tmp_path / "absent.gds")]
+    assert rules.main() == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x00\x03not a stream")
+    sys.argv = ["rules.py", str(path)]
+    assert rules.main() == 1
+
+
+def test_empty_layout_fails(tmp_path):
+    path = write(tmp_path, [])
+    with pytest.raises(ValueError):
+        rules.measure(path)
