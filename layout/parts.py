@@ -258,13 +258,13 @@ class MosRow:
         # body tie beside the row
         if self.kind == "nmos":
             tap_y0 = bottom - 0.5 - 0.6
-            self.tracks.append(tap_strip(cell, "ptap", self.tap_net, x, cursor, tap_y0))
+            self.tracks.append(tap_strip(cell, self.tap_net, x, cursor, tap_y0))
             self.y0 = tap_y0 - 0.3
             self.y1 = top
             rect(cell, "psd", x - 0.03, tap_y0 - 0.03, cursor + 0.03, tap_y0 + 0.6 + 0.03)
         else:
             tap_y0 = top + 0.5
-            self.tracks.append(tap_strip(cell, "ntap", self.tap_net, x, cursor, tap_y0))
+            self.tracks.append(tap_strip(cell, self.tap_net, x, cursor, tap_y0))
             rect(cell, "psd", x - 0.18, y0 - 0.3, cursor + 0.18, poly_top + 0.42)
             rect(cell, "nwell", x - 0.31 - 0.1, bottom - 0.1, cursor + 0.41, tap_y0 + 0.6 + 0.34)
             self.y0 = bottom - 0.1
@@ -272,7 +272,7 @@ class MosRow:
         return self
 
 
-def tap_strip(cell, kind, net, x0, x1, y0):
+def tap_strip(cell, net, x0, x1, y0):
     """A contacted diffusion strip 0.6 um high under a metal2 line of its net."""
     height = 0.6
     rect(cell, "activ", x0, y0, x1, y0 + height)
