@@ -52,3 +52,13 @@ THD at slow, -40 C
 ------------------
 
 THD is -33.6 dBc at 1 MHz and -34.0 dBc at 3.5 MHz at slow, -40 C, against -40 dBc. It is HD3 of the biquad, where m1 carries the 40 uA tone at 64 uA (m 0.62). Open: more m1 current at the lowest-current corner within the 1.1 mA supply, or degeneration that fits the headroom.
+
+hp impedance above 200 ohm on the first drawn summing mirror
+------------------------------------------------------------
+
+The first drawn summing mirror collected every net on a strap in a channel beside the rows, 0.7 um apart. Each track then ran the whole row width to the channel, and the mirror node carried about 80 fF of wiring (5 fF estimated), much of it to the other half's mirror node. The extracted hp impedance rose to 167 to 298 ohm, against 109 to 173 ohm on the schematic, and the p half read up to 44 ohm worse than the n half. The fix places each strap over the rows near the middle of its own connections, 2 um apart, with the p and the n half's straps on either side of the shared ones. The drawn mirror now gives 105 to 182 ohm.
+
+Trim bank halves 1.2 to 1.6% apart
+----------------------------------
+
+The first trim bank ran its buses in port order (``in_p in_n hp_p hp_n``), so in_n ran beside hp_p over the whole block and its coupling added to the p half's C1. The halves of the extracted bank differed by 1.2 to 1.6%. The buses of each half now lie together and the lower channel takes them in reverse, which brings the difference to 0.05%.

@@ -2,7 +2,7 @@
 
 homodyne-pipe is a third-order inverse-Chebyshev channel filter for one path (I or Q) of a zero-IF receiver on IHP SG13G2. It works in current mode: the mixer's current enters a current biquad (the pipe filter), the high-pass current of the biquad's input capacitor is scaled and summed with its low-pass current to place a pair of transmission zeros at 13.1 MHz, and a degenerated PMOS mirror adds the third, real pole. The passband is flat to a 5 MHz corner and the stopband rejects at least 25 dB from 13 MHz up. It runs from 1.08 V to 1.32 V over -40 C to 125 C.
 
-The filter is pseudo-differential. Two matched halves (p and n) share the bias and the 3-bit trim code, and the output is (i_p - i_n)/2. The circuit is a first cut: every block is transistors of the kit (sg13_lv MOS, rppd, cap_cmim), simulated as schematics with junction areas and estimated wire loads. Nothing is drawn yet.
+The filter is pseudo-differential. Two matched halves (p and n) share the bias and the 3-bit trim code, and the output is (i_p - i_n)/2. The circuit is a first cut: every block is transistors of the kit (sg13_lv MOS, rppd, cap_cmim) with junction areas. The biquad, the summing mirror and the trim bank are drawn by a gdstk script and simulated as their extracted netlists (doc/layout.rst). The pole mirror and the bias stay schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -38,7 +38,7 @@ circuit/homodyne_pipe.spice joins the five cells. The testbenches include it, an
 
 ## Results
 
-The figures below come from `signoff run signoff/homodyne_pipe.toml` on the schematic (no layout exists yet). The corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -40 C) and fast (ff, bcs passives, 1.32 V, 125 C), and the ac and start-up rows also run at -40 C and 125 C at each corner. The trim codes are 3, 0 and 7, chosen by hand from ac runs at 27 C.
+The figures below come from `signoff run signoff/homodyne_pipe.toml` on the schematic, before any cell was drawn. The corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -40 C) and fast (ff, bcs passives, 1.32 V, 125 C), and the ac and start-up rows also run at -40 C and 125 C at each corner. The trim codes are 3, 0 and 7, chosen by hand from ac runs at 27 C.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -55,7 +55,18 @@ The figures below come from `signoff run signoff/homodyne_pipe.toml` on the sche
 | bias start-up after a 10 us ramp, us | 5 | 0.43 | 2.58 | 0 | met |
 | IM3 at 2 MHz (stretch), dBc | -45 | -44.7 | -31.2 | -63.3 | missed |
 
-Rows of the project's own, from the same run:
+With the three drawn cells extracted, the ac rows were run again at every corner and temperature, and thd at each corner. The other rows have not been run since the cells were drawn.
+
+| Row, drawn cells extracted | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| -3 dB frequency, MHz | 4.6 to 5.4 | 4.76 to 4.93 | 4.70 to 4.82 | 4.21 to 5.02 | missed at fast, 125 C |
+| passband deviation, dB | 1.0 | 0.16 to 0.78 | 0.18 to 0.78 | 0.21 to 1.77 | missed at fast, 125 C |
+| rejection 13 to 100 MHz, dB | 25 | 31.8 to 32.5 | 30.6 to 31.6 | 31.9 to 33.3 | met |
+| THD at 1 MHz, 40 uA, dBc | -40 | -46.1 | -33.4 | -49.0 | missed at slow |
+
+The wiring of the drawn cells lowers the -3 dB frequency by about 2%. The architecture centres the trim range with these parasitics in place, which has not been done yet.
+
+Rows of the project's own, from the schematic run:
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -63,30 +74,31 @@ Rows of the project's own, from the same run:
 | largest hp impedance to 30 MHz, ohm | 200 | 136 | 173 | 109 |
 | THD at 3.5 MHz, 40 uA, dBc | -40 | -45.0 | -34.0 | -58.7 |
 
-Every row not met stands in signoff/pending with its figure and cause, together with the parts not built yet (the model, the trim register and its flow, the trim search, the layout and the remaining faults). doc/design_review.rst holds the review of the plan and the runs made for it, and doc/failures.rst the design failures met so far.
+Every row not met stands in signoff/pending with its figure and cause, together with the parts not built yet (the model, the trim register and its flow, the trim search and the remaining faults). doc/design_review.rst holds the review of the plan and the runs made for it, and doc/failures.rst the design failures met so far.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It runs every bench of signoff/homodyne_pipe.toml at the specification's corners, holds each figure to the locked limits in signoff/homodyne_pipe.limits.toml and plants the faults listed there. Only a run whose last line reads SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN today, because the rows in signoff/pending are still open.
+The project needs `signoff`, the sign-off command installed on the machine. It runs every bench of signoff/homodyne_pipe.toml at the specification's corners, holds each figure to the locked limits in signoff/homodyne_pipe.limits.toml and plants the faults listed there. Each drawn cell has a configuration of its own (signoff/biquad.toml, signoff/summing_mirror.toml, signoff/trim_bank.toml) for its DRC, LVS, extraction and one row on the cell alone. Only a run whose last line reads SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN today, because the rows in signoff/pending are still open.
 
 ## Running
 
 On a fresh machine with the PDK, ngspice and signoff installed:
 
 ```
-make setup   # Python environment in build/venv with numpy and pytest
-make ci      # the tests, then signoff run on each configuration in signoff/
+make setup   # Python environment in build/venv with numpy, pytest and gdstk
+make ci      # the tests, the drawn cells and their rule script, then signoff run on each configuration in signoff/
 ```
 
-`make test` runs the measurement tests alone, and `signoff sim signoff/homodyne_pipe.toml BENCH --corner tt` runs one bench at one corner. `make review-runs` repeats the runs recorded in doc/design_review.rst.
+`make layout` writes the drawn cells to build/gds/, `make rules` measures LU.b and the wide-metal spacing rules on them, `make test` runs the tests alone, and `signoff sim signoff/homodyne_pipe.toml BENCH --corner tt` runs one bench at one corner. `make review-runs` repeats the runs recorded in doc/design_review.rst.
 
 | Folder | Contents |
 |---|---|
 | circuit/ | the five cells and the top level |
 | benches/ | ngspice decks, their post scripts and the command benches (mismatch, loop) |
 | measure/ | raw-file reader, -3 dB frequency, passband deviation, least rejection, tone amplitudes and THD |
-| tests/ | pytest tests of measure/, test inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | pytest tests of measure/ and the rule script, test inputs in tests/cases/, planted faults in tests/faults/ |
 | design/ | gm/ID sweep and tables (generated by design/gmid.py), junction areas, the trim bank generator |
+| layout/ | the gdstk script of the drawn cells and the rule script |
 | trim/ | stored trim codes for each corner |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and layout |
