@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 class Floor:
-    """Rows stacked upwards from y = 0, with the strap channel on their right."""
+    """Rows stacked upwards from y = 0, and the straps that join them."""
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
@@ -131,8 +131,6 @@ def cap_column(floor, devices, names, x, gap=4.0):
 def wire_caps(floor, caps):
     router = floor.router
     for name, top, bottom, box, side, y in caps:
-        x_right = box[2]
-
         # bottom plate on metal5 to its strap
         strap = router.straps[bottom]
         band = (y + 0.5, y + 2.5)
@@ -214,7 +212,7 @@ def summing_mirror():
 QUAD_ORDER = "abcdbdaccdab"
 
 
-def quad(devices, names):
+def quad(names):
     """Three two-finger units of each of four devices, in QUAD_ORDER."""
     order = []
     for letter in QUAD_ORDER:
@@ -227,7 +225,7 @@ def biquad():
     floor = Floor("biquad")
 
     # m1 and m2 of both halves in one group
-    order = [(None, "vss")] + quad(devices, ["xm1p", "xm2p", "xm1n", "xm2n"]) + [(None, "vss")]
+    order = [(None, "vss")] + quad(["xm1p", "xm2p", "xm1n", "xm2n"]) + [(None, "vss")]
     floor.add(mos_row(devices, "nmos", order, "vss"))
 
     order = [(None, "vss"), ("xm3p", 6), ("xm3n", 6), (None, "vss")]
@@ -239,7 +237,7 @@ def biquad():
     floor.add(resistor_row(devices, ["xr4p", "xr4n"], {"xr4p": 4, "xr4n": 4}))
 
     # pmos sources of both halves in the same group form
-    order = [(None, "vdd")] + quad(devices, ["xmpip", "xmpgp", "xmpin", "xmpgn"]) + [(None, "vdd")]
+    order = [(None, "vdd")] + quad(["xmpip", "xmpgp", "xmpin", "xmpgn"]) + [(None, "vdd")]
     floor.add(mos_row(devices, "pmos", order, "vdd"), gap=3.0)
 
     nets = ["vss", "vdd", "vbp", "vcg", "in_p", "in_n", "gate_p", "gate_n", "lp_p", "lp_n",
@@ -278,7 +276,6 @@ class CapBlock:
     def fill(self):
         devices = self.devices
         name = self.capacitor
-        upper = name.upper()
         units = {"p": [], "n": []}
         for half in "pn":
             for index in range(1, 8):
@@ -320,7 +317,6 @@ class CapBlock:
 
     def draw(self, floor, x0):
         cell = floor.cell
-        devices = self.devices
         tallest = max(p.side for p in self.upper + self.lower)
 
         # plates

@@ -1,5 +1,3 @@
-import math
-
 import gdstk
 
 GRID = 0.005
@@ -445,50 +443,3 @@ class Router:
             y1 = max(ys) + 0.3
             rect(self.cell, "metal3", x - STRAP_WIDTH / 2, y0, x + STRAP_WIDTH / 2, y1)
             self.spans[net] = (y0, y1)
-
-
-def units(device_order):
-    """Fingers of a row from a unit order: each unit is two fingers around its own drain.
-
-    device_order: list of (gate, source, drain).
-    """
-    fingers = []
-    for gate, source, drain in device_order:
-        fingers.append((gate, source, drain))
-        fingers.append((gate, drain, source))
-    return fingers
-
-
-def centroid_order(counts):
-    """An order of units whose centroids lie near the middle for every device.
-
-    counts: dict name -> units. Greedy fill from both ends inwards, taking the device
-    whose running centroid is furthest from the middle.
-    """
-    total = sum(counts.values())
-    slots = [None] * total
-    left, right = 0, total - 1
-    remaining = dict(counts)
-    names = sorted(counts)
-    turn = 0
-    while left <= right:
-        # pairs from the ends keep the centroid in the middle
-        pairable = [n for n in names if remaining[n] >= 2]
-        if pairable and left < right:
-            name = pairable[turn % len(pairable)]
-            slots[left] = name
-            slots[right] = name
-            remaining[name] -= 2
-            left += 1
-            right -= 1
-        else:
-            singles = [n for n in names if remaining[n] > 0]
-            name = singles[turn % len(singles)]
-            slots[left if turn % 2 == 0 else right] = name
-            if turn % 2 == 0:
-                left += 1
-            else:
-                right -= 1
-            remaining[name] -= 1
-        turn += 1
-    return slots
