@@ -158,9 +158,15 @@ def channel(floor, nets, gap=2.0):
 def finish(floor, devices):
     floor.router.draw()
     devices.check()
+    spare = max(floor.router.straps.values()) + parts.STRAP_PITCH
     for net in devices.ports:
         if net not in floor.router.spans:
-            raise KeyError("port %s has no strap" % net)
+            # a port that no device reaches still gets its pin, so that LVS and the
+            # simulations see the schematic as it stands
+            parts.rect(floor.cell, "metal3", spare - 0.15, 0.0, spare + 0.15, 1.0)
+            floor.router.straps[net] = spare
+            floor.router.spans[net] = (0.0, 1.0)
+            spare += parts.STRAP_PITCH
         x = floor.router.straps[net]
         y0, y1 = floor.router.spans[net]
         middle = (y0 + y1) / 2
