@@ -30,7 +30,7 @@ signoff:
 ci:
 	.ci/run
 
-# runs recorded in doc/design_review.rst, outside CI
+# runs recorded in doc/design_review.rst, outside CI; the operating bench probes devices by name, so it runs on the schematic
 review-runs:
 	signoff sim $(CONFIG) thd --corner tt,slow
-	signoff sim $(CONFIG) operating --corner tt,slow,fast --at temp=-40,27,125
+	signoff sim $(CONFIG) operating --corner tt,slow,fast --at temp=-40,27,125 --schematic

@@ -3,8 +3,8 @@
 
 Each loop is opened inside its subcircuit at the gate of the device that it drives: the gate
 is moved to a new net, a voltage source joins it back to its driver and a current source
-injects at the driver's side. The loop is found by connectivity (drain and gate nets), so it
-serves the schematic and an extracted netlist with the same net names.
+injects at the driver's side. The loop is found by connectivity (gate net, and the drain net on
+either diffusion), so it serves the schematic and an extracted netlist with the same net names.
 """
 
 import re
@@ -42,7 +42,8 @@ def open_loop(cells, subckt, driver, drain, voltage, current):
     for index, line in enumerate(lines):
         fields = line.split()
         if len(fields) > 5 and fields[0].lower().startswith("x") and "mos" in line.lower():
-            if fields[1] == drain and fields[2] == driver:
+            # an extracted finger may list its drain in the source's place
+            if fields[2] == driver and drain in (fields[1], fields[3]):
                 fields[2] = f"{driver}_break"
                 lines[index] = " ".join(fields)
                 moved += 1

@@ -56,6 +56,8 @@ trim_bank       437,277  C1, C2 or C3 difference of the halves at the code   1% 
 
 The biquad's gain row misses by the same amount on the schematic (within 0.003 dB at every run), so the miss is the open drift of m2's output conductance and not the layout. The schematic gives 109 to 173 ohm for the hp impedance.
 
+With the three cells extracted, the loop bench gives the biquad loop 48.5 to 61.5 degrees of phase margin, as on the schematic. The tap loop of the summing mirror keeps only 1.98 to 2.66 dB of gain margin near 1 GHz (4.4 to 5.0 dB on the schematic), which is listed as open.
+
 ``layout/rules.py`` measures two of the kit's rules on every drawn cell (``make rules``, run by CI before sign-off): LU.b, every part of an N+ area outside a well within 20 um of a contacted pSD tie, and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. Its wide-line check takes the longest side of each close region as the parallel run, and notches within one shape are left to the kit's deck.
 
 The layout fault ``tie_without_psd`` removes the pSD implant of the NMOS rows' ties. It must fail LVS of the trim bank and the LU.b measurement.
