@@ -10,7 +10,7 @@ Construction
 
 Transistors stand in rows of equal fingers. Neighbouring fingers share a diffusion where their facing nets agree, and a row is broken elsewhere. Source and drain strips run down on Metal1 to one Metal2 track a net below the row, and the gates are strapped on poly above it to the gate tracks. An NMOS row has a contacted pSD substrate tie along its lower edge, and a PMOS row an N-well tie along its upper edge. rppd resistors stand side by side in rows of their own, split into equal series segments where they are long.
 
-Each net then has one vertical Metal3 strap that collects all its tracks. In the biquad and the summing mirror each strap is placed near the middle of its own connections, over the rows, 2 um from the next. Capacitor plates reach their straps through a Metal5 tab for the bottom plate and a TopMetal1 tab for the top plate. Every port is labelled on its strap.
+Each net then has one vertical Metal3 strap that collects all its tracks. In the biquad and the summing mirror each strap is placed near the middle of its own connections, over the rows, 2 um from the next. The trim bank's straps stand in a channel beside its blocks. Capacitor plates reach their straps through a Metal5 tab for the bottom plate and a TopMetal1 tab for the top plate. Every port is labelled on its strap.
 
 Biquad
 ------
@@ -42,7 +42,7 @@ Dummy plates, with both plates on vss, stand at both ends of every unit row. The
 Checks
 ------
 
-Each drawn cell has its own configuration of kind analog (``signoff/CELL.toml``) with the specification's three corners. It runs the kit's DRC deck, LVS, extraction and one row on the cell alone. The filter's own configuration lists the three layouts, so its rows simulate their extracted netlists.
+Each drawn cell has its own configuration of kind analog (``signoff/CELL.toml``) with the specification's three corners. It runs the kit's DRC deck, LVS, extraction and one row on the cell alone. The filter's own configuration lists the three layouts, so its rows simulate their extracted netlists. The extraction gives every finger a device of its own (380 MOS in the three cells against 80 in their schematics), and one run of the tran bench at tt took 172 s against 43 s on the schematic.
 
 DRC is clean and LVS matches on all three cells. The rows on the cells alone, on their extracted netlists at the three corners (and at -40, 27 and 125 C where the row says so), gave:
 
