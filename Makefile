@@ -2,11 +2,11 @@ VENV := build/venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CONFIG := signoff/homodyne_pipe.toml
 
-.PHONY: setup test tables trim-bank trim signoff ci review-runs crossings
+.PHONY: setup test tables trim-bank trim layout rules signoff ci review-runs crossings
 
 setup:
 	/usr/bin/python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -20,16 +20,23 @@ trim-bank:
 trim:
 	$(PYTHON) trim/store.py
 
+layout:
+	$(PYTHON) layout/draw_core.py
+
+# LU.b and the wide-metal spacing rules, measured by the project's own script
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/biquad.gds build/gds/summing_mirror.gds build/gds/trim_bank.gds
+
 signoff:
 	signoff run $(CONFIG)
 
 ci:
 	.ci/run
 
-# runs recorded in doc/design_review.rst, outside CI
+# runs recorded in doc/design_review.rst, outside CI; the operating bench probes devices by name, so it runs on the schematic
 review-runs:
 	signoff sim $(CONFIG) thd --corner tt,slow
-	signoff sim $(CONFIG) operating --corner tt,slow,fast --at temp=-40,27,125
+	signoff sim $(CONFIG) operating --corner tt,slow,fast --at temp=-40,27,125 --schematic
 
 # searched code and short benches at the crossings of the ranges, outside CI
 crossings:

@@ -12,11 +12,6 @@ XMfollower_sink_p follow_p vbn vss vss sg13_lv_nmos w=7u l=2u ng=2 as=2.38p ad=1
 XRshift_p follow_p shift_p vss rppd w=0.5u l=38.5u $ 20 kohm, up to 0.3 v of extra shift at 15 ua of lift
 XCbypass_p follow_p shift_p cap_cmim w=81.6u l=81.6u $ 10 pf, carries the signal past the shift resistor and shorts its noise above 0.8 mhz
 XMlift_p shift_p vlift vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ lift current of the level servo
-Cwire_in_p in_p vss 40f $ estimated wire load, input node
-Cwire_gate_p gate_p vss 20f $ estimated wire load, gate node
-Cwire_follow_p follow_p vss 10f $ estimated wire load, follower output
-Cwire_shift_p shift_p vss 20f $ estimated wire load, gates of m1 and m2
-Cwire_lp_p lp_p vss 20f $ estimated wire load, low-pass output
 
 * n half
 XM1_n in_n shift_n vss vss sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ 190 ua at gm/id 11, l 2u and 192 um2 for the m2 ratio and a low vdsat hot
@@ -29,10 +24,5 @@ XMfollower_sink_n follow_n vbn vss vss sg13_lv_nmos w=7u l=2u ng=2 as=2.38p ad=1
 XRshift_n follow_n shift_n vss rppd w=0.5u l=38.5u $ 20 kohm, up to 0.3 v of extra shift at 15 ua of lift
 XCbypass_n follow_n shift_n cap_cmim w=81.6u l=81.6u $ 10 pf, carries the signal past the shift resistor and shorts its noise above 0.8 mhz
 XMlift_n shift_n vlift vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ lift current of the level servo
-Cwire_in_n in_n vss 40f $ estimated wire load, input node
-Cwire_gate_n gate_n vss 20f $ estimated wire load, gate node
-Cwire_follow_n follow_n vss 10f $ estimated wire load, follower output
-Cwire_shift_n shift_n vss 20f $ estimated wire load, gates of m1 and m2
-Cwire_lp_n lp_n vss 20f $ estimated wire load, low-pass output
 
 .ends biquad

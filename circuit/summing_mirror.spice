@@ -14,8 +14,6 @@ XMdrain_p drain_p drain_p hp_p vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.
 XMloop_p mirror_p loop_gate hp_p vss sg13_lv_nmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ weak inversion at 21 ua for loop gain and a low vdsat when hot
 XMpullup_p mirror_p pref vdd vdd sg13_lv_pmos w=9.6u l=0.5u ng=4 as=2.544p ad=1.824p ps=16.52u pd=11.12u $ 4 units on pref, twice the reference current
 XMsink_p hp_p sink_gate vss vss sg13_lv_nmos w=168u l=2u ng=14 as=35.52p ad=31.92p ps=197.9u pd=173.3u $ 14 sink units, 83 ua; low density so that vdsat stays below 0.19 v at 125 c
-Cwire_mirror_p mirror_p vss 5f $ gates of the pair, drains of loop and pull-up
-Cwire_drain_p drain_p vss 2f $ short link to the drain diode
 
 * negative half
 XMinput_n drain_n mirror_n vdd vdd sg13_lv_pmos w=31.2u l=0.5u ng=13 as=6.288p ad=6.288p ps=38.84u pd=38.84u $ 13 units of 2.4u, low vsg for the stack at slow, 125 c; l 0.5u keeps the gate load within the hp impedance target
@@ -24,8 +22,6 @@ XMdrain_n drain_n drain_n hp_n vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.
 XMloop_n mirror_n loop_gate hp_n vss sg13_lv_nmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ weak inversion at 21 ua for loop gain and a low vdsat when hot
 XMpullup_n mirror_n pref vdd vdd sg13_lv_pmos w=9.6u l=0.5u ng=4 as=2.544p ad=1.824p ps=16.52u pd=11.12u $ 4 units on pref, twice the reference current
 XMsink_n hp_n sink_gate vss vss sg13_lv_nmos w=168u l=2u ng=14 as=35.52p ad=31.92p ps=197.9u pd=173.3u $ 14 sink units, 83 ua; low density so that vdsat stays below 0.19 v at 125 c
-Cwire_mirror_n mirror_n vss 5f $ gates of the pair, drains of loop and pull-up
-Cwire_drain_n drain_n vss 2f $ short link to the drain diode
 
 * current reference from vbn
 XMreference_sink pref vbn vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ one vbn unit, 10 ua at tt
@@ -34,9 +30,6 @@ XMsink_bias sink_gate pref vdd vdd sg13_lv_pmos w=2.4u l=0.5u ng=1 as=0.816p ad=
 XMsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one sink unit
 XCreference pref vdd cap_cmim w=18u l=18u $ 0.5 pf keeps the pull-up gates on vdd
 XCsink sink_gate vss cap_cmim w=18u l=18u $ 0.5 pf, the sink gate is shared by both halves
-Cplate_reference vdd vss 4f $ bottom plate of the reference capacitor
-Cwire_pref pref vss 10f $ runs to both halves
-Cwire_sink_gate sink_gate vss 10f $ runs to both halves
 
 * loop gate reference
 * the replica sets hp through the loop gate. pbias sits one vsg below vdd, as mirror does, and the
@@ -49,9 +42,5 @@ XMreplica loop_gate loop_gate replica_source vss sg13_lv_nmos w=32u l=1u ng=8 as
 XRreplica replica_source vss vss rppd w=0.5u l=48u $ 25k carries both replica legs; about half of rshift so hp takes the other half of vdd - vsg
 XCgate loop_gate vss cap_cmim w=26u l=26u $ 1 pf holds the common gate of both loop devices, bottom plate on vss
 XCbias pbias vdd cap_cmim w=18u l=18u $ 0.5 pf holds pbias to vdd
-Cplate_bias vdd vss 4f $ bottom plate of the bias capacitor
-Cwire_loop_gate loop_gate vss 10f $ runs to both halves
-Cwire_pbias pbias vss 3f $ local
-Cwire_replica_source replica_source vss 3f $ local
 
 .ends summing_mirror

@@ -2,7 +2,7 @@
 
 homodyne-pipe is a third-order inverse-Chebyshev channel filter for one path (I or Q) of a zero-IF receiver on IHP SG13G2. It works in current mode: the mixer's current enters a current biquad (the pipe filter), the high-pass current of the biquad's input capacitor is scaled and summed with its low-pass current to place a pair of transmission zeros at 13.1 MHz, and a degenerated PMOS mirror adds the third, real pole. The passband is flat to a 5 MHz corner and the stopband rejects at least 25 dB from 13 MHz up. It runs from 1.08 V to 1.32 V over -40 C to 125 C.
 
-The filter is pseudo-differential. Two matched halves (p and n) share the bias and the 3-bit trim code, and the output is (i_p - i_n)/2. The circuit is a first cut: every block is transistors of the kit (sg13_lv MOS, rppd, cap_cmim), simulated as schematics with junction areas and estimated wire loads. Nothing is drawn yet.
+The filter is pseudo-differential. Two matched halves (p and n) share the bias and the 3-bit trim code, and the output is (i_p - i_n)/2. The circuit is a first cut: every block is transistors of the kit (sg13_lv MOS, rppd, cap_cmim) with junction areas. The biquad, the summing mirror and the trim bank are drawn by a gdstk script and simulated as their extracted netlists (doc/layout.rst). The pole mirror and the bias stay schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -55,7 +55,18 @@ The figures below come from `signoff run signoff/homodyne_pipe.toml` on the sche
 | bias start-up after a 10 us ramp, us | 5 | 0.43 | 2.58 | 0 | met |
 | IM3 at 2 MHz (stretch), dBc | -45 | -44.7 | -31.2 | -63.3 | missed |
 
-Rows of the project's own, from the same run:
+With the three drawn cells extracted, the ac rows were run again at every corner and temperature, and thd at each corner. The other rows have not been run since the cells were drawn.
+
+| Row, drawn cells extracted | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| -3 dB frequency, MHz | 4.6 to 5.4 | 4.76 to 4.93 | 4.70 to 4.82 | 4.21 to 5.02 | missed at fast, 125 C |
+| passband deviation, dB | 1.0 | 0.16 to 0.78 | 0.18 to 0.78 | 0.21 to 1.77 | missed at fast, 125 C |
+| rejection 13 to 100 MHz, dB | 25 | 31.8 to 32.5 | 30.6 to 31.6 | 31.9 to 33.3 | met |
+| THD at 1 MHz, 40 uA, dBc | -40 | -46.1 | -33.4 | -49.0 | missed at slow |
+
+The wiring of the drawn cells lowers the -3 dB frequency by about 2%. The architecture centres the trim range with these parasitics in place, which has not been done yet.
+
+Rows of the project's own, from the schematic run:
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -67,18 +78,18 @@ Every row not met stands in signoff/pending with its figure and cause, together 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It runs every bench of signoff/homodyne_pipe.toml at the specification's corners, holds each figure to the locked limits in signoff/homodyne_pipe.limits.toml and plants the faults listed there. Only a run whose last line reads SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN today, because the rows in signoff/pending are still open.
+The project needs `signoff`, the sign-off command installed on the machine. It runs every bench of signoff/homodyne_pipe.toml at the specification's corners, holds each figure to the locked limits in signoff/homodyne_pipe.limits.toml and plants the faults listed there. Each drawn cell has a configuration of its own (signoff/biquad.toml, signoff/summing_mirror.toml, signoff/trim_bank.toml) for its DRC, LVS, extraction and one row on the cell alone. Only a run whose last line reads SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN today, because the rows in signoff/pending are still open.
 
 ## Running
 
 On a fresh machine with the PDK, ngspice and signoff installed:
 
 ```
-make setup   # Python environment in build/venv with numpy and pytest
-make ci      # the tests, then signoff run on each configuration in signoff/
+make setup   # Python environment in build/venv with numpy, pytest and gdstk
+make ci      # the tests, the drawn cells and their rule script, then signoff run on each configuration in signoff/
 ```
 
-`make test` runs the measurement tests alone, and `signoff sim signoff/homodyne_pipe.toml BENCH --corner tt` runs one bench at one corner. `make review-runs` repeats the runs recorded in doc/design_review.rst.
+`make layout` writes the drawn cells to build/gds/, `make rules` measures LU.b and the wide-metal spacing rules on them, `make test` runs the tests alone, and `signoff sim signoff/homodyne_pipe.toml BENCH --corner tt` runs one bench at one corner. `make review-runs` repeats the runs recorded in doc/design_review.rst.
 
 `make trim` runs the trim search (the trim bench) at tt, slow and fast and writes trim/codes.spice, which is committed and included by every deck. The search steps all eight codes in one ngspice run per corner, three runs in all. It must be repeated after any change that moves the filter's frequency, because the trim_code row fails on a stale code. `make crossings` runs the search and the ac, operating, thd and hp_impedance benches at the crossings of the specification's ranges, which crossings/crossings.toml defines outside CI, and writes build/crossings/table.md (see doc/crossings.rst).
 
