@@ -30,7 +30,7 @@ Cwire_cascode_hold2 cascode_hold2 vss 2f $ resistor link
 * so m1's drain follows m2's over supply, process and temperature.
 XMvcg_source vcg_raw vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit
 XMvcg_replica vcg_raw vcg_raw hold vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one 4u finger of m3 at its 2.5 ua/um, bulk at vss for the same body effect
-XMhold_pole hold hold pole_source vdd sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one finger of the pole diode at its density
+XMhold_pole hold hold pole_source vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 2.4 times the pole diode density, so in sits about 0.11 v below sum and m3 keeps its room
 XRhold_pole vdd pole_source vss rppd w=0.5u l=10.4u $ nine times the pole degeneration
 XMhold_sink hold vbn vss vss sg13_lv_nmos w=7u l=2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u $ two vbn units, 20 ua less the 10 ua of xmvcg_replica leaves 10 ua in the pole replica
 Cwire_vcg_raw vcg_raw vss 4f $ local wire
