@@ -16,3 +16,4 @@ XRLP load_p 0 0 rppd w=2u l=15.4u
 XRLN load_n 0 0 rppd w=2u l=15.4u
 
 xdut in_p in_n out_p out_n trim0 trim1 trim2 vdd 0 homodyne_pipe
+

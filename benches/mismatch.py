@@ -4,7 +4,7 @@
 import numpy as np
 
 from compose import TYPICAL_HEADER, command, deck, inputs, run
-from measure import gain_at, least_rejection, read_raw
+from measure import f3db, gain_at, least_rejection, passband_deviation, read_raw
 
 AC_BODY = """vdd vdd 0 {vdd}
 iin in_n in_p dc 0 ac 1
@@ -35,6 +35,8 @@ def main():
     print(f"dc_gain_shift_db = {shift:.4f}")
     print(f"rejection_db = {rejection:.3f}")
     print(f"dc_gain_db = {gain_at(frequency, sample, 1e3):.4f}")
+    print(f"f3db_mhz = {f3db(frequency, sample) / 1e6:.4f}")
+    print(f"passband_dev_db = {passband_deviation(frequency, sample, 1e5, 3.5e6):.4f}")
 
 
 if __name__ == "__main__":

@@ -4,9 +4,9 @@
 * p half
 XM1_p in_p shift_p vss vss sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ 190 ua at gm/id 11, l 2u and 192 um2 for the m2 ratio and a low vdsat hot
 XM2_p lp_p shift_p vss vss sg13_lv_nmos w=48u l=2u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ six of m1's twelve fingers, dc current gain 0.5
-XM3_p gate_p vcg in_p vss sg13_lv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ 100 ua at gm/id 15, low vdsat for the input-node window, 4u fingers as the vcg replica
-XMsource_in_p in_p vbp vdd vdd sg13_lv_pmos w=81u l=1u ng=9 as=16.74p ad=16.74p ps=93.72u pd=93.72u $ nine bias units, 90 ua into the input node
-XMsource_gate_p gate_p vbp vdd vdd sg13_lv_pmos w=90u l=1u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u $ ten bias units, 100 ua through m3
+XM3_p gate_p vcg in_p vss sg13_lv_nmos w=67.2u l=0.5u ng=14 as=14.21p ad=12.77p ps=82.72u pd=72.52u $ 120 ua at 1.8 ua/um, low vdsat for the input-node window
+XMsource_in_p in_p vbp vdd vdd sg13_lv_pmos w=63u l=1u ng=7 as=13.32p ad=13.32p ps=74.96u pd=74.96u $ seven bias units, 70 ua into the input node
+XMsource_gate_p gate_p vbp vdd vdd sg13_lv_pmos w=108u l=1u ng=12 as=23.22p ad=20.52p ps=131.2u pd=112.6u $ twelve bias units, 120 ua through m3
 XMfollower_p vdd gate_p follow_p vss sg13_lv_nmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ weak inversion for a small shift at -40 c
 XMfollower_sink_p follow_p vbn vss vss sg13_lv_nmos w=7u l=2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u $ two vbn units, 20 ua keeps the follower pole above 40 mhz
 XRshift_p follow_p shift_p vss rppd w=0.5u l=38.5u $ 20 kohm, up to 0.3 v of extra shift at 15 ua of lift
@@ -16,9 +16,9 @@ XMlift_p shift_p vlift vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=
 * n half
 XM1_n in_n shift_n vss vss sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ 190 ua at gm/id 11, l 2u and 192 um2 for the m2 ratio and a low vdsat hot
 XM2_n lp_n shift_n vss vss sg13_lv_nmos w=48u l=2u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ six of m1's twelve fingers, dc current gain 0.5
-XM3_n gate_n vcg in_n vss sg13_lv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ 100 ua at gm/id 15, low vdsat for the input-node window, 4u fingers as the vcg replica
-XMsource_in_n in_n vbp vdd vdd sg13_lv_pmos w=81u l=1u ng=9 as=16.74p ad=16.74p ps=93.72u pd=93.72u $ nine bias units, 90 ua into the input node
-XMsource_gate_n gate_n vbp vdd vdd sg13_lv_pmos w=90u l=1u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u $ ten bias units, 100 ua through m3
+XM3_n gate_n vcg in_n vss sg13_lv_nmos w=67.2u l=0.5u ng=14 as=14.21p ad=12.77p ps=82.72u pd=72.52u $ 120 ua at 1.8 ua/um, low vdsat for the input-node window
+XMsource_in_n in_n vbp vdd vdd sg13_lv_pmos w=63u l=1u ng=7 as=13.32p ad=13.32p ps=74.96u pd=74.96u $ seven bias units, 70 ua into the input node
+XMsource_gate_n gate_n vbp vdd vdd sg13_lv_pmos w=108u l=1u ng=12 as=23.22p ad=20.52p ps=131.2u pd=112.6u $ twelve bias units, 120 ua through m3
 XMfollower_n vdd gate_n follow_n vss sg13_lv_nmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ weak inversion for a small shift at -40 c
 XMfollower_sink_n follow_n vbn vss vss sg13_lv_nmos w=7u l=2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u $ two vbn units, 20 ua keeps the follower pole above 40 mhz
 XRshift_n follow_n shift_n vss rppd w=0.5u l=38.5u $ 20 kohm, up to 0.3 v of extra shift at 15 ua of lift

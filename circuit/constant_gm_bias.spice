@@ -1,13 +1,13 @@
 .subckt constant_gm_bias vbp vbn vcg vlift gate_p gate_n vdd vss
 
 * core mirror
-XMmirror vn vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit, so vbp copies the core current
-XMmirror_diode vbp vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit diode, 1.1 ua/um keeps the vdsat of every pmos source low
+XMmirror vn vbp vdd vdd sg13_lv_pmos w=36u l=4u ng=4 as=8.28p ad=6.84p ps=48.4u pd=37.52u $ reference unit, so vbp copies the core current
+XMmirror_diode vbp vbp vdd vdd sg13_lv_pmos w=36u l=4u ng=4 as=8.28p ad=6.84p ps=48.4u pd=37.52u $ reference unit diode, 1.1 ua/um keeps the vdsat of every pmos source low
 
 * beta multiplier
-XMcore_diode vn vn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 ua/um, gm/id 10 at tt as the filter devices, l 1u as m1
-XMcore_wide nd vn ns vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ four fingers of xmcore_diode, ratio 4 gives gm r near 1
-XRcore ns vss vss rppd w=1u l=34.5u $ 8.9 kohm for 10 ua at tt
+XMcore_diode vn vn vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ four 2u fingers at l 4u, 32 um2 so the core current holds under mismatch
+XMcore_wide nd vn ns vss sg13_lv_nmos w=32u l=4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u $ sixteen fingers of xmcore_diode, ratio 4
+XRcore ns vss vss rppd w=1u l=32.5u $ 8.9 kohm for 10 ua at tt
 Cwire_vn vn vss 4f $ local wire
 Cwire_nd nd vss 2f $ local wire
 Cwire_ns ns vss 3f $ local wire
@@ -15,11 +15,11 @@ Cwire_ns ns vss 3f $ local wire
 * the dibl of xmcore_wide moved the current by 8% across the supply range, so its drain is cascoded.
 * nd follows an i r drop that rises with temperature, which keeps gm r of the core flat.
 XMcore_cascode vbp cascode_gate nd vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2u fingers at 2.3 ua/um, nd one vgs below the cascode gate
-XMcascode_source cascode_gate vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit
-XMcascode_diode cascode_gate cascode_gate cascode_hold vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3.3 ua/um, a little above xmcore_cascode's density
-XRcascode_a cascode_hold cascode_hold1 vss rppd w=1u l=39.5u $ 3.4 times xrcore, 0.30 v at tt
-XRcascode_b cascode_hold1 cascode_hold2 vss rppd w=1u l=39.5u $ as xrcascode_a
-XRcascode_c cascode_hold2 vss vss rppd w=1u l=39.5u $ as xrcascode_a
+XMcascode_source cascode_gate vbp vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ a reference unit at twice the length, about 5 ua
+XMcascode_diode cascode_gate cascode_gate cascode_hold vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.7 ua/um at 5 ua
+XRcascode_a cascode_hold cascode_hold1 vss rppd w=1u l=79u $ 0.30 v at tt with the other two
+XRcascode_b cascode_hold1 cascode_hold2 vss rppd w=1u l=79u $ as xrcascode_a
+XRcascode_c cascode_hold2 vss vss rppd w=1u l=79u $ as xrcascode_a
 Cwire_cascode_gate cascode_gate vss 4f $ local wire
 Cwire_cascode_hold cascode_hold vss 4f $ local wire
 Cwire_cascode_hold1 cascode_hold1 vss 2f $ resistor link
@@ -28,11 +28,11 @@ Cwire_cascode_hold2 cascode_hold2 vss 2f $ resistor link
 * vcg replica
 * the replica's source copies the summing node (a ninth of a pole diode and its degeneration),
 * so m1's drain follows m2's over supply, process and temperature.
-XMvcg_source vcg_raw vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit
-XMvcg_replica vcg_raw vcg_raw hold vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one 4u finger of m3 at its 2.5 ua/um, bulk at vss for the same body effect
-XMhold_pole hold hold pole_source vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 2.4 times the pole diode density, so in sits about 0.11 v below sum and m3 keeps its room
-XRhold_pole vdd pole_source vss rppd w=0.5u l=10.4u $ nine times the pole degeneration
-XMhold_sink hold vbn vss vss sg13_lv_nmos w=7u l=2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u $ two vbn units, 20 ua less the 10 ua of xmvcg_replica leaves 10 ua in the pole replica
+XMvcg_source vcg_raw vbp vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ a reference unit at twice the length, about 5 ua
+XMvcg_replica vcg_raw vcg_raw hold vss sg13_lv_nmos w=2.8u l=0.5u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u $ m3 at its 1.8 ua/um, bulk at vss for the same body effect
+XMhold_pole hold hold pole_source vdd sg13_lv_pmos w=2.1u l=1u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u $ 2.9 times the pole diode density, so in sits about 0.11 v below sum and m3 keeps its room
+XRhold_pole vdd pole_source vss rppd w=0.5u l=20.8u $ eighteen times the pole degeneration
+XMhold_sink hold vbn vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ one vbn unit, 10 ua less the 5 ua of xmvcg_replica leaves 5 ua in the pole replica
 Cwire_vcg_raw vcg_raw vss 4f $ local wire
 Cwire_hold hold vss 4f $ local wire
 Cwire_pole_source pole_source vss 2f $ resistor link
