@@ -1,7 +1,7 @@
 * pole mirror, both halves
-* The pair is degenerated with rppd at gm r of about 1.7. Its gm then follows 1/r like the nmos
-* core of the bias, which keeps the real pole on the trim's 1/(r c) law over temperature, and
-* the node nonlinearity and the c3 needed for the pole both shrink by about 1 + gm r.
+* the pair is degenerated with rppd at gm r of about 0.65. a larger gm r ties the pole more
+* closely to 1/r, but its i r drop takes the headroom of m2 at slow, 125 c, and the summing
+* node's impedance, into which m2's output conductance takes signal, grows with it.
 .subckt pole_mirror sum_p sum_n out_p out_n vdd vss
 
 * p half
