@@ -10,7 +10,9 @@ hp impedance, copy ratio and headroom of the summing mirror, hp loaded as in the
 * supply and bias
 vsupply vdd 0 {vdd}
 vblock vdd vdd_block 0
-xbias vbp vbn vcg vdd 0 constant_gm_bias
+xbias vbp vbn vcg vlift gate_level gate_level vdd 0 constant_gm_bias
+* gate nodes of the biquad, held where the level servo leaves them
+vgate gate_level 0 {vdd - 0.4}
 
 xdut hp_p hp_n sum_p sum_n vbn vdd_block 0 summing_mirror
 

@@ -25,7 +25,7 @@ set live_gate_text = "$&live_gate"
 
 * power-up
 let stop = (ramp_us + 20) * 1e-6
-let max_step = ramp_us * 2e-10
+let max_step = ramp_us * 1e-10
 tran 1n $&stop 0 $&max_step uic
 let live = $live_text
 let ramp = ramp_us * 1e-6

@@ -27,15 +27,21 @@ COLUMNS = [
     ("rejection, dB", "ac", "rejection_db", "{:.1f}"),
     ("THD, dBc", "thd", "thd_dbc", "{:.1f}"),
     ("hp impedance, ohm", "hp_impedance", "hp_impedance_ohm", "{:.0f}"),
+    ("dc gain, dB", "ac", "dc_gain_db", "{:.2f}"),
+    ("least margin, V", "operating", "least_margin_v", "{:.3f}"),
     ("m1 margin, V", "operating", "m1_margin_v", "{:.3f}"),
     ("m3 margin, V", "operating", "m3_margin_v", "{:.3f}"),
+    ("gate source margin, V", "operating", "source_gate_margin_v", "{:.3f}"),
     ("out margin, V", "operating", "out_margin_v", "{:.3f}"),
 ]
+
+# further settings for signoff sim, such as --schematic
+EXTRA = sys.argv[1:]
 
 
 def sim(benches, corners, folder, at=()):
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", "3",
-               "--out", str(folder.relative_to(ROOT))]
+               "--out", str(folder.relative_to(ROOT)), *EXTRA]
     for setting in at:
         command += ["--at", setting]
     print("$ " + " ".join(command), flush=True)
