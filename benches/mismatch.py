@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
-"""One mismatch sample of the whole filter against the kit's plain typical reference."""
+"""One mismatch sample of the whole filter against the typical DC current gain."""
 
 import numpy as np
 
 from compose import TYPICAL_HEADER, command, deck, inputs, run
 from measure import f3db, gain_at, least_rejection, passband_deviation, read_raw
+
+# the datasheet's typical DC current gain (tt, 1.2 V, 27 C, extracted core). A reference run on the
+# kit's plain typical sections checks it in every sample, so a stale value or a gain slip that
+# moves every sample alike still fails.
+TYPICAL_DC_GAIN_DB = -6.34
 
 AC_BODY = """vdd vdd 0 {vdd}
 iin in_n in_p dc 0 ac 1
@@ -30,11 +35,13 @@ def main():
     frequency, sample = response(folder, "sample", header, cells)
     reference_frequency, reference = response(folder, "reference", TYPICAL_HEADER, cells)
 
-    shift = gain_at(frequency, sample, 1e3) - gain_at(reference_frequency, reference, 1e3)
+    gain = gain_at(frequency, sample, 1e3)
+    typical = gain_at(reference_frequency, reference, 1e3)
     rejection, _ = least_rejection(frequency, sample, 13e6, 100e6)
-    print(f"dc_gain_shift_db = {shift:.4f}")
+    print(f"dc_gain_shift_db = {gain - TYPICAL_DC_GAIN_DB:.4f}")
+    print(f"typical_error_db = {typical - TYPICAL_DC_GAIN_DB:.4f}")
     print(f"rejection_db = {rejection:.3f}")
-    print(f"dc_gain_db = {gain_at(frequency, sample, 1e3):.4f}")
+    print(f"dc_gain_db = {gain:.4f}")
     print(f"f3db_mhz = {f3db(frequency, sample) / 1e6:.4f}")
     print(f"passband_dev_db = {passband_deviation(frequency, sample, 1e5, 3.5e6):.4f}")
 
