@@ -45,6 +45,8 @@ def deck(title, header, cells, body):
         cells,
         without_includes(ROOT / "circuit" / "homodyne_pipe.spice"),
         (ROOT / "trim" / "codes.spice").read_text(),
+        # the header's parameters again, so that a code given with --at outlasts the stored one
+        "\n".join(line for line in header.splitlines() if line.lower().startswith(".param")),
         (ROOT / "benches" / "fixture.spice").read_text(),
         body,
         ".end",
