@@ -23,9 +23,9 @@ trim:
 layout:
 	$(PYTHON) layout/draw_core.py
 
-# LU.b and the wide-metal spacing rules, measured by the project's own script
+# LU.b and the wide-metal spacing rules on all drawn cells at once; each analog configuration has them as rows
 rules: layout
-	$(PYTHON) layout/rules.py build/gds/biquad.gds build/gds/summing_mirror.gds build/gds/trim_bank.gds
+	$(PYTHON) layout/rules.py --check build/gds/biquad.gds build/gds/summing_mirror.gds build/gds/trim_bank.gds
 
 signoff:
 	signoff run $(CONFIG)
@@ -33,10 +33,11 @@ signoff:
 ci:
 	.ci/run
 
-# runs recorded in doc/design_review.rst, outside CI; the operating bench probes devices by name, so it runs on the schematic
+# runs recorded in doc/design_review.rst, outside CI; the operating benches probe devices by name, so they run on the schematic
 review-runs:
 	signoff sim $(CONFIG) thd --corner tt,slow
 	signoff sim $(CONFIG) operating --corner tt,slow,fast --at temp=-40,27,125 --schematic
+	signoff sim $(CONFIG) tap_operating --corner tt,slow,fast --at temp=-40,27,125 --schematic
 
 # searched code and short benches at the crossings of the ranges, outside CI
 crossings:

@@ -1,22 +1,19 @@
-biquad dc current gain and low-pass peaking, block alone with its capacitors at the stored code
+biquad low-pass dc current gain, block alone with its capacitors at the stored code
 .include ../circuit/biquad.spice
 .include ../circuit/constant_gm_bias.spice
 .include ../circuit/pole_mirror.spice
+.include ../circuit/trim_bank.spice
 .include ../trim/codes.spice
 
-* c1 and c2 of one half at the code, as square kit plates
-.param c1_side = {sqrt(41.2e3 * (0.8 + 0.0686 * trim_code) / 1.5) * 1e-6}
-.param c2_side = {sqrt(18.9e3 * (0.8 + 0.0686 * trim_code) / 1.5) * 1e-6}
-
 vsupply vdd 0 {vdd}
-xbias vbp vbn vcg vdd 0 constant_gm_bias
-xdut in_p in_n gate_p gate_n lp_p lp_n vbp vcg vdd 0 biquad
+xbias vbp vbn vcg vlift gate_p gate_n vdd 0 constant_gm_bias
+xdut in_p in_n gate_p gate_n lp_p lp_n vbp vbn vcg vlift vdd 0 biquad
 
-* capacitors, c1 returned to ground as through an ideal tap
-XC1P in_p 0 cap_cmim w={c1_side} l={c1_side}
-XC1N in_n 0 cap_cmim w={c1_side} l={c1_side}
-XC2P gate_p 0 cap_cmim w={c2_side} l={c2_side}
-XC2N gate_n 0 cap_cmim w={c2_side} l={c2_side}
+* c1, c2 and c3 from the trim bank at the stored code, hp on ground as through an ideal tap
+vtrim0 trim0 0 {vdd * trim_b0}
+vtrim1 trim1 0 {vdd * trim_b1}
+vtrim2 trim2 0 {vdd * trim_b2}
+xtrim in_p in_n 0 0 gate_p gate_n sum_p sum_n trim0 trim1 trim2 vdd 0 trim_bank
 
 * norton source across the inputs with its 40 kohm rppd
 XRS in_p in_n 0 rppd w=0.5u l=77u

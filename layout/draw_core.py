@@ -12,21 +12,85 @@ from netlist import read_subckt
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
+class Straps:
+    """Vertical metal3 straps, one a net, that collect every track of that net."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.tracks = []
+        self.x = {}
+        self.extra = {}
+        self.local = set()
+        self.spans = {}
+
+    def add(self, row):
+        self.tracks.extend(row.tracks)
+
+    def place(self, nets, fixed=None, least=None):
+        """Each strap near the middle of its own taps and a pitch from the next; fixed straps stay put."""
+        fixed = fixed or {}
+        least = least or {}
+        self.x.update({net: parts.snap(x) for net, x in fixed.items()})
+        wanted = []
+        for net in nets:
+            if net in fixed:
+                continue
+            xs = [x for track in self.tracks if track.net == net for x in track.taps]
+            middle = sum(xs) / len(xs) if xs else 0.0
+            wanted.append((max(middle, least.get(net, middle)), net))
+        x = float("-inf")
+        for middle, net in sorted(wanted):
+            x = max(middle, x + parts.STRAP_PITCH)
+            while any(abs(x - other) < parts.STRAP_PITCH - 1e-6 for other in fixed.values()):
+                x += 0.5
+            self.x[net] = parts.snap(x)
+
+    def channel(self, nets, x):
+        for net in nets:
+            self.x[net] = parts.snap(x)
+            x += parts.STRAP_PITCH
+        return x
+
+    def reach(self, net, y):
+        self.extra.setdefault(net, []).append(y)
+
+    def draw(self):
+        spans = {}
+        for track in self.tracks:
+            if track.net not in self.x:
+                if track.net in self.local:
+                    track.draw(self.cell)
+                    continue
+                raise KeyError("no strap for net %s" % track.net)
+            x = self.x[track.net]
+            track.reach(x)
+            track.draw(self.cell)
+            parts.via(self.cell, "via2", x, track.y, tall=(parts.TRACK_WIDTH / 2, 0.19))
+            spans.setdefault(track.net, []).append(track.y)
+        for net, ys in self.extra.items():
+            spans.setdefault(net, []).extend(ys)
+        for net, ys in spans.items():
+            x = self.x[net]
+            y0 = min(ys) - 0.3
+            y1 = max(ys) + 0.3
+            parts.rect(self.cell, "metal3", x - parts.STRAP_WIDTH / 2, y0, x + parts.STRAP_WIDTH / 2, y1)
+            self.spans[net] = (y0, y1)
+
+
 class Floor:
     """Rows stacked upwards from y = 0, and the straps that join them."""
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.router = parts.Router(self.cell)
+        self.straps = Straps(self.cell)
         self.y = 0.0
         self.right = 0.0
+        self.notes = []
 
     def add(self, row, gap=1.0, x=0.0):
-        probe = gdstk.Cell("probe")
-        trial = row.place(probe, x, 0.0)
-        offset = self.y - trial.y0
-        placed = row.place(self.cell, x, offset)
-        self.router.add(placed)
+        trial = row.place(gdstk.Cell("probe"), x, 0.0)
+        placed = row.place(self.cell, x, self.y - trial.y0)
+        self.straps.add(placed)
         self.y = placed.y1 + gap
         self.right = max(self.right, placed.x1)
         return placed
@@ -38,192 +102,185 @@ class Devices:
         self.used = {}
 
     def mos(self, name, count, finger_width):
-        """count fingers of a MOS as (gate, source, drain)."""
-        device = self.instances[name.lower()]
+        """count fingers of a MOS as (device, gate, source, drain)."""
+        device = self.instances[name]
         drain, gate, source, _ = device.nets
-        self.used[device.name] = self.used.get(device.name, 0) + count * finger_width
-        return [(gate, source, drain)] * count
+        self.used[name] = self.used.get(name, 0) + count * finger_width
+        return [(name, gate, source, drain)] * count
 
     def check(self):
         for name, device in self.instances.items():
-            if not device.model.startswith("sg13_lv"):
-                continue
             drawn = self.used.get(name, 0.0)
+            if not device.model.startswith("sg13_lv"):
+                if not drawn:
+                    raise ValueError("%s is not drawn" % name)
+                continue
             if abs(drawn - device.um("w")) > 0.005 * device.um("w"):
                 raise ValueError("%s drawn %.3f um wide of %.3f um" % (name, drawn, device.um("w")))
 
-    def row_size(self, names):
-        sizes = {(parts.snap(self.instances[n].finger_width), round(self.instances[n].um("l"), 3)) for n in names}
-        if len(sizes) != 1:
-            raise ValueError("row of unequal fingers: %s" % sizes)
-        return sizes.pop()
-
 
 def chain(fingers):
-    """Orients each finger so that it shares diffusion with the one before where it can."""
+    """Orients each finger to share diffusion with the one before, else with the one after."""
     result = []
-    for gate, source, drain in fingers:
-        if result and result[-1][2] == drain and result[-1][2] != source:
-            result.append((gate, drain, source))
-        else:
-            result.append((gate, source, drain))
+    for index, (device, gate, source, drain) in enumerate(fingers):
+        following = fingers[index + 1][2:] if index + 1 < len(fingers) else ()
+        best = None
+        for left, right in ((source, drain), (drain, source)):
+            score = (bool(result) and result[-1][3] == left, right in following)
+            if best is None or score > best[0]:
+                best = (score, (device, gate, left, right))
+        result.append(best[1])
     return result
 
 
-def dummy(net, count=1):
-    return [(net, net, net)] * count
-
-
 def mos_row(devices, kind, order, tap_net, finger_width=None):
-    """A row from (instance, fingers) and (None, net) for a dummy finger tied to net.
-
-    finger_width splits devices of unequal width into equal fingers; by default every
-    device keeps its own ng.
-    """
-    names = {name for name, _ in order if name}
+    """A row from (name, fingers); a name that is no instance gives dummy fingers tied to that net."""
+    names = {name for name, _ in order if name in devices.instances}
+    lengths = {round(devices.instances[n].um("l"), 3) for n in names}
     if finger_width is None:
-        width, length = devices.row_size(names)
+        widths = {parts.snap(devices.instances[n].finger_width) for n in names}
     else:
-        width = parts.snap(finger_width)
-        length = {round(devices.instances[n].um("l"), 3) for n in names}.pop()
+        widths = {parts.snap(finger_width)}
+    if len(lengths) != 1 or len(widths) != 1:
+        raise ValueError("row of unequal fingers: %s" % sorted(names))
+    width = widths.pop()
     fingers = []
     for name, count in order:
-        if name is None:
-            fingers += dummy(count)
-        else:
+        if name in devices.instances:
             fingers += devices.mos(name, count, width)
-    return parts.MosRow(kind, width, length, chain(fingers), tap_net)
+        else:
+            fingers += [(None, name, name, name)] * count
+    return parts.MosRow(kind, width, lengths.pop(), chain(fingers), tap_net)
 
 
-def resistor_row(devices, names, segments=None):
-    segments = segments or {}
+def pattern(text, legend, fingers=2, dummy="vss"):
+    """A row order from one letter a unit; a letter not in the legend is a dummy unit."""
+    return [(legend.get(letter, dummy), fingers) for letter in text]
+
+
+def centroids(floor, row, title, pairs, tolerance):
+    """Holds the listed devices of a placed row to one centroid each pair, within tolerance um."""
+    worst = 0.0
+    for first, second in pairs:
+        a = row.centres[first]
+        b = row.centres[second]
+        offset = abs(sum(a) / len(a) - sum(b) / len(b))
+        if offset > tolerance:
+            raise ValueError("%s: %s and %s centroids %.3f um apart" % (title, first, second, offset))
+        worst = max(worst, offset)
+    floor.notes.append("%s: centroids within %.3f um" % (title, worst))
+
+
+def resistor_row(devices, pieces):
+    """rppd segments side by side from (instance, segments), each instance split into equal series pieces."""
     resistors = []
-    for name in names:
-        device = devices.instances[name.lower()]
+    for name, count in pieces:
+        device = devices.instances[name]
         first, second, _ = device.nets
-        pieces = segments.get(name, 1)
-        length = device.um("l") / pieces
-        nets = [first] + ["%s_%d" % (device.name[1:], k) for k in range(1, pieces)] + [second]
-        for k in range(pieces):
-            if k % 2 == 0:
-                resistors.append((nets[k], nets[k + 1], device.um("w"), length))
-            else:
-                resistors.append((nets[k + 1], nets[k], device.um("w"), length))
-        devices.used[device.name] = 1
+        length = device.um("l") / count
+        nets = [first] + ["%s_%d" % (name[1:], k) for k in range(1, count)] + [second]
+        for k in range(count):
+            ends = (nets[k], nets[k + 1]) if k % 2 == 0 else (nets[k + 1], nets[k])
+            resistors.append(ends + (device.um("w"), length))
+        devices.used[name] = 1
     return parts.ResistorRow(resistors)
 
 
+def finish(floor, devices):
+    floor.straps.draw()
+    devices.check()
+    spare = max(floor.straps.x.values()) + parts.STRAP_PITCH
+    for net in devices.ports:
+        if net not in floor.straps.spans:
+            # a port that no device reaches still gets its pin, so that LVS and the
+            # simulations see the schematic as it stands
+            parts.rect(floor.cell, "metal3", spare - 0.15, 0.0, spare + 0.15, 1.0)
+            floor.straps.x[net] = spare
+            floor.straps.spans[net] = (0.0, 1.0)
+            spare += parts.STRAP_PITCH
+        x = floor.straps.x[net]
+        y0, y1 = floor.straps.spans[net]
+        middle = (y0 + y1) / 2
+        half = min(0.5, (y1 - y0) / 2)
+        parts.pin(floor.cell, "metal3", net, x - 0.15, middle - half, x + 0.15, middle + half)
+    for line in floor.notes:
+        print("%s: %s" % (floor.cell.name, line))
+    return floor.cell
+
+
 def cap_column(floor, devices, names, x, gap=4.0):
-    """MIM capacitors stacked upwards, each with a top-plate and a bottom-plate tab to its straps."""
+    """Square MIM capacitors stacked upwards, each wired to its straps on the right by metal5 and topmetal1 bands."""
     placed = []
     for name in names:
-        device = devices.instances[name.lower()]
+        device = devices.instances[name]
         top, bottom = device.nets
         side = device.um("w")
         y = floor.y + 0.6
         box = parts.draw_cmim(floor.cell, x, y, side)
-        placed.append((name, top, bottom, box, side, y))
-        devices.used[device.name] = 1
+        placed.append((top, bottom, box, side, y))
+        devices.used[name] = 1
         floor.y = box[3] + gap
     return placed
 
 
 def wire_caps(floor, caps):
-    router = floor.router
-    for name, top, bottom, box, side, y in caps:
-        # bottom plate on metal5 to its strap
-        strap = router.straps[bottom]
+    straps = floor.straps
+    for top, bottom, box, side, y in caps:
+        x = straps.x[bottom]
         band = (y + 0.5, y + 2.5)
-        parts.rect(floor.cell, "metal5", box[2] - 1.0, band[0], strap + 1.0, band[1])
-        parts.stack(floor.cell, strap, (band[0] + band[1]) / 2, "metal3", "metal5", 1, 3)
-        router.reach(bottom, (band[0] + band[1]) / 2)
+        parts.rect(floor.cell, "metal5", box[2] - 1.0, band[0], x + 1.0, band[1])
+        parts.stack(floor.cell, x, (band[0] + band[1]) / 2, "metal3", "metal5", 1, 3)
+        straps.reach(bottom, (band[0] + band[1]) / 2)
 
-        # top plate on topmetal1, down through metal5 at its strap
-        strap = router.straps[top]
+        x = straps.x[top]
         band = (y + side - 4.0, y + side - 1.5)
-        parts.rect(floor.cell, "topmetal1", box[2] - 3.0, band[0], strap + 1.25, band[1])
-        parts.topvia_array(floor.cell, strap - 1.25, band[0], strap + 1.25, band[1])
-        parts.stack(floor.cell, strap, (band[0] + band[1]) / 2, "metal3", "metal5", 1, 3)
-        router.reach(top, (band[0] + band[1]) / 2)
+        parts.rect(floor.cell, "topmetal1", box[2] - 3.0, band[0], x + 1.25, band[1])
+        parts.topvia_array(floor.cell, x - 1.25, band[0], x + 1.25, band[1])
+        parts.stack(floor.cell, x, (band[0] + band[1]) / 2, "metal3", "metal5", 1, 3)
+        straps.reach(top, (band[0] + band[1]) / 2)
 
 
-def channel(floor, nets, gap=2.0):
-    x = floor.right + gap
-    for net in nets:
-        floor.router.strap(net, x)
-        x += parts.STRAP_PITCH
-    return x
+# biquad
+
+# two-finger units; a m1_p, b m2_p, c m1_n, d m2_n, with a dummy unit in the middle. Every
+# device of the four has its centroid on the middle unit, so m2 to m1 holds 1:2 in each half
+M12_ORDER = "acadcbabc-cdadcbaca"
+M3_ORDER = "pnnppnn-ppnnppn"
+FOLLOWER_ORDER = "npp-nnp"
+# single fingers on one shared source; A in_p, B gate_p, C in_n, D gate_n
+SOURCE_ORDER = "ABBCCBBDDAADDBBCCDD-DDAABBDDCCDDBBAABBC"
+BYPASS_GAP = 6.0
 
 
-def finish(floor, devices):
-    floor.router.draw()
-    devices.check()
-    spare = max(floor.router.straps.values()) + parts.STRAP_PITCH
-    for net in devices.ports:
-        if net not in floor.router.spans:
-            # a port that no device reaches still gets its pin, so that LVS and the
-            # simulations see the schematic as it stands
-            parts.rect(floor.cell, "metal3", spare - 0.15, 0.0, spare + 0.15, 1.0)
-            floor.router.straps[net] = spare
-            floor.router.spans[net] = (0.0, 1.0)
-            spare += parts.STRAP_PITCH
-        x = floor.router.straps[net]
-        y0, y1 = floor.router.spans[net]
-        middle = (y0 + y1) / 2
-        half = min(0.5, (y1 - y0) / 2)
-        parts.pin(floor.cell, "metal3", net, x - 0.15, middle - half, x + 0.15, middle + half)
-    return floor.cell
+def bypass_caps(floor, devices, names):
+    """Each bypass capacitor as two plates of half its area, one above the other, since one plate of
+    its size would break MIM.g (5625 um2 a device). The straps reach up under the plates."""
+    straps = floor.straps
+    y = floor.y + BYPASS_GAP
+    for name in names:
+        device = devices.instances[name]
+        top, bottom = device.nets
+        width = device.um("w")
+        height = parts.snap(device.um("l") / 2)
+        devices.used[name] = 1
+        for _ in range(2):
+            box = parts.draw_cmim(floor.cell, 0.0, y, width, height)
 
+            # bottom plate straight down to its strap
+            x = straps.x[bottom]
+            middle = y + height / 2
+            parts.stack(floor.cell, x, middle, "metal3", "metal5", 1, 3)
+            straps.reach(bottom, middle)
 
-def summing_mirror():
-    devices = Devices("summing_mirror")
-    floor = Floor("summing_mirror")
-
-    # sinks, the p and n halves interleaved about the replica sink
-    order = [(None, "vss")]
-    for half in "pnpn":
-        order.append(("xmsink_" + half, 2))
-    order.append(("xmreplica_sink", 2))
-    for half in "npnp":
-        order.append(("xmsink_" + half, 2))
-    order.append((None, "vss"))
-    floor.add(mos_row(devices, "nmos", order, "vss"))
-
-    floor.add(resistor_row(devices, ["xrdrain_p", "xrshift", "xrdrain_n"], {"xrshift": 4}))
-
-    # loop devices and the replica, broken where the sources differ
-    order = [(None, "vss"), ("xmloop_p", 4), ("xmreplica", 2), ("xmloop_n", 4), (None, "vss")]
-    floor.add(mos_row(devices, "nmos", order, "vss"))
-
-    # input pmos and its copy interdigitated, pull-ups outside, replica leg in the middle
-    order = [(None, "vdd"), ("xmpullup_p", 4), ("xminput_p", 6), ("xmcopy_p", 2), ("xminput_p", 7),
-             ("xmdiode", 2), ("xmsource", 2),
-             ("xminput_n", 7), ("xmcopy_n", 2), ("xminput_n", 6), ("xmpullup_n", 4), (None, "vdd")]
-    floor.add(mos_row(devices, "pmos", order, "vdd"), gap=3.0)
-
-    caps = cap_column(floor, devices, ["xcgate", "xcbias"], 2.0)
-
-    # each strap runs over the rows near the middle of its own taps, which keeps the loop's
-    # mirror and hp nodes short; the capacitors' nets clear the plates
-    nets = ["hp_p", "drain_p", "mirror_p", "sum_p", "vss", "vbn", "replica_source", "rshift_1", "rshift_2",
-            "rshift_3", "pbias", "loop_gate", "vdd", "sum_n", "mirror_n", "drain_n", "hp_n"]
-    clear = max(box[2] for _, _, _, box, _, _ in caps) + 2.0
-    floor.router.spread(nets, parts.STRAP_PITCH, {net: clear for net in ("vss", "vdd", "pbias", "loop_gate")})
-    wire_caps(floor, caps)
-    return finish(floor, devices)
-
-
-# two-finger units of four devices with three units each: the two devices of a half
-# share one centroid, and the halves sit a third of a unit either side of the middle
-QUAD_ORDER = "abcdbdaccdab"
-
-
-def quad(names):
-    """Three two-finger units of each of four devices, in QUAD_ORDER."""
-    order = []
-    for letter in QUAD_ORDER:
-        order.append((names["abcd".index(letter)], 2))
-    return order
+            # top plate on a topmetal1 tab into the gap below the plate
+            x = straps.x[top]
+            pad = (box[1] - 3.5, box[1] - 1.0)
+            parts.rect(floor.cell, "topmetal1", x - 1.25, pad[0], x + 1.25, y + 1.5)
+            parts.topvia_array(floor.cell, x - 1.25, pad[0], x + 1.25, pad[1])
+            parts.stack(floor.cell, x, (pad[0] + pad[1]) / 2, "metal3", "metal5", 1, 3)
+            straps.reach(top, (pad[0] + pad[1]) / 2)
+            y = box[3] + BYPASS_GAP
+    floor.y = y
 
 
 def biquad():
@@ -231,174 +288,288 @@ def biquad():
     floor = Floor("biquad")
 
     # m1 and m2 of both halves in one group
-    order = [(None, "vss")] + quad(["xm1p", "xm2p", "xm1n", "xm2n"]) + [(None, "vss")]
+    legend = {"a": "xm1_p", "b": "xm2_p", "c": "xm1_n", "d": "xm2_n"}
+    order = [("vss", 1)] + pattern(M12_ORDER, legend) + [("vss", 1)]
+    row = floor.add(mos_row(devices, "nmos", order, "vss"))
+    centroids(floor, row, "m1 and m2", [("xm1_p", "xm2_p"), ("xm1_n", "xm2_n"), ("xm1_p", "xm1_n")], 0.01)
+
+    order = [("vss", 1)] + pattern(M3_ORDER, {"p": "xm3_p", "n": "xm3_n"}) + [("vss", 1)]
+    row = floor.add(mos_row(devices, "nmos", order, "vss"))
+    centroids(floor, row, "m3", [("xm3_p", "xm3_n")], 0.01)
+
+    legend = {"p": "xmfollower_p", "n": "xmfollower_n"}
+    order = [("vdd", 1)] + pattern(FOLLOWER_ORDER, legend, dummy="vdd") + [("vdd", 1)]
     floor.add(mos_row(devices, "nmos", order, "vss"))
 
-    order = [(None, "vss"), ("xm3p", 6), ("xm3n", 6), (None, "vss")]
+    order = [("vss", 1)] + pattern("pnnp", {"p": "xmfollower_sink_p", "n": "xmfollower_sink_n"}, 1) + [("vss", 1)]
     floor.add(mos_row(devices, "nmos", order, "vss"))
 
-    order = [(None, "vss"), ("xm4p", 4), ("xm4n", 4), (None, "vss")]
+    order = [("vss", 1), ("xmlift_p", 1), ("xmlift_n", 1), ("vss", 1)]
     floor.add(mos_row(devices, "nmos", order, "vss"))
 
-    floor.add(resistor_row(devices, ["xr4p", "xr4n"], {"xr4p": 4, "xr4n": 4}))
+    floor.add(resistor_row(devices, [("xrshift_p", 2), ("xrshift_n", 2)]))
 
-    # pmos sources of both halves in the same group form
-    order = [(None, "vdd")] + quad(["xmpip", "xmpgp", "xmpin", "xmpgn"]) + [(None, "vdd")]
-    floor.add(mos_row(devices, "pmos", order, "vdd"), gap=3.0)
+    # pmos sources of both halves in one group
+    legend = {"A": "xmsource_in_p", "B": "xmsource_gate_p", "C": "xmsource_in_n", "D": "xmsource_gate_n"}
+    order = [("vdd", 1)] + pattern(SOURCE_ORDER, legend, 1, "vdd") + [("vdd", 1)]
+    row = floor.add(mos_row(devices, "pmos", order, "vdd"), gap=3.0)
+    pairs = [("xmsource_in_p", "xmsource_gate_p"), ("xmsource_in_n", "xmsource_gate_n"),
+             ("xmsource_in_p", "xmsource_in_n")]
+    centroids(floor, row, "pmos sources", pairs, 0.35)
 
-    nets = ["vss", "vdd", "vbp", "vcg", "in_p", "in_n", "gate_p", "gate_n", "lp_p", "lp_n",
-            "shift_p", "shift_n"] + ["r4%s_%d" % (half, k) for half in "pn" for k in (1, 2, 3)]
-    floor.router.spread(nets, parts.STRAP_PITCH)
+    # the bypass capacitors' straps run up under the plates, the others stay on the rows
+    nets = ["vss", "vdd", "vbp", "vbn", "vcg", "vlift", "in_p", "in_n", "gate_p", "gate_n", "lp_p", "lp_n",
+            "rshift_p_1", "rshift_n_1"]
+    width = devices.instances["xcbypass_p"].um("w")
+    fixed = {"follow_p": 6.0, "shift_p": width / 2 - 10.0, "follow_n": width / 2 + 10.0, "shift_n": width - 6.0}
+    floor.straps.place(nets, fixed)
+    bypass_caps(floor, devices, ["xcbypass_n", "xcbypass_p"])
     return finish(floor, devices)
 
 
-# trim bank: bits of the seven unit columns, and the columns whose upper plate is the p half's.
+# summing mirror
+
+SINK_LEFT = "npnpnpp"
+SINK_RIGHT = "npnpnnp"
+DRAIN_ORDER = "pnnppnnppnnp"
+LOOP_ORDER = "pnnprrpnnppnnprrpnnp"
+
+
+def summing_mirror():
+    devices = Devices("summing_mirror")
+    floor = Floor("summing_mirror")
+
+    # sinks of both halves about the sink diode
+    legend = {"p": "xmsink_p", "n": "xmsink_n"}
+    order = ([("vss", 1)] + pattern(SINK_LEFT, legend) + [("xmsink_diode", 1), ("vss", 1)]
+             + pattern(SINK_RIGHT, legend) + [("vss", 1)])
+    row = floor.add(mos_row(devices, "nmos", order, "vss"))
+    centroids(floor, row, "sinks", [("xmsink_p", "xmsink_n")], 0.1)
+
+    floor.add(mos_row(devices, "nmos", [("vss", 1), ("xmreference_sink", 1), ("vss", 1)], "vss"))
+
+    floor.add(resistor_row(devices, [("xrshift", 4), ("xrreplica", 2)]))
+
+    order = [("vss", 1)] + pattern(DRAIN_ORDER, {"p": "xmdrain_p", "n": "xmdrain_n"}) + [("vss", 1)]
+    row = floor.add(mos_row(devices, "nmos", order, "vss"))
+    centroids(floor, row, "drain diodes", [("xmdrain_p", "xmdrain_n")], 0.01)
+
+    legend = {"p": "xmloop_p", "n": "xmloop_n", "r": "xmreplica"}
+    order = [("vss", 1)] + pattern(LOOP_ORDER, legend) + [("vss", 1)]
+    row = floor.add(mos_row(devices, "nmos", order, "vss"))
+    centroids(floor, row, "loop devices", [("xmloop_p", "xmloop_n"), ("xmloop_p", "xmreplica")], 0.01)
+
+    # input pmos and its copy interdigitated, one dummy beside each copy; thirteen input fingers
+    # cannot be centred on one copy finger, so the input sits a thirteenth of a finger off
+    order = [("vdd", 1), ("xmpullup_p", 4), ("xminput_p", 6), ("vdd", 1), ("xmcopy_p", 1), ("xminput_p", 7),
+             ("xmreference", 2), ("xmdiode", 2), ("xmsource", 2), ("xmsink_bias", 1),
+             ("xminput_n", 7), ("xmcopy_n", 1), ("vdd", 1), ("xminput_n", 6), ("xmpullup_n", 4), ("vdd", 1)]
+    row = floor.add(mos_row(devices, "pmos", order, "vdd"), gap=3.0)
+    centroids(floor, row, "tap input and copy", [("xminput_p", "xmcopy_p"), ("xminput_n", "xmcopy_n")], 0.5)
+
+    caps = cap_column(floor, devices, ["xcreference", "xcsink", "xcgate", "xcbias"], 2.0)
+
+    # each strap runs over the rows near the middle of its own taps, which keeps the loop's
+    # mirror and hp nodes short; the capacitors' nets clear the plates
+    nets = ["hp_p", "drain_p", "mirror_p", "sum_p", "vss", "vbn", "pref", "sink_gate", "replica_source",
+            "rshift_1", "rshift_2", "rshift_3", "rreplica_1", "pbias", "loop_gate", "vdd",
+            "sum_n", "mirror_n", "drain_n", "hp_n"]
+    clear = max(box[2] for _, _, box, _, _ in caps) + 2.0
+    floor.straps.place(nets, least={net: clear for net in ("vss", "vdd", "pref", "sink_gate", "pbias", "loop_gate")})
+    wire_caps(floor, caps)
+    return finish(floor, devices)
+
+
+# trim bank
+
+# bits of the seven unit columns of a capacitor, and the columns whose upper unit is the p half's.
 # Every bit's p and n units share the middle column as their centroid across the row.
 UNIT_BITS = [2, 1, 2, 0, 2, 1, 2]
 P_ON_TOP = [True, True, False, True, True, False, False]
+# halves of the fixed plates: the outer rows above and below the channels, and the fixed plates
+# beside the units in c1's unit rows, chosen so that each half's plates have nearly one centroid
+FIXED = {
+    "c1": {"top": "npnpnpnpn", "bottom": "pnpnpnpnp", "upper": "pppp", "lower": "nnnn"},
+    "c2": {"top": "pnpn", "bottom": "npnp", "upper": "", "lower": ""},
+    "c3": {"top": "pnp", "bottom": "npn", "upper": "", "lower": ""},
+}
 PLATE_GAP = 2.5
-CHANNEL_GAP = 3.0
+SWITCH_GAP = 3.0
+EDGE_GAP = 4.0
+GROUP_GAP = 5.0
+DUMMY_WIDTH = 8.0
+DUMMY_PIECE = 160.0
+JOINT = 4.0
 
 
 class Plate:
-    def __init__(self, name, top, bottom, side, switch=None):
+    def __init__(self, name, top, bottom, width, half=None, switch=None):
         self.name = name
         self.top = top
         self.bottom = bottom
-        self.side = parts.snap(side)
+        self.side = parts.snap(width)
+        self.half = half
         self.switch = switch
 
 
-class CapBlock:
-    """Two rows of plates facing a channel each: switches and buses above the upper row, below the lower."""
+class CapArray:
+    """Capacitors side by side in four plate rows: an outer fixed row, the upper and lower unit
+    rows and another outer fixed row. A channel between each outer row and its unit row holds the
+    unit switches next to the unit row, the unit row's buses and then the outer row's buses."""
 
-    def __init__(self, devices, capacitor, buses):
+    def __init__(self, devices, capacitors, unit_buses, outer_buses):
         self.devices = devices
-        self.capacitor = capacitor
-        self.buses = buses
-        self.upper = []
-        self.lower = []
+        self.capacitors = capacitors
+        self.unit_buses = unit_buses
+        self.outer_buses = outer_buses
+        self.rows = {"top": [], "upper": [], "lower": [], "bottom": []}
+        self.vss_buses = []
+        for name in capacitors:
+            self.fill(name)
 
-    def fill(self):
-        devices = self.devices
-        name = self.capacitor
-        units = {"p": [], "n": []}
-        for half in "pn":
-            for index in range(1, 8):
-                units[half].append("x%s%su%d" % (name, half, index))
-        unit_side = devices.instances[units["p"][0]].um("w")
-
-        # unit columns between two dummy columns
-        bit_units = {half: {0: [], 1: [], 2: []} for half in "pn"}
-        for half in "pn":
-            for index, bit in zip(range(1, 8), (0, 1, 1, 2, 2, 2, 2)):
-                bit_units[half][bit].append(units[half][index - 1])
-        self.upper.append(Plate("dummy", "vss", "vss", unit_side))
-        self.lower.append(Plate("dummy", "vss", "vss", unit_side))
-        for column, bit in enumerate(UNIT_BITS):
-            first, second = ("p", "n") if P_ON_TOP[column] else ("n", "p")
-            self.upper.append(self.unit(bit_units[first][bit].pop(0)))
-            self.lower.append(self.unit(bit_units[second][bit].pop(0)))
-        self.upper.append(Plate("dummy", "vss", "vss", unit_side))
-        self.lower.append(Plate("dummy", "vss", "vss", unit_side))
-
-        # fixed plates in a checkerboard of the halves
-        fixed = {half: sorted(n for n in devices.instances
-                              if n.startswith("x%s%sf" % (name, half))) for half in "pn"}
-        count = len(fixed["p"])
-        for column in range(count):
-            first, second = ("p", "n") if column % 2 == 0 else ("n", "p")
-            for row, half in ((self.upper, first), (self.lower, second)):
-                plate_name = fixed[half].pop(0) if fixed[half] else fixed["p" if half == "n" else "n"].pop(0)
-                device = devices.instances[plate_name]
-                devices.used[plate_name] = 1
-                row.append(Plate(plate_name, device.nets[0], device.nets[1], device.um("w")))
-        return self
-
-    def unit(self, name):
+    def plate(self, name, half=None, switch=None):
         device = self.devices.instances[name]
         self.devices.used[name] = 1
-        switch = self.devices.instances["xm" + name[1:]]
-        return Plate(name, device.nets[0], device.nets[1], device.um("w"), switch)
+        return Plate(name, device.nets[0], device.nets[1], device.um("w"), half, switch)
 
-    def draw(self, floor, x0):
+    def fill(self, capacitor):
+        instances = self.devices.instances
+        fixed = {half: sorted((n for n in instances if n.startswith("x%s%sf" % (capacitor, half))),
+                              key=lambda n: int(n.split("f")[-1])) for half in "pn"}
+        halves = FIXED[capacitor]
+        side = {}
+        for row in ("upper", "lower"):
+            side[row] = [self.plate(fixed[h].pop(), h) for h in halves[row]]
+
+        # units between the side plates, each with its switch
+        bit_units = {half: {0: [], 1: [], 2: []} for half in "pn"}
+        for half in "pn":
+            for index, bit in enumerate((0, 1, 1, 2, 2, 2, 2), start=1):
+                bit_units[half][bit].append("x%s%su%d" % (capacitor, half, index))
+        units = {"upper": [], "lower": []}
+        for column, bit in enumerate(UNIT_BITS):
+            first, second = ("p", "n") if P_ON_TOP[column] else ("n", "p")
+            for row, half in (("upper", first), ("lower", second)):
+                name = bit_units[half][bit].pop(0)
+                units[row].append(self.plate(name, half, instances["xm" + name[1:]]))
+        for row in ("upper", "lower"):
+            count = len(side[row]) // 2
+            self.rows[row] += side[row][:count] + units[row] + side[row][count:]
+        for row in ("top", "bottom"):
+            self.rows[row] += [self.plate(fixed[h].pop(), h) for h in halves[row]]
+        if fixed["p"] or fixed["n"]:
+            raise ValueError("%s: fixed plates left over" % capacitor)
+
+    def switch_height(self, row):
+        used = dict(self.devices.used)
+        heights = [0.0]
+        for plate in self.rows[row]:
+            if plate.switch is not None:
+                trial = self.switch_row(plate.switch).place(gdstk.Cell("probe"), 0.0, 0.0)
+                heights.append(trial.y1 - trial.y0)
+        self.devices.used = used
+        return max(heights)
+
+    def switch_row(self, device):
+        kind = "pmos" if "pmos" in device.model else "nmos"
+        return mos_row(self.devices, kind, [(device.name, device.fingers)], "vdd" if kind == "pmos" else "vss")
+
+    def channel_height(self, row):
+        buses = len(self.unit_buses) + len(self.outer_buses)
+        return SWITCH_GAP + self.switch_height(row) + 1.5 + buses * parts.TRACK_PITCH + GROUP_GAP + EDGE_GAP
+
+    def draw(self, floor):
         cell = floor.cell
-        tallest = max(p.side for p in self.upper + self.lower)
+        height = {row: max(p.side for p in plates) + 1.2 for row, plates in self.rows.items()}
+        widths = {row: sum(p.side + 1.2 + PLATE_GAP for p in plates) - PLATE_GAP for row, plates in self.rows.items()}
+        span = max(widths.values())
+        ring = DUMMY_WIDTH + 1.2 + PLATE_GAP
+        x0 = ring
+        middle = x0 + span / 2
 
-        # plates
-        lower_bottom = floor.y + self.channel_height(below=True)
-        upper_top = lower_bottom + 2 * tallest + 1.2 + PLATE_GAP
-        cursor = x0
-        placed = []
-        for top_plate, bottom_plate in zip(self.upper, self.lower):
-            side = max(top_plate.side, bottom_plate.side)
-            for plate, above in ((top_plate, True), (bottom_plate, False)):
-                px = cursor + 0.6 + (side - plate.side) / 2
-                py = upper_top - 0.6 - plate.side if above else lower_bottom + 0.6
+        # heights from the bottom
+        y = floor.y + ring
+        edges = {}
+        edges["bottom"] = (y, y + height["bottom"])
+        lower_channel = (edges["bottom"][1], edges["bottom"][1] + self.channel_height("lower"))
+        edges["lower"] = (lower_channel[1], lower_channel[1] + height["lower"])
+        edges["upper"] = (edges["lower"][1] + PLATE_GAP, edges["lower"][1] + PLATE_GAP + height["upper"])
+        upper_channel = (edges["upper"][1], edges["upper"][1] + self.channel_height("upper"))
+        edges["top"] = (upper_channel[1], upper_channel[1] + height["top"])
+        top = edges["top"][1]
+
+        # plates, each row centred and its plates flush with the channel that they face
+        placed = {}
+        for row, plates in self.rows.items():
+            cursor = middle - widths[row] / 2
+            down = row in ("upper", "bottom")
+            placed[row] = []
+            for plate in plates:
+                px = cursor + 0.6
+                py = edges[row][1] - 0.6 - plate.side if down else edges[row][0] + 0.6
                 parts.draw_cmim(cell, px, py, plate.side)
-                placed.append((plate, px, py, above))
-            cursor += side + 1.2 + PLATE_GAP
-        x1 = cursor - PLATE_GAP
+                placed[row].append((plate, px, py))
+                cursor += plate.side + 1.2 + PLATE_GAP
 
         # channels
-        channels = {}
-        for above in (False, True):
-            edge = upper_top if above else lower_bottom
-            channels[above] = self.channel(floor, x0, x1, edge, above, [p for p in placed if p[3] == above])
-        floor.right = max(floor.right, x1)
-        floor.y = upper_top + self.channel_height(below=False) + 2.0
+        self.channel(floor, x0, x0 + span, placed, "upper", "top", upper_channel[0], 1)
+        self.channel(floor, x0, x0 + span, placed, "lower", "bottom", lower_channel[1], -1)
 
-    def channel_height(self, below):
-        return CHANNEL_GAP + 12.0 + len(self.buses) * parts.TRACK_PITCH + 1.0
+        # dummy ring on vss
+        outline = (x0 - ring, floor.y, x0 + span + ring, top + ring)
+        self.ring(floor, outline)
+        self.balance(floor, placed)
+        floor.right = max(floor.right, outline[2])
+        floor.y = outline[3] + 4.0
 
-    def channel(self, floor, x0, x1, edge, above, plates):
+    def channel(self, floor, x0, x1, placed, row, outer, edge, direction):
         cell = floor.cell
-        direction = 1 if above else -1
-        switch_edge = edge + direction * CHANNEL_GAP
-        bus_start = edge + direction * (CHANNEL_GAP + 12.0)
-        # the lower channel takes the buses in reverse, so each half sits as near the plates as the other
+        switch_edge = edge + direction * SWITCH_GAP
+        start = switch_edge + direction * (self.switch_height(row) + 1.5)
         buses = {}
-        for index, net in enumerate(self.buses if above else self.buses[::-1]):
-            track = parts.Track(net, bus_start + direction * index * parts.TRACK_PITCH, x0, x1)
-            buses[net] = track
-            floor.router.tracks.append(track)
+        for group, nets in (("unit", self.unit_buses), ("outer", self.outer_buses)):
+            # the lower channel takes each group in reverse, so each half sits as near its plates as the other
+            for net in (nets if direction > 0 else nets[::-1]):
+                track = parts.Track(net, start, x0, x1)
+                buses[(group, net)] = track
+                floor.straps.tracks.append(track)
+                start += direction * parts.TRACK_PITCH
+            start += direction * (GROUP_GAP - parts.TRACK_PITCH)
+        self.vss_buses.append(buses[("outer", "vss")])
 
-        for plate, px, py, _ in plates:
-            top_tab = (px + 1.0, px + 3.5)
-            bottom_tab = (px + plate.side - 2.0, px + plate.side - 1.0)
-            plate_edge_top = py + plate.side if above else py
-            plate_edge_bottom = py + plate.side + 0.6 if above else py - 0.6
+        for plate, px, py in placed[row]:
             local = None
             if plate.switch is not None:
-                local = self.switch(floor, plate, px, switch_edge, above, buses)
-            for net, tab, layer in ((plate.top, top_tab, "topmetal1"), (plate.bottom, bottom_tab, "metal5")):
-                if local is not None and net == local.net:
-                    target = local
-                    local.reach((tab[0] + tab[1]) / 2)
-                else:
-                    target = buses[net]
-                ty = target.y
-                middle = (tab[0] + tab[1]) / 2
-                start = plate_edge_top - direction * 1.0 if layer == "topmetal1" else plate_edge_bottom - direction * 0.3
-                parts.rect(cell, layer, tab[0], start, tab[1], ty + direction * 1.25)
-                if layer == "topmetal1":
-                    parts.topvia_array(cell, tab[0], ty - 1.25, tab[1], ty + 1.25)
-                parts.stack(cell, middle, ty, "metal2", "metal5")
+                local = self.switch(floor, plate, px, switch_edge, direction, buses)
+            face = py + plate.side if direction > 0 else py
+            self.tabs(cell, plate, px, face, direction, lambda net: buses[("unit", net)], local, (1.0, 2.0))
+        for plate, px, py in placed[outer]:
+            face = py if direction > 0 else py + plate.side
+            self.tabs(cell, plate, px, face, -direction, lambda net: buses[("outer", net)], None, (6.0, 5.0))
 
-    def switch(self, floor, plate, px, switch_edge, above, buses):
-        devices = self.devices
+    def tabs(self, cell, plate, px, face, direction, bus, local, inset):
+        """Top plate on topmetal1 and bottom plate on metal5 from the plate's face to their tracks."""
+        top_tab = (px + inset[0], px + inset[0] + 2.5)
+        bottom_tab = (px + plate.side - inset[1] - 1.0, px + plate.side - inset[1])
+        for net, tab, layer in ((plate.top, top_tab, "topmetal1"), (plate.bottom, bottom_tab, "metal5")):
+            middle = (tab[0] + tab[1]) / 2
+            if local is not None and net == local.net:
+                target = local
+                local.reach(middle)
+            else:
+                target = bus(net)
+            start = face - direction * 1.0 if layer == "topmetal1" else face + direction * 0.3
+            parts.rect(cell, layer, tab[0], start, tab[1], target.y + direction * 1.25)
+            if layer == "topmetal1":
+                parts.topvia_array(cell, tab[0], target.y - 1.25, tab[1], target.y + 1.25)
+            parts.stack(cell, middle, target.y, "metal2", "metal5")
+
+    def switch(self, floor, plate, px, switch_edge, direction, buses):
         device = plate.switch
-        kind = "pmos" if "pmos" in device.model else "nmos"
-        tap = "vdd" if kind == "pmos" else "vss"
-        row = mos_row(devices, kind, [(device.name, device.fingers)], tap)
-        probe = gdstk.Cell("probe")
-        trial = row.place(probe, 0.0, 0.0)
-        width = trial.x1 - trial.x0
-        x = px + plate.side / 2 - width / 2
-        if above:
-            y = switch_edge - trial.y0
-        else:
-            y = switch_edge - trial.y1
+        row = self.switch_row(device)
+        trial = row.place(gdstk.Cell("probe"), 0.0, 0.0)
+        x = px + plate.side / 2 - (trial.x1 - trial.x0) / 2
+        y = switch_edge - trial.y0 if direction > 0 else switch_edge - trial.y1
         placed = row.place(floor.cell, x, y)
         drain, gate, source, _ = device.nets
         node = source if source.startswith("c") else drain
@@ -407,21 +578,77 @@ class CapBlock:
         for track in placed.tracks:
             if track.net == node:
                 local = track
-                floor.router.local.add(node)
-                floor.router.tracks.append(track)
+                floor.straps.local.add(node)
+                floor.straps.tracks.append(track)
                 continue
+
             # metal3 jog from the switch's own track to the channel bus
-            bus = buses[track.net]
+            bus = buses[("unit", track.net)]
             parts.via(floor.cell, "via2", jog, track.y, tall=(parts.TRACK_WIDTH / 2, 0.19))
             parts.via(floor.cell, "via2", jog, bus.y, tall=(parts.TRACK_WIDTH / 2, 0.19))
             parts.rect(floor.cell, "metal3", jog - 0.15, min(track.y, bus.y) - 0.19, jog + 0.15, max(track.y, bus.y) + 0.19)
             track.reach(jog)
             bus.reach(jog)
-            floor.router.tracks.append(track)
-            floor.router.local.add(track.net + "@switch")
             track.net = track.net + "@switch"
+            floor.straps.local.add(track.net)
+            floor.straps.tracks.append(track)
             jog += 0.8
         return local
+
+    def ring(self, floor, outline):
+        """Dummy plates on vss in a closed ring around the rows. The buses pass under its right side."""
+        x0, y0, x1, y1 = outline
+        inner = DUMMY_WIDTH + 1.2
+        sides = [
+            (x0, y0, x1, y0 + inner, True),
+            (x0, y1 - inner, x1, y1, True),
+            (x0, y0 + inner + PLATE_GAP, x0 + inner, y1 - inner - PLATE_GAP, False),
+            (x1 - inner, y0 + inner + PLATE_GAP, x1, y1 - inner - PLATE_GAP, False),
+        ]
+        for sx0, sy0, sx1, sy1, along_x in sides:
+            # pieces within MIM.g, with a via joint from top plate to bottom plate between them and at the ends
+            length = sx1 - sx0 if along_x else sy1 - sy0
+            count = int((length - JOINT) / (DUMMY_PIECE + JOINT)) + 1
+            piece = (length - (count + 1) * JOINT) / count
+            for k in range(count + 1):
+                start = k * (piece + JOINT)
+                if along_x:
+                    if k < count:
+                        parts.draw_cmim(floor.cell, sx0 + start + JOINT, sy0 + 0.6, piece, DUMMY_WIDTH)
+                    parts.topvia_array(floor.cell, sx0 + start + 0.8, sy0 + 2.0, sx0 + start + JOINT - 0.8, sy1 - 2.0)
+                else:
+                    if k < count:
+                        parts.draw_cmim(floor.cell, sx0 + 0.6, sy0 + start + JOINT, DUMMY_WIDTH, piece)
+                    parts.topvia_array(floor.cell, sx0 + 2.0, sy0 + start + 0.8, sx1 - 2.0, sy0 + start + JOINT - 0.8)
+            parts.rect(floor.cell, "topmetal1", sx0 + 1.0, sy0 + 1.0, sx1 - 1.0, sy1 - 1.0)
+            if along_x:
+                parts.rect(floor.cell, "metal5", sx0, sy0, sx1, sy1)
+            else:
+                parts.rect(floor.cell, "metal5", sx0, y0, sx1, y1)
+
+        # the ring to both channels' vss buses
+        for track in self.vss_buses:
+            parts.stack(floor.cell, x1 - inner / 2, track.y, "metal2", "metal5")
+
+    def balance(self, floor, placed):
+        """Reports how far apart the halves' centroids lie, for each capacitor's fixed plates and each bit."""
+        for capacitor in self.capacitors:
+            groups = {}
+            for row, plates in placed.items():
+                for plate, px, py in plates:
+                    if not plate.name.startswith("x" + capacitor):
+                        continue
+                    key = "fixed" if plate.switch is None else "bit %d" % bit_of(plate.name)
+                    groups.setdefault((key, plate.half), []).append((px + plate.side / 2, py + plate.side / 2))
+            for key in sorted({k for k, _ in groups}):
+                p, n = groups[(key, "p")], groups[(key, "n")]
+                dx = abs(sum(x for x, _ in p) / len(p) - sum(x for x, _ in n) / len(n))
+                dy = abs(sum(y for _, y in p) / len(p) - sum(y for _, y in n) / len(n))
+                floor.notes.append("%s %s: halves' centroids %.1f um apart in x, %.1f um in y" % (capacitor, key, dx, dy))
+
+
+def bit_of(name):
+    return (0, 1, 1, 2, 2, 2, 2)[int(name.split("u")[-1]) - 1]
 
 
 def trim_bank():
@@ -436,19 +663,22 @@ def trim_bank():
     order = []
     for bit in range(3):
         order += [("xmbp%d" % bit, 1), ("xmtp%d" % bit, 2)]
-    floor.add(mos_row(devices, "pmos", order, "vdd", finger_width=2.0), gap=3.0)
+    floor.add(mos_row(devices, "pmos", order, "vdd", finger_width=2.0), gap=4.0)
 
-    blocks = [
-        CapBlock(devices, "c1", ["in_p", "hp_p", "bit0", "bit1", "bit2", "vss", "hp_n", "in_n"]),
-        CapBlock(devices, "c2", ["gate_p", "bit0", "bit1", "bit2", "vss", "gate_n"]),
-        CapBlock(devices, "c3", ["sum_p", "bit0_bar", "bit1_bar", "vdd", "bit2_bar", "vss", "sum_n"]),
+    # the buses of a half lie together, and never beside a bus of the other half
+    arrays = [
+        CapArray(devices, ["c1"], ["in_p", "hp_p", "bit0", "bit1", "bit2", "vss", "hp_n", "in_n"],
+                 ["in_p", "hp_p", "vss", "hp_n", "in_n"]),
+        CapArray(devices, ["c2", "c3"], ["gate_p", "sum_p", "bit0", "bit1", "bit2", "vss", "vdd", "bit0_bar",
+                                         "bit1_bar", "bit2_bar", "sum_n", "gate_n"],
+                 ["gate_p", "sum_p", "vss", "vdd", "sum_n", "gate_n"]),
     ]
-    for block in blocks:
-        block.fill().draw(floor, 0.0)
+    for array in arrays:
+        array.draw(floor)
 
     nets = ["vss", "vdd", "trim0", "trim1", "trim2", "bit0", "bit1", "bit2", "bit0_bar", "bit1_bar", "bit2_bar",
-            "in_p", "in_n", "hp_p", "hp_n", "gate_p", "gate_n", "sum_p", "sum_n"]
-    channel(floor, nets)
+            "in_p", "hp_p", "hp_n", "in_n", "gate_p", "sum_p", "sum_n", "gate_n"]
+    floor.straps.channel(nets, floor.right + 2.0)
     return finish(floor, devices)
 
 

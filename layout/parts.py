@@ -139,10 +139,10 @@ class Track:
 class MosRow:
     """One diffusion row of equal fingers.
 
-    fingers: list of (gate, left, right) nets. Neighbours whose facing nets agree share the
-    diffusion, others get a break. Source and drain strips run down on metal1 to the
-    metal2 tracks below the row, and the gates are strapped on poly above it to the gate
-    tracks there.
+    fingers: list of (device, gate, left, right), device None for a dummy. Neighbours whose
+    facing nets agree share the diffusion, others get a break. Source and drain strips run
+    down on metal1 to the metal2 tracks below the row, and the gates are strapped on poly
+    above it to the gate tracks there. centres keeps each device's gate centres once placed.
     """
 
     END = 0.34
@@ -161,9 +161,10 @@ class MosRow:
         regions = []
         gates = []
         activ = []
+        self.centres = {}
         cursor = x
         previous = None
-        for gate, left, right in self.fingers:
+        for device, gate, left, right in self.fingers:
             if previous is None or previous != left:
                 if previous is not None:
                     regions.append((cursor + self.END - 0.15, previous))
@@ -177,6 +178,8 @@ class MosRow:
                 regions.append((cursor + self.INNER / 2, left))
                 cursor += self.INNER
             gates.append((cursor, gate))
+            if device:
+                self.centres.setdefault(device, []).append(cursor + length / 2)
             cursor += length
             previous = right
         regions.append((cursor + self.END - 0.15, previous))
@@ -351,21 +354,24 @@ def draw_rppd(cell, x, y, width, length):
     rect(cell, "extblock", x - 0.18, y + length, x + width + 0.18, y + length + 0.61)
 
 
-def draw_cmim(cell, x, y, side):
-    """cap_cmim of side x side um at (x, y), drawn as the kit's cell. Returns its outline."""
-    side = snap(side)
-    rect(cell, "mim", x, y, x + side, y + side)
-    rect(cell, "metal5", x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
-    count = int((side - 0.72 - 0.42) / 1.26 + 1e-9) + 1
-    span = (count - 1) * 1.26 + 0.42
-    offset = snap((side - span) / 2)
-    for i in range(count):
-        for j in range(count):
-            vx = x + offset + i * 1.26
-            vy = y + offset + j * 1.26
-            square(cell, "vmim", vx, vy, 0.42)
-    rect(cell, "topmetal1", x + offset - 0.42, y + offset - 0.42, x + offset + span + 0.42, y + offset + span + 0.42)
-    return (x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
+def draw_cmim(cell, x, y, width, height=None):
+    """cap_cmim of width x height um at (x, y), drawn as the kit's cell. Returns its metal5 outline."""
+    width = snap(width)
+    height = width if height is None else snap(height)
+    rect(cell, "mim", x, y, x + width, y + height)
+    rect(cell, "metal5", x - 0.6, y - 0.6, x + width + 0.6, y + height + 0.6)
+    spans = []
+    for size in (width, height):
+        count = int((size - 0.72 - 0.42) / 1.26 + 1e-9) + 1
+        span = (count - 1) * 1.26 + 0.42
+        spans.append((count, span, snap((size - span) / 2)))
+    (columns, span_x, offset_x), (rows, span_y, offset_y) = spans
+    for i in range(columns):
+        for j in range(rows):
+            square(cell, "vmim", x + offset_x + i * 1.26, y + offset_y + j * 1.26, 0.42)
+    rect(cell, "topmetal1", x + offset_x - 0.42, y + offset_y - 0.42,
+         x + offset_x + span_x + 0.42, y + offset_y + span_y + 0.42)
+    return (x - 0.6, y - 0.6, x + width + 0.6, y + height + 0.6)
 
 
 def topvia_array(cell, x0, y0, x1, y1):
@@ -381,65 +387,3 @@ def topvia_array(cell, x0, y0, x1, y1):
     for i in range(columns):
         for j in range(rows):
             square(cell, "topvia1", vx0 + i * 0.84, vy0 + j * 0.84, 0.42)
-
-
-class Router:
-    """Vertical metal3 straps, one a net, that collect every track of that net."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        self.tracks = []
-        self.straps = {}
-        self.extra = {}
-        self.local = set()
-
-    def add(self, row):
-        self.tracks.extend(row.tracks)
-
-    def strap(self, net, x):
-        self.straps[net] = snap(x)
-
-    def spread(self, nets, pitch, least=None):
-        """Places each net's strap near the middle of its taps, at least pitch apart.
-
-        least: net -> smallest x, for straps that must clear something drawn above the rows.
-        """
-        least = least or {}
-        wanted = []
-        for net in nets:
-            xs = [x for track in self.tracks if track.net == net for x in track.taps]
-            middle = sum(xs) / len(xs) if xs else 0.0
-            wanted.append((max(middle, least.get(net, middle)), net))
-        wanted.sort()
-        x = float("-inf")
-        for middle, net in wanted:
-            x = max(middle, x + pitch)
-            self.strap(net, x)
-
-    def reach(self, net, y):
-        """Extends a net's strap to y (for a landing made elsewhere)."""
-        self.extra.setdefault(net, []).append(y)
-
-    def draw(self):
-        spans = {}
-        for track in self.tracks:
-            if track.net not in self.straps:
-                if track.net in self.local:
-                    track.draw(self.cell)
-                    continue
-                raise KeyError("no strap for net %s" % track.net)
-            x = self.straps[track.net]
-            track.x0 = min(track.x0, x - 0.3)
-            track.x1 = max(track.x1, x + 0.3)
-            track.draw(self.cell)
-            via(self.cell, "via2", x, track.y, tall=(TRACK_WIDTH / 2, 0.19))
-            spans.setdefault(track.net, []).append(track.y)
-        for net, ys in self.extra.items():
-            spans.setdefault(net, []).extend(ys)
-        self.spans = {}
-        for net, ys in spans.items():
-            x = self.straps[net]
-            y0 = min(ys) - 0.3
-            y1 = max(ys) + 0.3
-            rect(self.cell, "metal3", x - STRAP_WIDTH / 2, y0, x + STRAP_WIDTH / 2, y1)
-            self.spans[net] = (y0, y1)

@@ -1,6 +1,8 @@
-"""Measures two of the kit's rules on a drawn cell: LU.b and the wide-metal spacing rules.
+"""Measures two of the kit's rules on drawn cells: LU.b and the wide-metal spacing rules.
 
-Prints "name = number" lines and exits non-zero when a rule is broken or the layout can't be read.
+Prints lub_distance_um (the largest distance of N+ outside a well to a contacted substrate tie) and
+wide_spacing_violations, and exits non-zero when a layout can't be read or holds N+ but no tie.
+With --check it also exits non-zero when either rule is broken.
 """
 
 import argparse
@@ -14,6 +16,7 @@ PSD = (14, 0)
 NWELL = (31, 0)
 
 LATCHUP_UM = 20.0
+DISTANCE_STEP = 0.005
 
 # layer: (width above which a line is wide, parallel run above which the rule applies, space)
 WIDE_RULES = {
@@ -38,8 +41,8 @@ def merge(polygons):
     return gdstk.boolean(polygons, [], "or", precision=1e-4)
 
 
-def latchup(polygons):
-    """N+ areas outside a well that lie more than 20 um from a contacted pSD tie outside a well."""
+def n_plus_and_ties(polygons):
+    """N+ areas outside a well, and the contacted pSD ties outside a well."""
     activ = merge(layer(polygons, ACTIV))
     psd = merge(layer(polygons, PSD))
     nwell = merge(layer(polygons, NWELL))
@@ -48,14 +51,43 @@ def latchup(polygons):
     n_plus = gdstk.boolean(outside, psd, "not", precision=1e-4) if psd else outside
     ties = gdstk.boolean(outside, psd, "and", precision=1e-4) if psd else []
     ties = [tie for tie in ties if gdstk.boolean([tie], contacts, "and", precision=1e-4)]
+    return n_plus, ties
+
+
+def beyond(n_plus, ties, distance):
+    reach = gdstk.offset(ties, distance, join="round", tolerance=0.002, precision=1e-4)
+    far = gdstk.boolean(n_plus, reach, "not", precision=1e-4)
+    return [p for p in far if p.area() > TOLERANCE]
+
+
+def latchup(polygons):
+    """N+ areas outside a well that lie more than 20 um from a contacted pSD tie outside a well."""
+    n_plus, ties = n_plus_and_ties(polygons)
     if not n_plus:
         return [], 0
     if not ties:
         return n_plus, len(n_plus)
-    reach = gdstk.offset(ties, LATCHUP_UM, join="round", tolerance=0.01, precision=1e-4)
-    far = gdstk.boolean(n_plus, reach, "not", precision=1e-4)
-    far = [p for p in far if p.area() > TOLERANCE]
-    return far, len(n_plus)
+    return beyond(n_plus, ties, LATCHUP_UM), len(n_plus)
+
+
+def lub_distance(polygons):
+    """Largest distance of any N+ point outside a well to the nearest contacted tie, by bisection."""
+    n_plus, ties = n_plus_and_ties(polygons)
+    if not n_plus:
+        return 0.0
+    if not ties:
+        raise ValueError("N+ outside a well but no contacted substrate tie")
+    boxes = [p.bounding_box() for p in n_plus + ties]
+    low = 0.0
+    high = max(x for (_, _), (x, _) in boxes) - min(x for (x, _), (_, _) in boxes) \
+        + max(y for (_, _), (_, y) in boxes) - min(y for (_, y), (_, _) in boxes)
+    while high - low > DISTANCE_STEP:
+        middle = (low + high) / 2
+        if beyond(n_plus, ties, middle):
+            low = middle
+        else:
+            high = middle
+    return high
 
 
 def wide_parts(merged, width):
@@ -96,7 +128,7 @@ def measure(path):
     if not polygons:
         raise ValueError("%s holds no shapes" % path)
 
-    results = {}
+    results = {"lub_distance_um": lub_distance(polygons)}
     far, areas = latchup(polygons)
     results["lu_b_areas"] = areas
     results["lu_b_violations"] = len(far)
@@ -116,9 +148,11 @@ def measure(path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", nargs="+")
+    parser.add_argument("--check", action="store_true", help="exit non-zero when a rule is broken")
     args = parser.parse_args()
     status = 0
-    totals = {}
+    distance = 0.0
+    violations = 0
     for path in args.gds:
         try:
             results, details = measure(path)
@@ -126,13 +160,13 @@ def main():
             print("error: %s: %s" % (path, error), file=sys.stderr)
             return 1
         for line in details:
-            print("%s: %s" % (path, line))
-        for key, value in results.items():
-            totals[key] = totals.get(key, 0) + value
-        if results["lu_b_violations"] or results["wide_spacing_violations"]:
+            print("%s: %s" % (path, line), file=sys.stderr)
+        distance = max(distance, results["lub_distance_um"])
+        violations += results["wide_spacing_violations"]
+        if args.check and (results["lu_b_violations"] or results["wide_spacing_violations"]):
             status = 1
-    for key, value in totals.items():
-        print("%s = %d" % (key, value))
+    print("lub_distance_um = %.3f" % distance)
+    print("wide_spacing_violations = %d" % violations)
     return status
 
 

@@ -46,8 +46,47 @@ def test_latchup_far_from_tie_fails(tmp_path):
     assert details and "LU.b" in details[0]
 
 
+def test_lub_distance_known_answer(tmp_path):
+    # tie from 0 to 1 um, N+ from 15 to 17 um on the same rows: the far corner is 16 um away
+    path = write(tmp_path, tie(0, 0) + n_plus(15, 0))
+    results, _ = rules.measure(path)
+    assert results["lub_distance_um"] == pytest.approx(16.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(5, 30), (30, 5)])
+def test_lub_distance_takes_the_farthest_area(tmp_path, first, second):
+    shapes = tie(0, 0) + n_plus(first, 0) + n_plus(second, 0)
+    results, _ = rules.measure(write(tmp_path, shapes))
+    assert results["lub_distance_um"] == pytest.approx(31.0, abs=0.01)
+
+
+def test_lub_distance_is_euclidean(tmp_path):
+    # far corner (13, 13) of an area above and beside the tie at (0..1, 0..1)
+    path = write(tmp_path, tie(0, 0) + [(rules.ACTIV, (10, 10, 13, 13))])
+    results, _ = rules.measure(path)
+    assert results["lub_distance_um"] == pytest.approx(12 * 2 ** 0.5, abs=0.01)
+
+
+def test_lub_distance_without_a_tie_fails(tmp_path):
+    path = write(tmp_path, n_plus(0, 0))
+    with pytest.raises(ValueError):
+        rules.measure(path)
+
+
+def test_rule_figures_printed(tmp_path, capsys):
+    sys.argv = ["rules.py", write(tmp_path, tie(0, 0) + n_plus(15, 0))]
+    assert rules.main() == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out == ["lub_distance_um = 16.000", "wide_spacing_violations = 0"]
+
+
+def test_check_fails_on_a_broken_rule(tmp_path):
+    sys.argv = ["rules.py", "--check", write(tmp_path, tie(0, 0) + n_plus(20, 0))]
+    assert rules.main() == 1
+
+
 def test_latchup_counts_only_contacted_ties(tmp_path):
-    shapes = [(rules.ACTIV, (0, 0, 1, 1)), (rules.PSD, (-0.1, -0.1, 1.1, 1.1))] + n_plus(5, 0)
+    shapes = [(rules.ACTIV, (0, 0, 1, 1)), (rules.PSD, (-0.1, -0.1, 1.1, 1.1))] + tie(40, 0) + n_plus(5, 0)
     results, _ = rules.measure(write(tmp_path, shapes))
     assert results["lu_b_violations"] == 1
 
