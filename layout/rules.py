@@ -1,8 +1,9 @@
 """Measures two of the kit's rules on drawn cells: LU.b and the wide-metal spacing rules.
 
 Prints lub_distance_um (the largest distance of N+ outside a well to a contacted substrate tie) and
-wide_spacing_violations, and exits non-zero when a layout can't be read or holds N+ but no tie.
-With --check it also exits non-zero when either rule is broken.
+wide_spacing_violations, and exits non-zero when a layout can't be read.
+With --check it also exits non-zero when either rule is broken, and with --netlist it first holds
+each layout's labels to the ports of its subcircuit there, so that the figures belong to that cell.
 """
 
 import argparse
@@ -17,6 +18,8 @@ NWELL = (31, 0)
 
 LATCHUP_UM = 20.0
 DISTANCE_STEP = 0.005
+# printed for N+ with no contacted tie in the cell at all, where the distance has no bound
+NO_TIE_UM = 1e6
 
 # layer: (width above which a line is wide, parallel run above which the rule applies, space)
 WIDE_RULES = {
@@ -76,7 +79,7 @@ def lub_distance(polygons):
     if not n_plus:
         return 0.0
     if not ties:
-        raise ValueError("N+ outside a well but no contacted substrate tie")
+        return NO_TIE_UM
     boxes = [p.bounding_box() for p in n_plus + ties]
     low = 0.0
     high = max(x for (_, _), (x, _) in boxes) - min(x for (x, _), (_, _) in boxes) \
@@ -119,11 +122,24 @@ def wide_spacing(polygons, key, rules):
     return found
 
 
-def measure(path):
+def subckt_ports(netlist, name):
+    for line in open(netlist):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return {word.lower() for word in words[2:] if "=" not in word}
+    raise ValueError("no subcircuit %s in %s" % (name, netlist))
+
+
+def measure(path, netlist=None):
     library = gdstk.read_gds(path)
     tops = library.top_level()
     if len(tops) != 1:
         raise ValueError("%s has %d top cells" % (path, len(tops)))
+    if netlist:
+        labels = {label.text.lower() for label in tops[0].labels}
+        missing = subckt_ports(netlist, tops[0].name) - labels
+        if missing:
+            raise ValueError("%s labels no port %s of its netlist" % (path, ", ".join(sorted(missing))))
     polygons = tops[0].get_polygons()
     if not polygons:
         raise ValueError("%s holds no shapes" % path)
@@ -149,13 +165,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--check", action="store_true", help="exit non-zero when a rule is broken")
+    parser.add_argument("--netlist", help="netlist whose subcircuit of each layout's name must have its ports labelled")
     args = parser.parse_args()
     status = 0
     distance = 0.0
     violations = 0
     for path in args.gds:
         try:
-            results, details = measure(path)
+            results, details = measure(path, args.netlist)
         except Exception as error:
             print("error: %s: %s" % (path, error), file=sys.stderr)
             return 1

@@ -69,8 +69,10 @@ def test_lub_distance_is_euclidean(tmp_path):
 
 def test_lub_distance_without_a_tie_fails(tmp_path):
     path = write(tmp_path, n_plus(0, 0))
-    with pytest.raises(ValueError):
-        rules.measure(path)
+    results, _ = rules.measure(path)
+    assert results["lub_distance_um"] > rules.LATCHUP_UM
+    sys.argv = ["rules.py", "--check", path]
+    assert rules.main() == 1
 
 
 def test_rule_figures_printed(tmp_path, capsys):
@@ -78,6 +80,27 @@ def test_rule_figures_printed(tmp_path, capsys):
     assert rules.main() == 0
     out = capsys.readouterr().out.splitlines()
     assert out == ["lub_distance_um = 16.000", "wide_spacing_violations = 0"]
+
+
+def test_netlist_ports_must_be_labelled(tmp_path):
+    cell = gdstk.Cell("block")
+    for shape in tie(0, 0):
+        (layer, datatype), (x0, y0, x1, y1) = shape
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+    cell.add(gdstk.Label("a", (0, 0), layer=10, texttype=2))
+    library = gdstk.Library()
+    library.add(cell)
+    path = str(tmp_path / "block.gds")
+    library.write_gds(path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt block a vss\n.ends\n")
+    with pytest.raises(ValueError, match="vss"):
+        rules.measure(path, str(netlist))
+    netlist.write_text("* cells\n.subckt block a\n.ends\n")
+    assert rules.measure(path, str(netlist))[0]["wide_spacing_violations"] == 0
+    netlist.write_text("* cells\n.subckt other a\n.ends\n")
+    with pytest.raises(ValueError, match="no subcircuit"):
+        rules.measure(path, str(netlist))
 
 
 def test_check_fails_on_a_broken_rule(tmp_path):
