@@ -478,13 +478,14 @@ class CapArray:
         buses = len(self.unit_buses) + len(self.outer_buses)
         return SWITCH_GAP + self.switch_height(row) + 1.5 + buses * parts.TRACK_PITCH + GROUP_GAP + EDGE_GAP
 
-    def draw(self, floor):
+    def draw(self, floor, right=None):
+        """Draws the array above the floor, flush left or with its ring's right side at right."""
         cell = floor.cell
         height = {row: max(p.side for p in plates) + 1.2 for row, plates in self.rows.items()}
         widths = {row: sum(p.side + 1.2 + PLATE_GAP for p in plates) - PLATE_GAP for row, plates in self.rows.items()}
         span = max(widths.values())
         ring = DUMMY_WIDTH + 1.2 + PLATE_GAP
-        x0 = ring
+        x0 = ring if right is None else right - ring - span
         middle = x0 + span / 2
 
         # heights from the bottom
@@ -531,7 +532,7 @@ class CapArray:
             # the lower channel takes each group in reverse, so each half sits as near its plates as the other
             for net in (nets if direction > 0 else nets[::-1]):
                 track = parts.Track(net, start, x0, x1)
-                buses[(group, net)] = track
+                buses.setdefault((group, net), track)
                 floor.straps.tracks.append(track)
                 start += direction * parts.TRACK_PITCH
             start += direction * (GROUP_GAP - parts.TRACK_PITCH)
@@ -665,16 +666,16 @@ def trim_bank():
         order += [("xmbp%d" % bit, 1), ("xmtp%d" % bit, 2)]
     floor.add(mos_row(devices, "pmos", order, "vdd", finger_width=2.0), gap=4.0)
 
-    # the buses of a half lie together, and never beside a bus of the other half
-    arrays = [
-        CapArray(devices, ["c1"], ["in_p", "hp_p", "bit0", "bit1", "bit2", "vss", "hp_n", "in_n"],
-                 ["in_p", "hp_p", "vss", "hp_n", "in_n"]),
-        CapArray(devices, ["c2", "c3"], ["gate_p", "sum_p", "bit0", "bit1", "bit2", "vss", "vdd", "bit0_bar",
-                                         "bit1_bar", "bit2_bar", "sum_n", "gate_n"],
-                 ["gate_p", "sum_p", "vss", "vdd", "sum_n", "gate_n"]),
-    ]
-    for array in arrays:
-        array.draw(floor)
+    # the buses of a half lie together and never beside a bus of the other half. In the c2 and c3
+    # array a static track lies between every two signal tracks, so that the gate and summing
+    # nodes do not couple; a net listed twice in a group is a shield, strapped like its first track.
+    c1 = CapArray(devices, ["c1"], ["in_p", "hp_p", "bit0", "bit1", "bit2", "vss", "hp_n", "in_n"],
+                  ["in_p", "hp_p", "vss", "hp_n", "in_n"])
+    c1.draw(floor)
+    c23 = CapArray(devices, ["c2", "c3"], ["gate_p", "bit0", "sum_p", "bit1", "bit2", "vss", "vdd", "bit0_bar",
+                                           "bit1_bar", "sum_n", "bit2_bar", "gate_n"],
+                   ["sum_p", "vdd", "gate_p", "vss", "gate_n", "vdd", "sum_n"])
+    c23.draw(floor, floor.right)
 
     nets = ["vss", "vdd", "trim0", "trim1", "trim2", "bit0", "bit1", "bit2", "bit0_bar", "bit1_bar", "bit2_bar",
             "in_p", "hp_p", "hp_n", "in_n", "gate_p", "sum_p", "sum_n", "gate_n"]
