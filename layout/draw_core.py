@@ -26,26 +26,8 @@ class Straps:
     def add(self, row):
         self.tracks.extend(row.tracks)
 
-    def place(self, nets, fixed=None, least=None):
-        """Each strap near the middle of its own taps and a pitch from the next; fixed straps stay put."""
-        fixed = fixed or {}
-        least = least or {}
-        self.x.update({net: parts.snap(x) for net, x in fixed.items()})
-        wanted = []
-        for net in nets:
-            if net in fixed:
-                continue
-            xs = [x for track in self.tracks if track.net == net for x in track.taps]
-            middle = sum(xs) / len(xs) if xs else 0.0
-            wanted.append((max(middle, least.get(net, middle)), net))
-        x = float("-inf")
-        for middle, net in sorted(wanted):
-            x = max(middle, x + parts.STRAP_PITCH)
-            while any(abs(x - other) < parts.STRAP_PITCH - 1e-6 for other in fixed.values()):
-                x += 0.5
-            self.x[net] = parts.snap(x)
-
     def channel(self, nets, x):
+        """Straps side by side from x, in the order given."""
         for net in nets:
             self.x[net] = parts.snap(x)
             x += parts.STRAP_PITCH
@@ -78,17 +60,21 @@ class Straps:
 
 
 class Floor:
-    """Rows stacked upwards from y = 0, and the straps that join them."""
+    """Rows stacked upwards from y = 0, each centred on the first, and the straps that join them."""
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.straps = Straps(self.cell)
         self.y = 0.0
         self.right = 0.0
+        self.axis = None
         self.notes = []
 
-    def add(self, row, gap=1.0, x=0.0):
-        trial = row.place(gdstk.Cell("probe"), x, 0.0)
+    def add(self, row, gap=1.0):
+        trial = row.place(gdstk.Cell("probe"), 0.0, 0.0)
+        if self.axis is None:
+            self.axis = (trial.x1 - trial.x0) / 2
+        x = self.axis - (trial.x1 - trial.x0) / 2
         placed = row.place(self.cell, x, self.y - trial.y0)
         self.straps.add(placed)
         self.y = placed.y1 + gap
@@ -208,33 +194,34 @@ def finish(floor, devices):
     return floor.cell
 
 
-def cap_column(floor, devices, names, x, gap=4.0):
-    """Square MIM capacitors stacked upwards, each wired to its straps on the right by metal5 and topmetal1 bands."""
+def cap_column(floor, devices, names, x, y, gap=2.0):
+    """Square MIM capacitors stacked upwards from y."""
     placed = []
     for name in names:
         device = devices.instances[name]
-        top, bottom = device.nets
         side = device.um("w")
-        y = floor.y + 0.6
-        box = parts.draw_cmim(floor.cell, x, y, side)
-        placed.append((top, bottom, box, side, y))
+        box = parts.draw_cmim(floor.cell, x, y + 0.6, side)
+        placed.append((device.nets, box))
         devices.used[name] = 1
-        floor.y = box[3] + gap
+        y = box[3] + gap
+    floor.y = max(floor.y, y)
+    floor.right = max(floor.right, max(box[2] for _, box in placed))
     return placed
 
 
 def wire_caps(floor, caps):
+    """Each plate to its straps on the left, the bottom plate by a metal5 band, the top plate by a topmetal1 band."""
     straps = floor.straps
-    for top, bottom, box, side, y in caps:
+    for (top, bottom), box in caps:
         x = straps.x[bottom]
-        band = (y + 0.5, y + 2.5)
-        parts.rect(floor.cell, "metal5", box[2] - 1.0, band[0], x + 1.0, band[1])
+        band = (box[1] + 1.1, box[1] + 3.1)
+        parts.rect(floor.cell, "metal5", x - 1.0, band[0], box[0] + 1.0, band[1])
         parts.stack(floor.cell, x, (band[0] + band[1]) / 2, "metal3", "metal5", 1, 3)
         straps.reach(bottom, (band[0] + band[1]) / 2)
 
         x = straps.x[top]
-        band = (y + side - 4.0, y + side - 1.5)
-        parts.rect(floor.cell, "topmetal1", box[2] - 3.0, band[0], x + 1.25, band[1])
+        band = (box[3] - 4.6, box[3] - 2.1)
+        parts.rect(floor.cell, "topmetal1", x - 1.25, band[0], box[0] + 3.6, band[1])
         parts.topvia_array(floor.cell, x - 1.25, band[0], x + 1.25, band[1])
         parts.stack(floor.cell, x, (band[0] + band[1]) / 2, "metal3", "metal5", 1, 3)
         straps.reach(top, (band[0] + band[1]) / 2)
@@ -264,7 +251,7 @@ def bypass_caps(floor, devices, names):
         height = parts.snap(device.um("l") / 2)
         devices.used[name] = 1
         for _ in range(2):
-            box = parts.draw_cmim(floor.cell, 0.0, y, width, height)
+            box = parts.draw_cmim(floor.cell, floor.axis - width / 2, y, width, height)
 
             # bottom plate straight down to its strap
             x = straps.x[bottom]
@@ -317,12 +304,11 @@ def biquad():
              ("xmsource_in_p", "xmsource_in_n")]
     centroids(floor, row, "pmos sources", pairs, 0.35)
 
-    # the bypass capacitors' straps run up under the plates, the others stay on the rows
-    nets = ["vss", "vdd", "vbp", "vbn", "vcg", "vlift", "in_p", "in_n", "gate_p", "gate_n", "lp_p", "lp_n",
-            "rshift_p_1", "rshift_n_1"]
-    width = devices.instances["xcbypass_p"].um("w")
-    fixed = {"follow_p": 6.0, "shift_p": width / 2 - 10.0, "follow_n": width / 2 + 10.0, "shift_n": width - 6.0}
-    floor.straps.place(nets, fixed)
+    # straps over the rows, the p half's on the left and the n half's on the right; the bypass
+    # capacitors' straps run on up under the plates
+    nets = ["follow_p", "shift_p", "in_p", "gate_p", "lp_p", "rshift_p_1", "vbp", "vss", "vcg", "vbn", "vlift", "vdd",
+            "rshift_n_1", "lp_n", "gate_n", "in_n", "shift_n", "follow_n"]
+    floor.straps.channel(nets, floor.axis - (len(nets) - 1) * parts.STRAP_PITCH / 2)
     bypass_caps(floor, devices, ["xcbypass_n", "xcbypass_p"])
     return finish(floor, devices)
 
@@ -348,7 +334,7 @@ def summing_mirror():
 
     floor.add(mos_row(devices, "nmos", [("vss", 1), ("xmreference_sink", 1), ("vss", 1)], "vss"))
 
-    floor.add(resistor_row(devices, [("xrshift", 4), ("xrreplica", 2)]))
+    floor.add(resistor_row(devices, [("xrshift", 8), ("xrreplica", 4)]))
 
     order = [("vss", 1)] + pattern(DRAIN_ORDER, {"p": "xmdrain_p", "n": "xmdrain_n"}) + [("vss", 1)]
     row = floor.add(mos_row(devices, "nmos", order, "vss"))
@@ -367,15 +353,15 @@ def summing_mirror():
     row = floor.add(mos_row(devices, "pmos", order, "vdd"), gap=3.0)
     centroids(floor, row, "tap input and copy", [("xminput_p", "xmcopy_p"), ("xminput_n", "xmcopy_n")], 0.5)
 
-    caps = cap_column(floor, devices, ["xcreference", "xcsink", "xcgate", "xcbias"], 2.0)
+    width = floor.right
+    caps = cap_column(floor, devices, ["xcreference", "xcsink", "xcgate", "xcbias"], width + 4.0, 0.0)
 
-    # each strap runs over the rows near the middle of its own taps, which keeps the loop's
-    # mirror and hp nodes short; the capacitors' nets clear the plates
-    nets = ["hp_p", "drain_p", "mirror_p", "sum_p", "vss", "vbn", "pref", "sink_gate", "replica_source",
-            "rshift_1", "rshift_2", "rshift_3", "rreplica_1", "pbias", "loop_gate", "vdd",
-            "sum_n", "mirror_n", "drain_n", "hp_n"]
-    clear = max(box[2] for _, _, box, _, _ in caps) + 2.0
-    floor.straps.place(nets, least={net: clear for net in ("vss", "vdd", "pref", "sink_gate", "pbias", "loop_gate")})
+    # straps over the rows, the p half's on the left and the n half's on the right, so that
+    # no strap of one half runs beside one of the other
+    nets = (["hp_p", "drain_p", "mirror_p", "sum_p", "vss", "vbn", "pref", "sink_gate"]
+            + ["rshift_%d" % k for k in range(1, 8)] + ["rreplica_%d" % k for k in range(1, 4)]
+            + ["replica_source", "pbias", "loop_gate", "vdd", "sum_n", "mirror_n", "drain_n", "hp_n"])
+    floor.straps.channel(nets, floor.axis - (len(nets) - 1) * parts.STRAP_PITCH / 2)
     wire_caps(floor, caps)
     return finish(floor, devices)
 
@@ -677,8 +663,9 @@ def trim_bank():
                    ["sum_p", "vdd", "gate_p", "vss", "gate_n", "vdd", "sum_n"])
     c23.draw(floor, floor.right)
 
-    nets = ["vss", "vdd", "trim0", "trim1", "trim2", "bit0", "bit1", "bit2", "bit0_bar", "bit1_bar", "bit2_bar",
-            "in_p", "hp_p", "hp_n", "in_n", "gate_p", "sum_p", "sum_n", "gate_n"]
+    # a static strap between any two of the gate and summing nodes, and the halves apart
+    nets = ["in_p", "hp_p", "vss", "gate_p", "bit0", "sum_p", "bit1", "bit2", "trim0", "trim1", "trim2",
+            "bit0_bar", "bit1_bar", "sum_n", "bit2_bar", "gate_n", "vdd", "hp_n", "in_n"]
     floor.straps.channel(nets, floor.right + 2.0)
     return finish(floor, devices)
 

@@ -205,7 +205,8 @@ class MosRow:
             if net not in nets_below:
                 nets_below.append(net)
 
-        # metal2 tracks below, one a net
+        # metal2 tracks below, one a net, the p half's first and the n half's last
+        nets_below.sort(key=half_rank)
         self.tracks = []
         below = {}
         for index, net in enumerate(nets_below):
@@ -232,6 +233,7 @@ class MosRow:
         for g0, g1, net in groups:
             if net not in gate_nets:
                 gate_nets.append(net)
+        gate_nets.sort(key=half_rank)
         above = {}
         for index, net in enumerate(gate_nets):
             track = Track(net, poly_top + 0.15 + index * TRACK_PITCH)
@@ -271,6 +273,10 @@ class MosRow:
             self.y0 = bottom - 0.1
             self.y1 = tap_y0 + 0.6 + 0.34
         return self
+
+
+def half_rank(net):
+    return 0 if net.endswith("_p") else 2 if net.endswith("_n") else 1
 
 
 def tap_strip(cell, net, x0, x1, y0):
