@@ -410,6 +410,7 @@ class CapArray:
         self.outer_buses = outer_buses
         self.rows = {"top": [], "upper": [], "lower": [], "bottom": []}
         self.vss_buses = []
+        self.buses = []
         for name in capacitors:
             self.fill(name)
 
@@ -519,6 +520,7 @@ class CapArray:
             for net in (nets if direction > 0 else nets[::-1]):
                 track = parts.Track(net, start, x0, x1)
                 buses.setdefault((group, net), track)
+                self.buses.append(track)
                 floor.straps.tracks.append(track)
                 start += direction * parts.TRACK_PITCH
             start += direction * (GROUP_GAP - parts.TRACK_PITCH)
@@ -666,7 +668,11 @@ def trim_bank():
     # a static strap between any two of the gate and summing nodes, and the halves apart
     nets = ["in_p", "hp_p", "vss", "gate_p", "bit0", "sum_p", "bit1", "bit2", "trim0", "trim1", "trim2",
             "bit0_bar", "bit1_bar", "sum_n", "bit2_bar", "gate_n", "vdd", "hp_n", "in_n"]
-    floor.straps.channel(nets, floor.right + 2.0)
+    end = floor.straps.channel(nets, floor.right + 2.0)
+
+    # every bus runs to the far side of the channel, so the n half's reach no further than the p half's
+    for track in c1.buses + c23.buses:
+        track.reach(end - parts.STRAP_PITCH)
     return finish(floor, devices)
 
 
