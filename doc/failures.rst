@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. All were found in schematic simulations of the first cut.
+Each entry gives what failed, its cause and the fix. The entries up to the THD at slow, -40 C were found in schematic simulations of the first cut, and the later ones on the drawn cells.
 
 Input-node window closed at fast, 125 C
 ---------------------------------------
@@ -62,3 +62,33 @@ Trim bank halves 1.2 to 1.6% apart
 ----------------------------------
 
 The first trim bank ran its buses in port order (``in_p in_n hp_p hp_n``), so in_n ran beside hp_p over the whole block and its coupling added to the p half's C1. The halves of the extracted bank differed by 1.2 to 1.6%. The buses of each half now lie together and the lower channel takes them in reverse, which brings the difference to 0.05%.
+
+Gate and summing nodes coupled in the redrawn trim bank
+-------------------------------------------------------
+
+The first drawing of the trim bank for the revised capacitors ran the C2 and C3 buses of each half side by side (``gate_p sum_p``), and extended the buses of the C2 and C3 array 300 um to the strap channel. The extraction gave 497 fF from gate_p to sum_p and 1.13 pF in all on sum_p, and the filter's -3 dB frequency at tt fell 4.6% below the schematic's (4.72 to 4.79 MHz against 4.94 to 5.03 MHz). A static track now lies between every two signal tracks of that array, and the array is aligned with the strap channel. The coupling is below 9 fF, sum_p carries 0.68 pF, and the frequency lies 2.9 to 3.1% below the schematic's.
+
+Trim bank halves 0.09% apart after the strap reordering
+--------------------------------------------------------
+
+With the n half's straps at the far side of the strap channel, each n bus ran up to 16 um farther than its p twin, and the halves' C3 differed by 0.09% at slow. Every bus now runs to the far side of the channel, and the difference is 0.011% at most.
+
+hp impedance near its limit on the redrawn summing mirror
+---------------------------------------------------------
+
+The first drawing of the revised tap placed each strap at the middle of its own taps. With the halves interleaved in every row, the p and n straps of each node then stood side by side, and the extracted hp impedance reached 198.5 ohm at slow, -40 C against 200 ohm (163.2 ohm on the schematic). The straps now stand in a fixed order with the halves apart, and the tracks below each row keep the p half's nets and the n half's nets on either side of the shared ones. The coupling from hp_p to hp_n fell from 17 fF to 7 fF, and the impedance to 186.1 ohm.
+
+hp impedance bench could not run on the extracted mirror
+--------------------------------------------------------
+
+The hp impedance bench also printed the headroom and branch currents of the revised tap from device probes (``@n.xdut.xmloop_p...``). Extraction renames the devices, so every run on the drawn mirror stopped with an ngspice error and the row got no value. The probes moved to a bench of their own (``tap_operating``) that runs on the schematic, and the hp impedance bench keeps only node voltages and source currents.
+
+Planted layout fault read as a check that could not run
+-------------------------------------------------------
+
+With the pSD implant of the ties removed, the rule script found N+ in the trim bank and no contacted tie, and stopped with an error. The lub_distance row then had no value, which signoff does not count as catching the fault. A cell with N+ and no tie now reads 1,000,000 um, which fails the row.
+
+Total MIM of the trim bank above MIM.gR
+---------------------------------------
+
+The kit's DRC deck reports MIM.gR on the trim bank: 285,948 um2 of MIM against a recommended 174,800 um2 on a chip. The revised C1, C2 and C3 alone need 255,965 um2, so the layout cannot remove it. Open: smaller capacitors at a higher impedance level, which is a change of the circuit.

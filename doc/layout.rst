@@ -5,59 +5,117 @@ The biquad, the summing mirror and the trim bank are drawn by ``layout/draw_core
 
 Every device is drawn by the script on the kit's layers, with the geometry of the kit's own cells for rppd and cap_cmim. The drawn cells have no wire loads in their schematics, because the extracted netlist supplies them.
 
+=============== ============== ========== ========= =========================================
+Cell            Size, um       Area, um2  MIM, um2  Matched groups
+=============== ============== ========== ========= =========================================
+biquad          95.8 x 291.2   27,899     13,317    m1 and m2, m3, PMOS sources, followers
+summing_mirror  107.8 x 90.8   9,789      1,648     tap input and copy, sinks, loop devices
+trim_bank       829.7 x 682.6  566,328    285,967   unit and fixed plates of C1, C2 and C3
+=============== ============== ========== ========= =========================================
+
 Construction
 ------------
 
-Transistors stand in rows of equal fingers. Neighbouring fingers share a diffusion where their facing nets agree, and a row is broken elsewhere. Source and drain strips run down on Metal1 to one Metal2 track a net below the row, and the gates are strapped on poly above it to the gate tracks. An NMOS row has a contacted pSD substrate tie along its lower edge, and a PMOS row an N-well tie along its upper edge. rppd resistors stand side by side in rows of their own, split into equal series segments where they are long.
+Transistors stand in rows of equal fingers. Neighbouring fingers share a diffusion where their facing nets agree, and a row is broken elsewhere. Source and drain strips run down on Metal1 to one Metal2 track a net below the row, and the gates are strapped on poly above it to the gate tracks. The tracks of the p half lie nearest the row, those of the n half farthest, and the shared nets between them. An NMOS row has a contacted pSD substrate tie along its lower edge, and a PMOS row an N-well tie along its upper edge. rppd resistors stand side by side in rows of their own, split into equal series segments. Every row is centred on the first.
 
-Each net then has one vertical Metal3 strap that collects all its tracks. In the biquad and the summing mirror each strap is placed near the middle of its own connections, over the rows, 2 um from the next. The trim bank's straps stand in a channel beside its blocks. Capacitor plates reach their straps through a Metal5 tab for the bottom plate and a TopMetal1 tab for the top plate. Every port is labelled on its strap.
+Each net has one vertical Metal3 strap that collects all its tracks. The straps stand over the rows, 2 um apart, in a fixed order: the p half's nets on the left, the shared nets in the middle and the n half's nets on the right, so that no strap of one half runs beside one of the other. Capacitor plates reach their straps through Metal5 for the bottom plate and TopMetal1 for the top plate. Every port is labelled on its strap.
+
+A matched group is written in the script as a string of one letter a unit, and ``make layout`` prints how far apart the drawn centroids of each group's devices lie. A group whose devices have an odd number of units cannot be centred exactly on an even grid, so these groups carry a dummy unit in the middle.
 
 Biquad
 ------
 
-The rows are, from the bottom: m1 and m2 of both halves, m3, the followers, the follower loads and the PMOS sources.
+The rows are, from the bottom: m1 and m2, m3, the followers, the follower sinks, the lift sinks, the shift resistors and the PMOS sources. The two bypass capacitors stand above them.
 
-m1 and m2 of both halves form one group of twelve two-finger units with a dummy finger at each end, in the order ``a b c d b d a c c d a b`` (a m1p, b m2p, c m1n, d m2n). The two devices of each half share one centroid, so the m2 to m1 ratio of a half sees no linear gradient along the row. Three units a device cannot be centred exactly, and the halves' centroids lie a third of a unit either side of the middle. The PMOS sources into the input and gate nodes use the same order.
+=============== =========================================== ============ =====================================
+Group           Order                                       Unit         Legend
+=============== =========================================== ============ =====================================
+m1 and m2       ``acadcbabc-cdadcbaca``                     two fingers  a m1_p, b m2_p, c m1_n, d m2_n
+m3              ``pnnppnn-ppnnppn``                         two fingers  p m3_p, n m3_n
+PMOS sources    ``ABBCCBBDDAADDBBCCDD-DDAABBDDCCDDBBAABBC`` one finger   A source_in_p, B source_gate_p,
+                                                                         C source_in_n, D source_gate_n
+followers       ``npp-nnp``                                 two fingers  p follower_p, n follower_n
+follower sinks  ``pnnp``                                    one finger   p follower_sink_p, n follower_sink_n
+=============== =========================================== ============ =====================================
+
+A dash is a dummy unit, and every row ends in a dummy finger. The follower row's dummies are on vdd like the followers' drains, the other NMOS dummies are on vss and the PMOS dummies on vdd.
+
+All four devices of the m1 and m2 group have their centroid on the middle dummy unit. The m2 to m1 ratio of each half (1:2) therefore sees no linear gradient, and the two halves share that centroid as well. m3 of the two halves shares one centroid in the same way. The PMOS sources (7:12 a half) share one vdd source diffusion across the whole row, and their four centroids lie within 0.09 um of each other, the offset being the breaks at the row's ends.
+
+Each bypass capacitor (10 pF) is drawn as two plates of 81.6 x 40.8 um, one above the other, because one square plate of 6,659 um2 breaks MIM.g (at most 5,625 um2 a device). LVS merges the two plates. The four plates stand in one column, the n half's below the p half's. Their straps run on up under the plates. A bottom plate reaches its shift strap by a via stack under the plate, and a top plate reaches its follow strap by a TopMetal1 tab into the gap below the plate.
 
 Summing mirror
 --------------
 
-The rows are, from the bottom: the sinks, the drain and replica resistors, the loop devices with the replica, and the PMOS row, with the gate and bias capacitors above them.
+The rows are, from the bottom: the sinks, the reference sink, the replica resistors, the drain diodes, the loop devices with the replica and the PMOS row. The four capacitors stand in a column to the right of the rows.
 
-The sinks of the two halves alternate about the replica sink (``p n p n r n p n p``). In the PMOS row the two copy fingers of each half sit between six and seven input fingers, with the pull-ups outside and the replica diode and source in the middle. The input device has thirteen fingers, so its odd finger ends on a drain and the row is broken after it.
+================ ============================================ ============ =================================
+Group            Order                                        Unit         Centroids
+================ ============================================ ============ =================================
+sinks            ``npnpnpp`` sink diode, dummy ``npnpnnp``    two fingers  within 0.09 um
+drain diodes     ``pnnppnnppnnp``                             two fingers  equal
+loop devices     ``pnnprrpnnppnnprrpnnp`` (r the replica)     two fingers  equal, the replica's as well
+================ ============================================ ============ =================================
 
-The straps of the p half lie on one side of the shared straps and those of the n half on the other, so no p strap runs beside an n strap.
+The PMOS row holds, from the left: the p half's pull-ups (4), its input device (6 fingers), a dummy, its copy, its input device (7 fingers), the reference (2), the replica diode (2) and source (2), the sink bias (1), and the n half in mirror order. The input device and its 1/13 copy are thus interdigitated with a dummy beside the copy. Thirteen input fingers cannot be centred on one copy finger, and with the break at the copy's drain the input's centroid lies 0.39 um from its copy's.
 
 Trim bank
 ---------
 
-Each capacitor (C1, C2, C3) is one block of two plate rows, with a channel above the upper row and below the lower one. A channel holds the switch of each unit plate beside it and one Metal2 bus a net for the block.
+The trim buffers stand at the bottom. Above them are two capacitor arrays, one for C1 and one for C2 and C3 side by side. Each array has four rows of plates: an outer row of fixed plates, the upper and the lower unit row, and another outer row of fixed plates. A channel lies between each outer row and its unit row. It holds the switch of every unit plate beside that plate, then the buses of the unit row, then the buses of the outer row.
 
-The seven units of a half are spread over seven columns with the bits ``2 1 2 0 2 1 2``, so every bit is centred on the middle column. Each column holds the p and the n unit of the same bit, one above the other. The upper plate belongs to the p half in columns 0, 1, 3 and 4 and to the n half in the others, which balances the rows for bits 1 and 2. Bit 0 has one unit a half and cannot be balanced. The fixed plates follow in a checkerboard of the halves.
+The seven units of a half are spread over seven columns with the bits ``2 1 2 0 2 1 2``, so every bit is centred on the middle column. Each column holds the p and the n unit of the same bit, one above the other. The upper unit belongs to the p half in columns 0, 1, 3 and 4 and to the n half in the others, which balances the rows for bits 1 and 2. Bit 0 has one unit a half and cannot be balanced.
 
-The buses of a half lie together (``in_p hp_p`` beside the plates, ``hp_n in_n`` at the far side), and the lower channel takes them in reverse. A bus of one half never runs beside a bus of the other. With the halves' buses side by side, the C1 of the p half read 1.2 to 1.6% above the n half's (see the design failures).
+The fixed plates of each outer column belong to one half in the upper outer row and to the other half in the lower one. C1 has 13 fixed plates a half, nine columns in each outer row and two columns at each end of the unit rows. The outer rows take the halves as ``npnpnpnpn`` above and ``pnpnpnpnp`` below, and the end columns of the unit rows hold the p half above and the n half below. C2 (4 a half) and C3 (3 a half) alternate across their outer rows. The halves' centroids, from ``make layout``:
 
-Dummy plates, with both plates on vss, stand at both ends of every unit row. The channels run along the upper and lower sides of the unit rows, so the ring of dummy plates is closed at the ends only.
+========== ========= ========= ========= ======================================
+Capacitor  Bit 0     Bits 1, 2 Fixed     Note
+========== ========= ========= ========= ======================================
+C1         71.3 um   0         2.7 um    13 fixed plates a half, odd
+C2         41.1 um   0         0
+C3         48.0 um   0         68.7 um   3 fixed plates a half in two rows
+========== ========= ========= ========= ======================================
+
+Every distance is vertical. The halves share their centroid across the row in every group.
+
+A ring of dummy plates, 8 um wide with both plates on vss, is closed around each array. It is made of MIM pieces within MIM.g, joined top plate to bottom plate at every gap, and it reaches the vss buses where the channels pass under its right side on Metal2. The ring is not closed around the unit rows themselves. Each unit row faces its switch channel on its outer side, and each outer row faces a channel on its inner side, so those edges of the plates see switches and buses and not a plate. The C3 plates next to C2 see C2 plates, not dummies.
+
+The buses of a half lie together, and a bus of one half never runs beside a bus of the other. In the C2 and C3 array a static track (a supply, a bit or its complement) lies between every two signal tracks, so that the gate node and the summing node do not couple (see the design failures). Every bus runs on to the far side of the strap channel, so the buses of the two halves have one length. The strap channel stands to the right of both arrays, with a static strap between any two of the gate and summing straps.
 
 Checks
 ------
 
-Each drawn cell has its own configuration of kind analog (``signoff/CELL.toml``) with the specification's three corners. It runs the kit's DRC deck, LVS, extraction and one row on the cell alone. The filter's own configuration lists the three layouts, so its rows simulate their extracted netlists. The extraction gives every finger a device of its own (380 MOS in the three cells against 80 in their schematics), and one run of the tran bench at tt took 172 s against 43 s on the schematic.
+Each drawn cell has its own configuration of kind analog (``signoff/CELL.toml``) with the specification's three corners. It runs the kit's DRC deck, LVS, extraction, one row on the cell alone and two rows on the kit's rules. The filter's own configuration lists the three layouts, so its rows simulate their extracted netlists.
 
-DRC is clean and LVS matches on all three cells. The rows on the cells alone, on their extracted netlists at the three corners (and at -40, 27 and 125 C where the row says so), gave:
+``layout/rules.py`` measures LU.b and the wide-metal spacing rules on the drawn cell. It prints ``lub_distance_um``, the largest distance from any part of an N+ area outside a well to a contacted pSD tie, found by bisection to 5 nm, and ``wide_spacing_violations``, the places where a line comes closer to a wide line on Metal1 to Metal5 or TopMetal2 than the kit's wide-metal space. The wide-line check takes the longest side of each close region as the parallel run, and notches within one shape are left to the kit's deck. A cell with N+ and no contacted tie reads 1,000,000 um. The script also holds the cell's labels to the ports of its extracted netlist, and it fails when the GDS is missing or unreadable. Each configuration runs it as a command bench with the rows ``lub_distance`` (at most 20 um) and ``wide_spacing`` (at most 0), at tt only, since no corner changes the drawn geometry. ``make rules`` runs it on all three cells with ``--check``, which exits non-zero on a broken rule.
 
-=============== ======== =================================================== ============== ===================
-Cell            Area um2 Row on the cell alone                               Limit          Extracted
-=============== ======== =================================================== ============== ===================
-biquad          2,454    dc current gain, inputs to lp, pole mirror as load  within 0.2 dB  -1.78 to +0.39 dB
-summing_mirror  5,193    largest hp impedance, 1 kHz to 30 MHz               200 ohm        105 to 182 ohm
-trim_bank       437,277  C1, C2 or C3 difference of the halves at the code   1%             0.04 to 0.05%
-=============== ======== =================================================== ============== ===================
+``signoff run`` on the three configurations gave:
 
-The biquad's gain row misses by the same amount on the schematic (within 0.003 dB at every run), so the miss is the open drift of m2's output conductance and not the layout. The schematic gives 109 to 173 ohm for the hp impedance.
+=============== ====== ======================= =========================================== =================== ========= ============
+Cell            DRC    LVS                     Row on the cell alone, extracted             Value               LU.b, um  Wide metal
+=============== ====== ======================= =========================================== =================== ========= ============
+biquad          clean  match                   dc current gain, inputs to lp, -6.6 to -5.6 -6.51 to -6.23 dB   11.75     0
+summing_mirror  clean  match                   largest hp impedance, at most 200 ohm       81.6 to 186.1 ohm   15.15     0
+trim_bank       MIM.gR match                   halves' C1, C2, C3 difference, at most 1%   0.0004 to 0.011%    6.84      0
+=============== ====== ======================= =========================================== =================== ========= ============
 
-With the three cells extracted, the loop bench gives the biquad loop 48.5 to 61.5 degrees of phase margin, as on the schematic. The tap loop of the summing mirror keeps only 1.98 to 2.66 dB of gain margin near 1 GHz (4.4 to 5.0 dB on the schematic), which is listed as open.
+The dc gain and the hp impedance rows ran at each corner and at -40, 27 and 125 C. On the schematic they give -6.51 to -6.23 dB and 75.6 to 163.2 ohm. The hp impedance of the drawn mirror is 14% higher at slow, -40 C than on the schematic, which leaves it 7% below its limit.
 
-``layout/rules.py`` measures two of the kit's rules on every drawn cell (``make rules``, run by CI before sign-off): LU.b, every part of an N+ area outside a well within 20 um of a contacted pSD tie, and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. Its wide-line check takes the longest side of each close region as the parallel run, and notches within one shape are left to the kit's deck.
+The trim bank's only DRC finding is MIM.gR, the kit's recommended limit of 174,800 um2 of MIM on a chip. Its capacitors alone need 255,965 um2 (``design/trim_bank.py``) and the dummy ring adds 29,983 um2, so no drawing of them meets it. It is listed as open.
 
-The layout fault ``tie_without_psd`` removes the pSD implant of the NMOS rows' ties. It must fail LVS of the trim bank and the LU.b measurement.
+The extraction gives every finger and dummy a device of its own (713 MOS in the three cells against 89 in their schematics). The filter's benches at tt, on the extracted cells against the schematic:
+
+======================== =============================== =============================== ==================
+Bench at tt              Extracted                       Schematic                       Time, extracted
+======================== =============================== =============================== ==================
+ac, -40, 27, 125 C       f3db 4.80, 4.86, 4.87 MHz       f3db 4.94, 5.02, 5.03 MHz       34 s (1.8 s)
+                         passband 0.37, 0.56, 0.73 dB    passband 0.28, 0.47, 0.64 dB
+                         rejection 30.9, 31.2, 30.9 dB   rejection 31.2, 31.5, 30.2 dB
+loop                     biquad 49.2 deg, tap gain       biquad 49.1 deg, tap gain       142 s (6.5 s)
+                         margin 24.6 dB, servo 77.5 deg  margin 21.7 dB, servo 77.7 deg
+thd                      -53.5 dBc                       -53.9 dBc                       75 s (9.5 s)
+======================== =============================== =============================== ==================
+
+The times are those of ``signoff sim`` with one thread, the schematic's in brackets, and include about 4 s of extraction. The wiring of the drawn cells lowers the -3 dB frequency by 2.9 to 3.1% at tt. The stored trim codes were searched on the schematic and have not been searched again with the cells extracted. The other corners of the filter's benches have not been run on these drawings.
+
+The layout fault ``tie_without_psd`` removes the pSD implant of the NMOS rows' ties. It is caught by LVS of the trim bank (34 NMOS bodies on an untied substrate) and by the ``lub_distance`` row, which reads 1,000,000 um.
