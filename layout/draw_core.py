@@ -368,9 +368,11 @@ def summing_mirror():
 
 # trim bank
 
+# bit of each unit u1 to u7 of a half, as the trim bank's generator numbers them
+UNIT_BITS = (0, 1, 1, 2, 2, 2, 2)
 # bits of the seven unit columns of a capacitor, and the columns whose upper unit is the p half's.
 # Every bit's p and n units share the middle column as their centroid across the row.
-UNIT_BITS = [2, 1, 2, 0, 2, 1, 2]
+COLUMN_BITS = [2, 1, 2, 0, 2, 1, 2]
 P_ON_TOP = [True, True, False, True, True, False, False]
 # halves of the fixed plates: the outer rows above and below the channels, and the fixed plates
 # beside the units in c1's unit rows, chosen so that each half's plates have nearly one centroid
@@ -431,10 +433,10 @@ class CapArray:
         # units between the side plates, each with its switch
         bit_units = {half: {0: [], 1: [], 2: []} for half in "pn"}
         for half in "pn":
-            for index, bit in enumerate((0, 1, 1, 2, 2, 2, 2), start=1):
+            for index, bit in enumerate(UNIT_BITS, start=1):
                 bit_units[half][bit].append("x%s%su%d" % (capacitor, half, index))
         units = {"upper": [], "lower": []}
-        for column, bit in enumerate(UNIT_BITS):
+        for column, bit in enumerate(COLUMN_BITS):
             first, second = ("p", "n") if P_ON_TOP[column] else ("n", "p")
             for row, half in (("upper", first), ("lower", second)):
                 name = bit_units[half][bit].pop(0)
@@ -627,17 +629,13 @@ class CapArray:
                 for plate, px, py in plates:
                     if not plate.name.startswith("x" + capacitor):
                         continue
-                    key = "fixed" if plate.switch is None else "bit %d" % bit_of(plate.name)
+                    key = "fixed" if plate.switch is None else "bit %d" % UNIT_BITS[int(plate.name.split("u")[-1]) - 1]
                     groups.setdefault((key, plate.half), []).append((px + plate.side / 2, py + plate.side / 2))
             for key in sorted({k for k, _ in groups}):
                 p, n = groups[(key, "p")], groups[(key, "n")]
                 dx = abs(sum(x for x, _ in p) / len(p) - sum(x for x, _ in n) / len(n))
                 dy = abs(sum(y for _, y in p) / len(p) - sum(y for _, y in n) / len(n))
                 floor.notes.append("%s %s: halves' centroids %.1f um apart in x, %.1f um in y" % (capacitor, key, dx, dy))
-
-
-def bit_of(name):
-    return (0, 1, 1, 2, 2, 2, 2)[int(name.split("u")[-1]) - 1]
 
 
 def trim_bank():
