@@ -77,10 +77,10 @@ let ron_c_ns = 0
 let ron_c1 = 0
 let ron_c2 = 0
 let ron_c3 = 0
-foreach unit pu1 pu2 pu3 pu4 pu5 pu6 pu7 nu1 nu2 nu3 nu4 nu5 nu6 nu7
-  let r1 = 1e9 * @c.xdut.xc1{$unit}.c1[capacitance] / @n.xdut.xmc1{$unit}.nsg13_lv_nmos[gds]
-  let r2 = 1e9 * @c.xdut.xc2{$unit}.c1[capacitance] / @n.xdut.xmc2{$unit}.nsg13_lv_nmos[gds]
-  let r3 = 1e9 * @c.xdut.xc3{$unit}.c1[capacitance] / @n.xdut.xmc3{$unit}.nsg13_lv_pmos[gds]
+foreach unit 1_p 2_p 3_p 4_p 5_p 6_p 7_p 1_n 2_n 3_n 4_n 5_n 6_n 7_n
+  let r1 = 1e9 * @c.xdut.xcc1_unit{$unit}.c1[capacitance] / @n.xdut.xmc1_switch{$unit}.nsg13_lv_nmos[gds]
+  let r2 = 1e9 * @c.xdut.xcc2_unit{$unit}.c1[capacitance] / @n.xdut.xmc2_switch{$unit}.nsg13_lv_nmos[gds]
+  let r3 = 1e9 * @c.xdut.xcc3_unit{$unit}.c1[capacitance] / @n.xdut.xmc3_switch{$unit}.nsg13_lv_pmos[gds]
   let ron_c1 = max(ron_c1, r1)
   let ron_c2 = max(ron_c2, r2)
   let ron_c3 = max(ron_c3, r3)

@@ -121,7 +121,7 @@ def half(sizes, side):
         else:
             reason += f" less the off units and wire, bottom on {plate}"
         for index in range(1, s["plates"] + 1):
-            lines.append(f"X{upper}{side.upper()}F{index} {signal_node} {plate_node} cap_cmim "
+            lines.append(f"XC{name}_fixed{index}_{side} {signal_node} {plate_node} cap_cmim "
                          f"w={s['fixed_side']:g}u l={s['fixed_side']:g}u $ {reason}")
 
         # switched units
@@ -135,21 +135,22 @@ def half(sizes, side):
             switch_reason += ", source at 0.36 v"
         for index, bit in enumerate(UNIT_BITS, start=1):
             node = f"{name}_{side}_u{index}"
-            tag = f"{upper}{side.upper()}U{index}"
+            unit = f"XC{name}_unit{index}_{side}"
+            switch = f"XM{name}_switch{index}_{side}"
             if name == "c1":
-                lines.append(f"X{tag} {node} {plate_node} cap_cmim w={s['unit_side']:g}u l={s['unit_side']:g}u "
+                lines.append(f"{unit} {node} {plate_node} cap_cmim w={s['unit_side']:g}u l={s['unit_side']:g}u "
                              f"$ {unit_reason}, bottom on hp")
-                lines.append(mos(f"XM{tag}", signal_node, f"bit{bit}", node, "vss", "sg13_lv_nmos",
+                lines.append(mos(switch, signal_node, f"bit{bit}", node, "vss", "sg13_lv_nmos",
                                  s["width"], s["fingers"]) + f" $ {switch_reason}")
             elif name == "c2":
-                lines.append(f"X{tag} {signal_node} {node} cap_cmim w={s['unit_side']:g}u l={s['unit_side']:g}u "
+                lines.append(f"{unit} {signal_node} {node} cap_cmim w={s['unit_side']:g}u l={s['unit_side']:g}u "
                              f"$ {unit_reason}, bottom on the switch")
-                lines.append(mos(f"XM{tag}", node, f"bit{bit}", "vss", "vss", "sg13_lv_nmos",
+                lines.append(mos(switch, node, f"bit{bit}", "vss", "vss", "sg13_lv_nmos",
                                  s["width"], s["fingers"]) + f" $ {switch_reason}")
             else:
-                lines.append(f"X{tag} {signal_node} {node} cap_cmim w={s['unit_side']:g}u l={s['unit_side']:g}u "
+                lines.append(f"{unit} {signal_node} {node} cap_cmim w={s['unit_side']:g}u l={s['unit_side']:g}u "
                              f"$ {unit_reason}, bottom on the switch")
-                lines.append(mos(f"XM{tag}", node, f"bit{bit}_bar", "vdd", "vdd", "sg13_lv_pmos",
+                lines.append(mos(switch, node, f"bit{bit}_bar", "vdd", "vdd", "sg13_lv_pmos",
                                  s["width"], s["fingers"]) + f" $ {switch_reason}")
         lines.append("")
     return lines
@@ -165,13 +166,13 @@ def netlist(sizes):
         "* trim buffers",
     ]
     for bit in range(3):
-        lines.append(mos(f"XMBN{bit}", f"bit{bit}_bar", f"trim{bit}", "vss", "vss", "sg13_lv_nmos", 1.0, 1)
+        lines.append(mos(f"XMlevel_nmos{bit}", f"bit{bit}_bar", f"trim{bit}", "vss", "vss", "sg13_lv_nmos", 1.0, 1)
                      + " $ static level, minimum size keeps the pin load to gates")
-        lines.append(mos(f"XMBP{bit}", f"bit{bit}_bar", f"trim{bit}", "vdd", "vdd", "sg13_lv_pmos", 2.0, 1)
+        lines.append(mos(f"XMlevel_pmos{bit}", f"bit{bit}_bar", f"trim{bit}", "vdd", "vdd", "sg13_lv_pmos", 2.0, 1)
                      + " $ static level, twice the nmos for a centred threshold")
-        lines.append(mos(f"XMTN{bit}", f"bit{bit}", f"bit{bit}_bar", "vss", "vss", "sg13_lv_nmos", 2.0, 1)
+        lines.append(mos(f"XMdrive_nmos{bit}", f"bit{bit}", f"bit{bit}_bar", "vss", "vss", "sg13_lv_nmos", 2.0, 1)
                      + " $ drives the nmos switch gates, settles in a few ns")
-        lines.append(mos(f"XMTP{bit}", f"bit{bit}", f"bit{bit}_bar", "vdd", "vdd", "sg13_lv_pmos", 4.0, 1)
+        lines.append(mos(f"XMdrive_pmos{bit}", f"bit{bit}", f"bit{bit}_bar", "vdd", "vdd", "sg13_lv_pmos", 4.0, 1)
                      + " $ pulls the nmos switch gates to vdd, settles in a few ns")
     lines.append("")
     for side in ("p", "n"):

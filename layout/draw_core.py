@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 
 import gdstk
@@ -423,8 +424,8 @@ class CapArray:
 
     def fill(self, capacitor):
         instances = self.devices.instances
-        fixed = {half: sorted((n for n in instances if n.startswith("x%s%sf" % (capacitor, half))),
-                              key=lambda n: int(n.split("f")[-1])) for half in "pn"}
+        fixed = {half: sorted((n for n in instances if re.fullmatch("xc%s_fixed\\d+_%s" % (capacitor, half), n)),
+                              key=lambda n: int(re.search(r"fixed(\d+)", n).group(1))) for half in "pn"}
         halves = FIXED[capacitor]
         side = {}
         for row in ("upper", "lower"):
@@ -434,13 +435,13 @@ class CapArray:
         bit_units = {half: {0: [], 1: [], 2: []} for half in "pn"}
         for half in "pn":
             for index, bit in enumerate(UNIT_BITS, start=1):
-                bit_units[half][bit].append("x%s%su%d" % (capacitor, half, index))
+                bit_units[half][bit].append("xc%s_unit%d_%s" % (capacitor, index, half))
         units = {"upper": [], "lower": []}
         for column, bit in enumerate(COLUMN_BITS):
             first, second = ("p", "n") if P_ON_TOP[column] else ("n", "p")
             for row, half in (("upper", first), ("lower", second)):
                 name = bit_units[half][bit].pop(0)
-                units[row].append(self.plate(name, half, instances["xm" + name[1:]]))
+                units[row].append(self.plate(name, half, instances[name.replace("xc", "xm", 1).replace("_unit", "_switch")]))
         for row in ("upper", "lower"):
             count = len(side[row]) // 2
             self.rows[row] += side[row][:count] + units[row] + side[row][count:]
@@ -645,11 +646,11 @@ def trim_bank():
     # trim buffers, split into fingers of the smaller device's width
     order = []
     for bit in range(3):
-        order += [("xmbn%d" % bit, 1), ("xmtn%d" % bit, 2)]
+        order += [("xmlevel_nmos%d" % bit, 1), ("xmdrive_nmos%d" % bit, 2)]
     floor.add(mos_row(devices, "nmos", order, "vss", finger_width=1.0))
     order = []
     for bit in range(3):
-        order += [("xmbp%d" % bit, 1), ("xmtp%d" % bit, 2)]
+        order += [("xmlevel_pmos%d" % bit, 1), ("xmdrive_pmos%d" % bit, 2)]
     floor.add(mos_row(devices, "pmos", order, "vdd", finger_width=2.0), gap=4.0)
 
     # the buses of a half lie together and never beside a bus of the other half. In the c2 and c3
