@@ -17,10 +17,11 @@ tran 0.5n 12u 0 0.5n
 let iout = (i(vsensep) - i(vsensen)) / 2
 write im3.raw iout
 
+* the reference tone alone needs no step fine enough for the blockers
 alter @iblk1[sin] = [ 0 0 15Meg ]
 alter @iblk2[sin] = [ 0 0 28Meg ]
 alter @iref[sin] = [ 0 40u 2Meg ]
-tran 0.5n 12u 0 0.5n
+tran 2n 12u 0 2n
 let iout = (i(vsensep) - i(vsensen)) / 2
 write im3_reference.raw iout
 .endc

@@ -15,16 +15,20 @@ AC_BODY = """vdd vdd 0 {vdd}
 iin in_n in_p dc 0 ac 1
 
 .control
-ac dec 40 1k 200Meg
+ac SWEEP
 let iout = (i(vsensep) - i(vsensen)) / 2
 write RAWFILE iout
 .endc
 """
 
+# the reference gives the DC gain alone, so two points near 1 kHz serve
+SAMPLE_SWEEP = "dec 40 1k 200Meg"
+REFERENCE_SWEEP = "lin 2 1k 2k"
 
-def response(folder, name, header, cells):
+
+def response(folder, name, header, cells, sweep):
     run(folder, name, deck(f"homodyne-pipe mismatch run {name}", header, cells,
-                           AC_BODY.replace("RAWFILE", f"{name}.raw")))
+                           AC_BODY.replace("RAWFILE", f"{name}.raw").replace("SWEEP", sweep)))
     plot, = read_raw(folder / f"{name}.raw")
     return np.real(plot.scale), plot["iout"]
 
@@ -32,8 +36,8 @@ def response(folder, name, header, cells):
 def main():
     folder, header, cells = inputs()
 
-    frequency, sample = response(folder, "sample", header, cells)
-    reference_frequency, reference = response(folder, "reference", TYPICAL_HEADER, cells)
+    frequency, sample = response(folder, "sample", header, cells, SAMPLE_SWEEP)
+    reference_frequency, reference = response(folder, "reference", TYPICAL_HEADER, cells, REFERENCE_SWEEP)
 
     gain = gain_at(frequency, sample, 1e3)
     typical = gain_at(reference_frequency, reference, 1e3)

@@ -3,6 +3,7 @@
 .include fixture.spice
 .option method=gear reltol=1e-4
 .csparam ramp_us = {ramp_us}
+.csparam max_step_ns = {max_step_ns}
 
 * the dc value serves the live operating point, the ramp serves the transient
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
@@ -25,7 +26,7 @@ set live_gate_text = "$&live_gate"
 
 * power-up
 let stop = (ramp_us + 20) * 1e-6
-let max_step = ramp_us * 1e-10
+let max_step = max_step_ns * 1e-9
 tran 1n $&stop 0 $&max_step uic
 let live = $live_text
 let ramp = ramp_us * 1e-6

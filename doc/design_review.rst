@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan of the filter was reviewed before any circuit existed, by readers who had only the requirements and the plan. The findings R1 to R13 below are theirs, in the project's terms, with what the first-cut circuit does about each. A second reading of the plan added the cases P1 to P4. Every figure in the last column comes from a schematic simulation of the first cut and names the run that made it. None comes from a model or an extracted layout, because neither exists yet.
+The plan of the filter was reviewed before any circuit existed, by readers who had only the requirements and the plan. The findings R1 to R13 are theirs, in the project's terms, and a second reading of the plan added the cases P1 to P4. The first cut was then read by one reviewer (D1 to D5), and the second cut, which changed the biquad's level shift, the DC current gain and the bias, was given with its netlists to one more reviewer who had no part in it (V1 to V10). Each table gives what the present circuit (the second cut) does about each case and the run that covers it. A figure marked extracted comes from the three drawn cells' extracted netlists with the pole mirror and the bias as schematics; one marked schematic comes from the schematics alone. No figure here comes from a model.
+
+Runs named below: ``signoff sim signoff/homodyne_pipe.toml BENCH --corner tt,slow,fast`` on the extracted core (ac, thd, thd_edge, loop, noise, supply, tran, startup, startup_slow, hp_impedance, im3, and mismatch at slow), ``make review-runs`` for the operating bench on the schematic, and ``make crossings`` (schematic) for the crossings.
 
 Findings
 --------

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. The entries up to the THD at slow, -40 C were found in schematic simulations of the first cut, and the later ones on the drawn cells.
+Each entry gives what failed, its cause and the fix. The entries up to the THD at slow, -40 C were found in schematic simulations of the first cut. Those from the loop gain's sign on were found on the second cut, on the schematic unless the entry names the drawn cells.
 
 Input-node window closed at fast, 125 C
 ---------------------------------------
@@ -11,12 +11,12 @@ With m1's gate on the C2 node, a sweep of vcg on m1 and m3 alone found no input-
 m3 in triode at fast, 125 C
 ---------------------------
 
-The ac rows at fast, 125 C give 4.29 MHz and 1.66 dB. The constant-gm currents there are 1.9 times typical, the holding voltage of vcg follows its i r to 0.50 V, and m3 keeps -0.06 V of vds - vdsat. Widening m3 to 18 um (3 um fingers, matched by the replica) gained about 0.2 MHz but did not close it. Open: the holding voltage must follow vdsat1 plus a fixed margin instead of i r alone.
+The ac rows at fast, 125 C give 4.29 MHz and 1.66 dB. The constant-gm currents there are 1.9 times typical, the holding voltage of vcg follows its i r to 0.50 V, and m3 keeps -0.06 V of vds - vdsat. Widening m3 to 18 um (3 um fingers, matched by the replica) gained about 0.2 MHz but did not close it. The second cut references the gate node to vdd through a level servo (see below), and m3 keeps 0.149 V at fast, 125 C.
 
 DC gain lost to m2's output conductance
 ---------------------------------------
 
-The first pole mirror (gm r of 2, 1.8 kOhm) left about 2.8 kOhm at the summing node, and m2's gds of about 45 uS took 10% of the low-pass current (-0.9 dB). At 1.5 to 1.9 times the current at 125 C the summing node fell to 0.30 V, m2 left saturation and the gain dropped to -4.6 dB at tt, 125 C. The fix was a wider diode (gm/id 13), degeneration of 1.2 kOhm (gm r about 1.7) and wider m1 and m2 (19.2 um, lower vdsat). The gain still falls with temperature, to about -1.8 dB at slow, 125 C, which is the open mismatch_gain row.
+The first pole mirror (gm r of 2, 1.8 kOhm) left about 2.8 kOhm at the summing node, and m2's gds of about 45 uS took 10% of the low-pass current (-0.9 dB). At 1.5 to 1.9 times the current at 125 C the summing node fell to 0.30 V, m2 left saturation and the gain dropped to -4.6 dB at tt, 125 C. The fix was a wider diode (gm/id 13), degeneration of 1.2 kOhm (gm r about 1.7) and wider m1 and m2 (19.2 um, lower vdsat). The gain still fell with temperature, to about -1.8 dB at slow, 125 C. The second cut halves the low-pass current (m2 is half of m1), lowers the pole diode's degeneration to 0.6 kOhm, lengthens m1 and m2 to 2 um and holds m1's drain a fixed step below m2's, so the DC gain at slow lies within -0.35 to +0.13 dB of its typical value over the mismatch run.
 
 Pole mirror output resistor left at the old value
 -------------------------------------------------
@@ -36,7 +36,7 @@ At fast, -40 C the slow start-up ramp stopped with a time step too small near 4.
 Copy of the high-pass current low by 3%
 ---------------------------------------
 
-The tap's input PMOS sat at a source-drain voltage well below that of its copy, which feeds the summing node near 0.5 V, and the copy read 2.6% to 3.5% low. A 2.5 kOhm rppd in the input device's drain moves its voltage towards the copy's, and the copy is now within 1.4% at 27 C (hp_impedance runs). It is still 2.5% to 5.6% low at 125 C.
+The tap's input PMOS sat at a source-drain voltage well below that of its copy, which feeds the summing node near 0.5 V, and the copy read 2.6% to 3.5% low. A 2.5 kOhm rppd in the input device's drain moves its voltage towards the copy's, and the copy is now within 1.4% at 27 C (hp_impedance runs). It was still 2.5% to 5.6% low at 125 C. The revised tap replaces the resistor by an NMOS diode (see below).
 
 Bias current moved with the supply
 ----------------------------------
@@ -51,7 +51,72 @@ At equal total width, a 16 um single finger carried 3.5 times the weak-inversion
 THD at slow, -40 C
 ------------------
 
-THD is -33.6 dBc at 1 MHz and -34.0 dBc at 3.5 MHz at slow, -40 C, against -40 dBc. It is HD3 of the biquad, where m1 carries the 40 uA tone at 64 uA (m 0.62). Open: more m1 current at the lowest-current corner within the 1.1 mA supply, or degeneration that fits the headroom.
+THD is -33.6 dBc at 1 MHz and -34.0 dBc at 3.5 MHz at slow, -40 C, against -40 dBc. It is HD3 of the biquad, where m1 carries the 40 uA tone at 64 uA (m 0.62). The second cut runs m1 at 190 uA at tt (105 uA at slow, -40 C) and m3 at 120 uA, within the supply because m2 and the pole pair carry half of m1's current, and reaches -42.6 dBc at 1 MHz and -41.8 dBc at 3.5 MHz there on the extracted core.
+
+Loop gain read with the wrong sign
+----------------------------------
+
+The loop bench showed the tap loop falling through unity in a notch near 140 MHz, with a gain margin of 4.4 to 5.0 dB near 1.3 GHz. The current ratio of the double injection had its sign reversed, so a break loaded on both sides read false feedback, and a break between two plain capacitors read -0.6 instead of zero. The sign is corrected and tested on loaded loops with a known answer (tests/test_loop.py). The first cut's tap loop then reads 55 degrees and 16.6 dB.
+
+Tap sink in triode when hot
+---------------------------
+
+The vbn sink of the tap kept -0.02 to -0.11 V of vds - vdsat at 125 C at every corner. The replica's constant-gm i r drop nearly doubles from -40 C to 125 C and pulls hp down, while the vdsat of a vbn device rises to 0.27 to 0.31 V. The loop device's drop now comes from a self-biased replica as half of vdd - vsg, and the sink is a low-density device biased from a local reference.
+
+Resistor sink takes the high-pass current
+-----------------------------------------
+
+A resistor from hp to vss needs no headroom, but its conductance takes G Z of the hp current, about 4.7% of the copy. An NMOS sink is used.
+
+Self-biased tap currents too low when hot
+-----------------------------------------
+
+With every tap current self-biased, the currents stayed flat over temperature and the hp impedance reached 239 ohm at slow, 125 C. The branch currents follow vbn again, and only the loop device's vds is self-biased.
+
+Copy error over the summing-node window
+---------------------------------------
+
+With the summing node moved between 0.45 V and 0.75 V, the 1/13 copy of the tap spans 4.5% to 6% at slow and 3.2% to 3.7% at tt, because of DIBL in the 0.5 um pair at 0.33 V of vsd. Longer devices lift the hp impedance above 200 ohm. A drain diode centres the input device's drain on the window, and the error at the resting point stays within -0.4% to +2.9% (hp_impedance bench, schematic). Still up to 3.5% at the window's ends, which the rejection rows absorb (29.8 dB or more on the extracted core).
+
+Follower shift too small when hot
+---------------------------------
+
+With the follower alone between the gate node and the gates of m1 and m2, the gate node sat at vgs1 plus one weak-inversion vgs, which falls by about 0.2 V from -40 C to 125 C while the room the gate-side source and m3 need grows. The second cut adds a 20 kOhm shift resistor, bypassed by 10 pF, carrying a lift current from a servo that holds the gate nodes near vdd minus a PMOS vsg at low density plus an i r drop. At slow, -40 C the follower alone already holds them low enough and the servo is idle.
+
+Level of the servo falling with temperature
+-------------------------------------------
+
+With the sense pair's level set by its vsg alone, the level fell by about 0.07 V from tt, -40 C to fast, 125 C, while the vdsat of the gate-side source rises. Either m3 at tt, -40 C or the gate-side source at fast, 125 C kept less than 0.1 V. A 120 kOhm resistor in the sense pair's sources, with eight-finger sense devices, makes the level flat at about 0.41 V over the corners.
+
+gm r of the core falling with temperature
+-----------------------------------------
+
+When m1's drain was made to follow the summing node, the core's cascode gate (then vcg) rose with it, and the wide core device's drain sat at 0.31 V cold and 0.27 V hot. Its vds then fell to 0.14 V at 125 C, and gm r of the core fell 8% from -40 C to 125 C, which moved the -3 dB frequency with temperature. The cascode gate now has a leg of its own (a diode on an i r string), and gm r rises by 1% to 4% from -40 C to 125 C as in the first cut.
+
+m3 short of room at tt, -40 C with m1's drain at the summing node
+----------------------------------------------------------------
+
+With m1's drain held equal to the summing node, m3 kept 0.04 to 0.06 V at tt and fast, because the input node sat 0.1 V higher than the first cut's. A denser replica of the pole diode (2.1 um at 5 uA against the pole diode's 12 um fingers at about 7.5 uA) holds m1's drain about 0.11 V below the summing node, and the least margin is 0.105 V. The fixed step costs about 1% of DC gain drift over the corners, which the mismatch_gain row includes.
+
+f3db of the mismatch run spread by the bias core
+------------------------------------------------
+
+The mismatch run spread the -3 dB frequency at slow, -40 C over 4.60 to 5.85 MHz (sigma 5.9%), because the 2 um2 and 8 um2 devices of the beta multiplier and its 9 um2 PMOS pair moved the unit current. The core's NMOS devices are now 16 times larger (l 4 um, 2 um fingers), and the PMOS pair 36u/4u. The spread is 4.84 to 5.18 MHz (sigma 1.6%). The PMOS pair's length differs from the sources' 1 um, so the units carry about 12% less than the pair's ratio suggests, which the core resistor makes up.
+
+No operating point for some mismatch samples
+--------------------------------------------
+
+At slow, -40 C the ac runs of up to 24 of 30 mismatch samples stopped with no operating point, depending on the options tried. Every stepping method failed, and the transient fallback stopped with a time step too small under trapezoidal integration. Gear integration in every run's options lets the fallback finish, and all 60 samples run.
+
+Time step too small on the 10 ms ramp at slow, -40 C
+----------------------------------------------------
+
+With the level servo added, the 10 ms start-up ramp stopped at 8.2 ms at slow, -40 C with a time step too small on in_p. The largest step of both start-up decks is now a tenth of a nanosecond for each microsecond of ramp, half of what it was, and every run settles.
+
+Wide-m2 fault hidden by the reference run
+-----------------------------------------
+
+The planted fault that draws m2 12% wide in both halves passed mismatch_gain (-0.45 to +0.22 dB), because the reference run used the same netlist and moved with it. The samples are now held to the datasheet's typical DC gain (-6.34 dB), and the reference run on the kit's typical sections checks that value in a row of the project's own (typical_gain, within 0.1 dB). The fault now fails both rows.
 
 hp impedance above 200 ohm on the first drawn summing mirror
 ------------------------------------------------------------
@@ -91,4 +156,10 @@ With the pSD implant of the ties removed, the rule script found N+ in the trim b
 Total MIM of the trim bank above MIM.gR
 ---------------------------------------
 
-The kit's DRC deck reports MIM.gR on the trim bank: 285,948 um2 of MIM against a recommended 174,800 um2 on a chip. The revised C1, C2 and C3 alone need 255,965 um2, so the layout cannot remove it. Open: smaller capacitors at a higher impedance level, which is a change of the circuit.
+The kit's DRC deck reports MIM.gR on the trim bank: 285,967 um2 of MIM against a recommended 174,800 um2 on a chip. C1, C2 and C3 of both halves need 255,965 um2 of plates at the top code, and the dummy plates 29,983 um2, so no drawing removes it. The capacitors follow the biquad's transconductances (C1 about gm3 Q/w0, C2 about gm1/(w0 Q)), and those follow the currents that THD needs at slow, -40 C. Three changes were tried. The first two were simulated on the schematic (ac at tt, thd at slow), and the third was estimated from the gm/ID tables in design/tables:
+
+1. m3 degenerated by 370 ohm (gm r about 1), its replica by 24 times that: C1 falls from 100 to 53 pF, but the sum of the three capacitors still needs about 182,000 um2 of plates, and m3 keeps only 0.074 V at tt, -40 C.
+2. Every current 0.8 of its value (core resistor 36.4 um) with the capacitors scaled to match: the supply falls to 0.875 mA, but THD at slow, -40 C rises to -39.7 dBc against the specification's -40 dBc, and the plates still need about 185,000 um2.
+3. m1 and m3 at half their gm/ID at the same currents: their vdsat rises by about 0.1 V, which the input-node window at slow, 125 C and at tt, -40 C does not have (m1 and m3 keep 0.105 to 0.11 V there as drawn).
+
+Open: the drc check of the trim bank stays listed. Halving the capacitors needs more headroom than 1.08 V leaves, or a linearisation of m1 other than degeneration.
