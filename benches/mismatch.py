@@ -21,9 +21,9 @@ write RAWFILE iout
 .endc
 """
 
-# the reference gives the DC gain alone, so two points near 1 kHz serve
+# the reference gives the DC gain alone, so three points from 1 kHz serve
 SAMPLE_SWEEP = "dec 40 1k 200Meg"
-REFERENCE_SWEEP = "lin 2 1k 2k"
+REFERENCE_SWEEP = "dec 2 1k 10k"
 
 
 def response(folder, name, header, cells, sweep):

@@ -4,29 +4,31 @@
 .option method=gear reltol=1e-4
 .csparam ramp_us = {ramp_us}
 .csparam max_step_ns = {max_step_ns}
+.csparam supply = {vdd}
 
-* the dc value serves the live operating point, the ramp serves the transient
-vdd vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
+vdd vdd 0 pwl(0 0 1u {vdd})
 iin in_n in_p dc 0
-.nodeset v(xdut.vbp)={vdd-0.5} v(xdut.xbias.vn)=0.4 v(xdut.xbias.vcg_raw)={vdd-0.35} v(xdut.vcg)={vdd-0.35}
-+ v(xdut.xbias.vbn_raw)=0.4 v(xdut.vbn)=0.4 v(xdut.xbias.hold)={vdd-0.7} v(xdut.xbias.nd)=0.3
-+ v(xdut.xbias.cascode_gate)=0.65 v(xdut.xbias.cascode_hold)=0.3
 
 .control
 save all @n.xdut.xbias.xmcore_diode.nsg13_lv_nmos[ids] @n.xdut.xbias.xmstart_kick.nsg13_lv_nmos[ids]
 
-* live operating point
-op
-let live = @n.xdut.xbias.xmcore_diode.nsg13_lv_nmos[ids]
+* live operating point, from a 1 us supply ramp
+* an operating-point analysis finds no solution on the extracted core at -40 c and falls back to
+* a transient one that settles in the zero-current state, so a short power-up stands in for it
+tran 5n 20u 0 5n uic
+let last = length(time) - 1
+let live = @n.xdut.xbias.xmcore_diode.nsg13_lv_nmos[ids][last]
 let live_ua = live * 1e6
-let live_gate = v(xdut.gate_p)
+let live_gate = v(xdut.gate_p)[last]
 print live_ua live_gate
 set live_text = "$&live"
 set live_gate_text = "$&live_gate"
 
-* power-up
+* power-up over the deck's ramp
 let stop = (ramp_us + 20) * 1e-6
 let max_step = max_step_ns * 1e-9
+let ramp_end = ramp_us * 1e-6
+alter @vdd[pwl] = [ 0 0 $&ramp_end $&supply ]
 tran 1n $&stop 0 $&max_step uic
 let live = $live_text
 let ramp = ramp_us * 1e-6
