@@ -44,13 +44,14 @@ The three corners of the sign-off configuration join slow transistors with slow 
 
 No stored code fits a mixed crossing, because skew maps only the three sign-off corners. ``make crossings`` therefore runs the trim search at each crossing (1.2 V, 27 C, the crossing's process and passives) and passes the code it finds to the ac, operating and thd benches with ``--at trim_code=N``. The hp_impedance bench holds no trim capacitor and runs without it. Every bench runs at the crossing's own temperature. The mixed crossings carry skew 0, so the hp_impedance bench sinks its typical share of current from the summing node there. The table is written to build/crossings/table.md, and a figure that a bench does not deliver ends the target with an error.
 
-First-cut results
------------------
+Results of the second cut
+-------------------------
 
-One run of ``make crossings`` on the first-cut schematic gave the figures below. The search column is the -3 dB frequency at the searched code at 1.2 V and 27 C. The margins are the least vds - vdsat of the operating bench. Rows are the specification's rows of those benches, judged by signoff sim.
+One run of ``make crossings`` on the schematic (``python3 crossings/run.py --schematic``, the operating bench probing devices by name) gave the figures below. The search column is the -3 dB frequency at the searched code at 1.2 V and 27 C. The margins are the vds - vdsat of the operating bench at rest, p half. The rows are the specification's rows of those benches, judged by signoff sim. The DC gain is to be read against the typical -6.34 dB.
 
 .. list-table::
    :header-rows: 1
+   :widths: 12 7 7 7 7 7 7 7 7 7 7 7 7
 
    * - Crossing
      - Code
@@ -60,81 +61,95 @@ One run of ``make crossings`` on the first-cut schematic gave the figures below.
      - Rejection, dB
      - THD, dBc
      - hp impedance, ohm
+     - DC gain, dB
      - m1 margin, V
      - m3 margin, V
-     - Output margin, V
+     - Gate-side source margin, V
      - Rows missed
    * - slow_cold
-     - 0
-     - 5.090
-     - 4.895
+     - 1
+     - 4.821
+     - 4.672
      - 0.20
-     - 31.5
-     - -33.6
-     - 173
-     - 0.050
-     - 0.570
-     - 0.711
-     - thd
+     - 30.5
+     - -42.0
+     - 163
+     - -6.30
+     - 0.348
+     - 0.180
+     - 0.211
+     - none
    * - fast_hot_low
-     - 7
-     - 4.957
-     - 4.520
-     - 1.06
-     - 31.2
-     - -42.6
-     - 123
-     - 0.135
-     - 0.002
-     - 0.270
-     - f3db, passband
+     - 6
+     - 5.120
+     - 5.052
+     - 0.60
+     - 29.7
+     - -64.7
+     - 86
+     - -6.64
+     - 0.118
+     - 0.146
+     - 0.107
+     - none
    * - ss_bcs_cold
      - 6
-     - 4.942
-     - 4.743
-     - 0.33
-     - 31.4
-     - -39.6
-     - 133
-     - 0.061
-     - 0.576
-     - 0.682
-     - thd
+     - 5.084
+     - 4.895
+     - 0.14
+     - 30.9
+     - -49.2
+     - 116
+     - -6.38
+     - 0.311
+     - 0.237
+     - 0.166
+     - none
    * - ss_bcs_hot
      - 6
-     - 4.942
-     - 4.342
-     - 1.37
-     - 28.5
-     - -44.7
-     - 149
-     - 0.109
-     - 0.248
-     - 0.345
-     - f3db, passband
+     - 5.084
+     - 4.852
+     - 0.66
+     - 29.5
+     - -63.3
+     - 100
+     - -6.78
+     - 0.042
+     - 0.270
+     - 0.052
+     - none
    * - ff_wcs_cold
      - 1
-     - 4.990
-     - 4.937
-     - 0.16
-     - 32.4
-     - -36.3
-     - 149
-     - 0.063
-     - 0.350
-     - 0.671
-     - thd
+     - 4.885
+     - 4.777
+     - 0.33
+     - 31.0
+     - -42.4
+     - 135
+     - -6.21
+     - 0.426
+     - 0.083
+     - 0.228
+     - none
    * - ff_wcs_hot
      - 1
-     - 4.990
-     - 4.367
-     - 1.50
-     - 31.6
-     - -40.6
-     - 144
-     - 0.144
-     - -0.038
-     - 0.326
-     - f3db, passband
+     - 4.885
+     - 4.813
+     - 0.89
+     - 31.1
+     - -57.3
+     - 112
+     - -6.57
+     - 0.200
+     - 0.129
+     - 0.102
+     - none
 
-Every 125 C crossing misses the f3db and passband rows, and every -40 C crossing misses the thd row. Rejection and the hp impedance are met everywhere. At fast_hot_low and ff_wcs_hot m3 is at or below the edge of saturation, as at the fast corner at 125 C. At ss_bcs_hot m3 keeps 0.25 V, yet f3db falls 12% from its value at 1.2 V and 27 C against the 3.5% that the trim budget allows for temperature and supply. Its cause has not been analysed. None of these cases has been mended or made a row yet, and they stand in signoff/pending.
+No row of those benches is missed at any crossing. Two crossings leave a device below the 0.1 V of vds - vdsat that the three corners keep:
+
+- ss_bcs_hot (ss MOS, bcs passives, 125 C, 1.08 V): m1 keeps 0.042 V and the gate-side source 0.052 V. The currents there are the highest of any slow-MOS point (bcs resistors), the level servo is idle because it can only raise the gate nodes, and the summing node, which m1's drain follows, sits lowest. The DC gain is 0.44 dB below its typical value. The review of the second cut found 2 of 30 mismatch samples past -0.5 dB there, on the netlists before the last changes (V2 of the design review).
+- ff_wcs_cold (ff MOS, wcs passives, -40 C, 1.08 V): m3 keeps 0.083 V, because the fast PMOS pole diode lifts the summing node, and m1's drain with it, while the servo holds the gate node where it does at the fast corner.
+
+Both are listed in signoff/pending. Mending them needs a level servo that can also lower the gate nodes, and a step between the summing node and m1's drain that shrinks when hot, neither of which is built.
+
+The first cut's run, before the level servo, the halved low-pass current and the retuned capacitors, missed f3db and passband at every 125 C crossing and thd at every -40 C crossing.
