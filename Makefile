@@ -39,6 +39,7 @@ review-runs:
 	signoff sim $(CONFIG) operating --corner tt,slow,fast --at temp=-40,27,125 --schematic
 	signoff sim $(CONFIG) tap_operating --corner tt,slow,fast --at temp=-40,27,125 --schematic
 
-# searched code and short benches at the crossings of the ranges, outside CI
+# searched code and short benches at the crossings of the ranges, outside CI; on the schematic,
+# because the operating bench probes devices by name
 crossings:
-	$(PYTHON) crossings/run.py
+	$(PYTHON) crossings/run.py --schematic
