@@ -136,12 +136,12 @@ The first transistor cut was reviewed with the specification, the plan and the l
      - The summing node left m2 at its knee when hot (0.072 V at slow, 125 C), and m2's gds took -1.07 to -1.85 dB there.
      - serious
      - m2 carries half of m1's current, the pole diode's drop is lower (0.6 kOhm), m1 and m2 are 2 um long, and m1's drain follows the summing node 0.11 V below it.
-     - operating: m2 keeps 0.204 V at slow, 125 C. mismatch_gain, extracted: within -0.35 to +0.13 dB of the typical value (schematic run; see the extracted figure in README).
+     - operating: m2 keeps 0.204 V at slow, 125 C. mismatch_gain, extracted: every sample within -0.31 to +0.10 dB of the typical -6.34 dB.
    * - D3
      - Random DC-gain spread 0.19 dB sigma.
      - serious
      - m1 and m2 at 96u/2u and 48u/2u (192 and 96 um2), pole pair 108u/1u.
-     - mismatch run at slow: sigma 0.048 dB at -40 C and 0.035 dB at 125 C. The planted fault m2_wide fails the row.
+     - mismatch run at slow, extracted: sigma 0.035 dB at -40 C and 0.026 dB at 125 C. The planted fault m2_wide fails the row.
    * - D4
      - Nothing held the tap loop to a limit, and its gain margin read 4.4 to 5.0 dB.
      - minor
@@ -172,7 +172,7 @@ The second cut (the gate-node level servo, the DC current gain of 0.5, m1's drai
      - Mismatch in the bias core spread f3db at slow, -40 C over 4.35 to 5.57 MHz (6 of 30 samples out of 4.6 to 5.4 MHz).
      - serious
      - Core NMOS 16 times larger (l 4 um), core PMOS pair 36u/4u. The mismatch bench prints f3db and passband of every sample.
-     - mismatch run at slow, schematic: f3db 4.84 to 5.18 MHz at -40 C (sigma 1.6%).
+     - mismatch run at slow, extracted: f3db 4.77 to 5.05 MHz at -40 C (sigma 1.4%) and 4.96 to 5.08 MHz at 125 C.
    * - V2
      - DC gain at the ss MOS, bcs passives crossing at 125 C, 1.08 V: nominal -0.39 dB from typical, 2 of 30 samples past -0.5 dB.
      - serious
