@@ -101,7 +101,7 @@ trim_bank       MIM.gR match                   halves' C1, C2, C3 difference, at
 
 The dc gain and the hp impedance rows ran at each corner and at -40, 27 and 125 C. On the schematic they give -6.51 to -6.23 dB and 75.6 to 163.2 ohm. The hp impedance of the drawn mirror is 14% higher at slow, -40 C than on the schematic, which leaves it 7% below its limit.
 
-The trim bank's only DRC finding is MIM.gR, the kit's recommended limit of 174,800 um2 of MIM on a chip. Its capacitors alone need 255,965 um2 (``design/trim_bank.py``) and the dummy ring adds 29,983 um2, so no drawing of them meets it. It is listed as open.
+The trim bank's only DRC finding is MIM.gR, the kit's recommended limit of 174,800 um2 of MIM on a chip. Its capacitors alone need 255,965 um2 (``design/trim_bank.py``) and the dummy ring adds 29,983 um2, so no drawing of them meets it. It is listed as open, with the attempts to shrink the capacitors in the design failures.
 
 The extraction gives every finger and dummy a device of its own (713 MOS in the three cells against 89 in their schematics). The filter's benches at tt, on the extracted cells against the schematic:
 
@@ -116,6 +116,6 @@ loop                     biquad 49.2 deg, tap gain       biquad 49.1 deg, tap ga
 thd                      -53.5 dBc                       -53.9 dBc                       75 s (9.5 s)
 ======================== =============================== =============================== ==================
 
-The times are those of ``signoff sim`` with one thread, the schematic's in brackets, and include about 4 s of extraction. The wiring of the drawn cells lowers the -3 dB frequency by 2.9 to 3.1% at tt. The stored trim codes were searched on the schematic and have not been searched again with the cells extracted. The other corners of the filter's benches have not been run on these drawings.
+The times are those of ``signoff sim`` with one thread, the schematic's in brackets, and include about 4 s of extraction. The wiring of the drawn cells lowers the -3 dB frequency by 2.9 to 3.1% at tt. The trim codes were then searched again on the extracted core (3, 0 and 6 at tt, slow and fast), and the README gives the filter's rows at every corner on these drawings.
 
 The layout fault ``tie_without_psd`` removes the pSD implant of the NMOS rows' ties. It is caught by LVS of the trim bank (34 NMOS bodies on an untied substrate) and by the ``lub_distance`` row, which reads 1,000,000 um.
