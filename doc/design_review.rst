@@ -51,7 +51,7 @@ Findings
      - The mismatch gain row could not fail when its reference ran on the sample's own mismatch.
      - serious
      - The samples are held to the datasheet's typical DC gain (-6.34 dB). A reference run on the kit's plain typical sections (tt, typ, 1.2 V, 27 C, no mismatch) in every sample checks that value in the typical_gain row.
-     - mismatch_gain and typical_gain rows. The planted fault m2_wide (m2 12% wide in both halves) moves every sample by about +1 dB and fails both on the schematic.
+     - mismatch_gain and typical_gain rows. The planted fault m2_wide gives m2 of both halves one more two-finger unit (a third wide, about +2.5 dB), in the netlist and the drawn group, and fails mismatch_gain on the extracted core. A 12% wider m2 cannot be drawn on the group's 8 um finger grid with its common centroid kept; a 12% netlist-only slip failed both rows on the schematic (about +1 dB).
    * - R8
      - A trim search that writes trim/codes.spice while decks read it breaks a clean-clone run.
      - serious

@@ -116,7 +116,7 @@ With the level servo added, the 10 ms start-up ramp stopped at 8.2 ms at slow, -
 Wide-m2 fault hidden by the reference run
 -----------------------------------------
 
-The planted fault that draws m2 12% wide in both halves passed mismatch_gain (-0.45 to +0.22 dB), because the reference run used the same netlist and moved with it. The samples are now held to the datasheet's typical DC gain (-6.34 dB), and the reference run on the kit's typical sections checks that value in a row of the project's own (typical_gain, within 0.1 dB). The fault now fails both rows.
+The planted fault that draws m2 12% wide in both halves passed mismatch_gain (-0.45 to +0.22 dB), because the reference run used the same netlist and moved with it. The samples are now held to the datasheet's typical DC gain (-6.34 dB), and the reference run on the kit's typical sections checks that value in a row of the project's own (typical_gain, within 0.1 dB). The fault now fails both rows. In CI the fault must also rebuild the drawn biquad, whose script refuses fingers of unequal width in one group, so a 12% wider m2 did not build. The planted fault gives m2 one more two-finger unit a half instead, in the netlist and the group alike.
 
 hp impedance above 200 ohm on the first drawn summing mirror
 ------------------------------------------------------------
