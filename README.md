@@ -86,6 +86,8 @@ make setup   # Python environment in build/venv with numpy, pytest and gdstk
 make ci      # the tests and the drawn cells, then signoff run on each configuration in signoff/
 ```
 
+A whole CI run holds about 360 ngspice runs. The filter's configuration runs 57 plain decks (ac at 9 corner and temperature points, the transient and noise benches, start-up at 6 points each, hp impedance at 9), 120 mismatch runs (30 samples at -40 C and 125 C, each with its reference), 18 loop runs and 3 trim searches, all on the extracted core. Its three faults add about 132 more, and the drawn cells' configurations 23. A full run of .ci/run on an 8-core machine took 25 minutes before the last change to the planted faults.
+
 `make layout` writes the drawn cells to build/gds/, `make rules` measures LU.b and the wide-metal spacing rules on all of them at once (each drawn cell's configuration holds them as rows), `make test` runs the tests alone, and `signoff sim signoff/homodyne_pipe.toml BENCH --corner tt` runs one bench at one corner. `make review-runs` repeats the runs recorded in doc/design_review.rst.
 
 `make trim` runs the trim search (the trim bench) at tt, slow and fast and writes trim/codes.spice, which is committed and included by every deck. The search steps all eight codes in one ngspice run per corner, three runs in all. It must be repeated after any change that moves the filter's frequency, because the trim_code row fails on a stale code. `make crossings` runs the search and the ac, operating, thd and hp_impedance benches at the crossings of the specification's ranges, which crossings/crossings.toml defines outside CI, on the schematic, and writes build/crossings/table.md (see doc/crossings.rst).
