@@ -21,7 +21,7 @@ TYPICAL_HEADER = f"""* typical reference: tt, typ, 1.2 V, 27 C, no mismatch
 .lib {MODELS}/cornerCAP.lib cap_typ
 .lib {MODELS}/cornerHBT.lib hbt_typ
 .lib {MODELS}/cornerDIO.lib dio_tt
-.option reltol=1e-4 rshunt=1e12
+.option reltol=1e-4 rshunt=1e10 method=gear
 .temp 27
 .param vdd=1.2
 .param skew=0

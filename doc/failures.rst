@@ -28,6 +28,11 @@ Live operating point not found at slow, -40 C
 
 The start-up deck took its reference from an operating point with node sets. At slow, -40 C every stepping method failed, ngspice fell back to a transient operating point and landed in the zero-current state (0.08 nA), so the deck rejected a run that had started. The trim bank's switched-off plates are held only by leakage there, which starves the Newton iteration. The fix is ``rshunt=1e12`` in the options of every simulation (1 pA per volt, far below the leakage it stands for).
 
+Operating points by transient on the extracted core
+---------------------------------------------------
+
+With ``rshunt=1e12`` the direct operating point of the whole filter failed on the extracted core in every mismatch sample at slow, -40 C and in every typical reference run: dynamic gmin, true gmin and source stepping all failed, and ngspice fell back to a 10 us transient, about 20 s a run instead of 3 s. Swapping one extracted cell at a time for its schematic showed the drawn trim bank as the cause: its switched-off plates are split into many small nodes, each held only by the leakage of its switch fingers. A sweep of ``rshunt`` from 1e9 to 1e12 on three decks (typical reference, a slow -40 C and a slow 125 C sample) found every operating point directly from 3e10 down, and at 1e11 and 1e12 some fell back again. The options now hold ``rshunt=1e10`` (100 pA per volt); it moves the output's rest voltage by 0.1% against the 1e12 run of the typical reference, and that reference's DC gain reads 0.005 dB above its transient fallback with 1e11 (signoff sim of the mismatch bench at slow, 8 samples). The 16 mismatch runs that were checked (8 samples at each temperature end) and the ac, noise, loop, supply and hp impedance benches at tt now find their operating points directly, and the mismatch bench runs about five times faster.
+
 Time step too small on the 10 ms ramp
 -------------------------------------
 
