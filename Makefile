@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CONFIG := signoff/homodyne_pipe.toml
 
-.PHONY: setup test tables trim-bank trim layout rules signoff ci review-runs crossings
+.PHONY: setup test tables trim-bank trim layout rules logic flow signoff ci review-runs crossings
 
 setup:
 	/usr/bin/python3 -m venv $(VENV)
@@ -26,6 +26,13 @@ layout:
 # LU.b and the wide-metal spacing rules on all drawn cells at once; each analog configuration has them as rows
 rules: layout
 	$(PYTHON) layout/rules.py --check build/gds/biquad.gds build/gds/summing_mirror.gds build/gds/trim_bank.gds
+
+# trim register: the Icarus bench, and the OpenROAD flow in build/flow
+logic:
+	$(PYTHON) rtl/bench.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 signoff:
 	signoff run $(CONFIG)

@@ -73,6 +73,34 @@ At slow, -40 C, THD is -42.6 dBc, 2.6 dB inside the specification's limit. The m
 
 Every row not met, and every part not built yet, stands in signoff/pending with its figure and cause. doc/design_review.rst holds the reviews of the plan, the first cut and the second cut, with the runs that cover each case, and doc/failures.rst the design failures met so far.
 
+## Trim register
+
+The trim code is held in a 3-bit register (rtl/trim_register.sv), whose outputs drive the trim pins with bit 0 on trim0. It is synthesisable SystemVerilog and goes through the kit's standard-cell flow on its own.
+
+| Port | Direction | Description |
+|---|---|---|
+| clock | input | register clock, rising edge |
+| reset_n | input | asynchronous reset, active low |
+| load | input | load strobe, sampled on the rising edge of clock |
+| data[2:0] | input | code to load |
+| trim0, trim1, trim2 | output | stored code, bit 0 on trim0 |
+
+The code changes only on a rising edge of clock at which load and reset_n are both high, and it then takes data. While load is low the code is held, whatever data does. A low reset_n sets the code to 3, the typical code, at once and without a clock edge, and the code stays 3 until the first load after reset_n is released. The release must meet the flip-flops' recovery and removal times, which the flow times as paths from reset_n. The reset code is the parameter RESET_CODE. The bench takes its expected value from trim_code_typical in trim/codes.spice, so a new typical code from `make trim` fails the bench until the parameter follows it.
+
+`make logic` runs the testbench (rtl/bench.py). It draws the stimulus from a fixed seed, runs rtl/trim_register_bench.sv in Icarus and compares the outputs with a Python model of the register 1.5 ns before every rising edge and 150 ps after every reset assertion. Reset is first asserted with the clock and every input unknown, then again with the code unknown and the clock and inputs floating. 3,000 random cycles follow, with load high in 455 of them, stretches of 8 to 40 cycles with the strobe held low, and 105 reset pulses asserted at odd picosecond times within the cycle, 38 of them shorter than a cycle. Each release is kept at least 1 ns from a rising edge, because closer ones are timing cases. The bench prints failures (checks whose outputs differ from the model) and unknown_outputs (output bits that read x or z, counted over every check, all of which follow a reset). It exits non-zero when Icarus is missing or fails, or when a sample is missing.
+
+`make flow` (flow/run.py) takes the register through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 in build/flow, or in $SIGNOFF_DIR under signoff. flow/config.mk and flow/constraint.sdc set a 20 ns clock with 0.25 ns of uncertainty, input and output delays of a fifth of the period, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners for repair, a 140 um square die with a 100 um core 20 um inside it, which the power ring needs, fill cells without decap cells, 2 cores and router seed 1. OpenSTA (flow/timing.tcl) then reads the final netlist with the parasitics of the flow's one extraction at both corners, derates every delay by 5% (0.95 early, 1.05 late) and prints the worst setup and hold slack over both corners. The violation count is the detailed router's.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| bench checks that differ from the model | 0 | 0 of 3,111 | met |
+| output bits unknown after reset | 0 | 0 | met |
+| worst setup slack, slow and fast, 5% derate, ns | 0 or more | 15.04 | met |
+| worst hold slack, slow and fast, 5% derate, ns | 0 or more | 0.19 | met |
+| detailed-route violations | 0 | 0 | met |
+
+The figures come from `signoff sim signoff/homodyne_pipe.toml logic` and `signoff sim signoff/homodyne_pipe.toml flow`, which run what `signoff run` runs for those rows. The flow took about a minute on an 8-core machine with NUM_CORES at 2. The routed block has 25 cells (3 flip-flops, 3 hold delay cells, 3 clock buffers) and 365 um2 of cell area. The worst setup path runs from a flip-flop to trim0 at slow. The worst hold path is a flip-flop's own feedback through the load multiplexer at fast, where the flow added a delay cell, because the 0.25 ns of clock uncertainty counts against hold as well and the flow repairs hold to a 0.1 ns margin (HOLD_SLACK_MARGIN).
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs every bench of signoff/homodyne_pipe.toml at the specification's corners, holds each figure to the locked limits in signoff/homodyne_pipe.limits.toml and plants the faults listed there. Each drawn cell has a configuration of its own (signoff/biquad.toml, signoff/summing_mirror.toml, signoff/trim_bank.toml) for its DRC, LVS, extraction and one row on the cell alone. Only a run whose last line reads SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN today, because the rows in signoff/pending are still open.
@@ -86,7 +114,7 @@ make setup   # Python environment in build/venv with numpy, pytest and gdstk
 make ci      # the tests and the drawn cells, then signoff run on each configuration in signoff/
 ```
 
-A whole CI run holds about 360 ngspice runs. The filter's configuration runs 57 plain decks (ac at 9 corner and temperature points, the transient and noise benches, start-up at 6 points each, hp impedance at 9), 120 mismatch runs (30 samples at -40 C and 125 C, each with its reference), 18 loop runs and 3 trim searches, all on the extracted core. Its three faults add about 132 more, and the drawn cells' configurations 23. A full run of .ci/run on an 8-core machine took 25 minutes before the last change to the planted faults.
+A whole CI run holds about 360 ngspice runs. The filter's configuration runs 57 plain decks (ac at 9 corner and temperature points, the transient and noise benches, start-up at 6 points each, hp impedance at 9), 120 mismatch runs (30 samples at -40 C and 125 C, each with its reference), 18 loop runs and 3 trim searches, all on the extracted core. Its three circuit faults add about 132 more, and the drawn cells' configurations 23. The trim register's bench, its flow (about a minute) and its planted fault run alongside. A full run of .ci/run on an 8-core machine took 25 minutes before the last change to the planted faults.
 
 `make layout` writes the drawn cells to build/gds/, `make rules` measures LU.b and the wide-metal spacing rules on all of them at once (each drawn cell's configuration holds them as rows), `make test` runs the tests alone, and `signoff sim signoff/homodyne_pipe.toml BENCH --corner tt` runs one bench at one corner. `make review-runs` repeats the runs recorded in doc/design_review.rst.
 
@@ -99,6 +127,8 @@ A whole CI run holds about 360 ngspice runs. The filter's configuration runs 57 
 | layout/ | the gdstk script that draws the biquad, the summing mirror and the trim bank, and the script that measures LU.b and the wide-metal rules |
 | measure/ | raw-file reader, -3 dB frequency, passband deviation, least rejection, tone amplitudes and THD |
 | tests/ | pytest tests of measure/, the rule script and the trim search, test inputs in tests/cases/, planted faults in tests/faults/ |
+| rtl/ | the trim register, its Icarus testbench and the script that drives and checks it |
+| flow/ | the trim register's OpenROAD flow settings, constraints, the script that runs the flow and the OpenSTA script |
 | design/ | gm/ID sweep and tables (generated by design/gmid.py), junction areas, the trim bank generator |
 | trim/ | the trim search, the writer of the stored codes and the codes themselves (generated by trim/store.py) |
 | crossings/ | corners at the crossings of the ranges and the script behind `make crossings` |
