@@ -13,9 +13,13 @@ hsensep half_p 0 vsensep 0.5
 hsensen noise_out half_p vsensen -0.5
 
 .control
-noise v(noise_out) iin dec 40 100k 5Meg
+noise v(noise_out) iin dec 40 100k 5Meg 1
 setplot noise2
 let noise_na = onoise_total * 1e9
 print noise_na
+
+* each device's spectrum, for the listing by device
+setplot noise1
+write noise_spectra.raw
 .endc
 .end

@@ -24,11 +24,15 @@ ROLES = {
         "source_gate": ("vbp", {"gate_{h}", "vdd"}),
         "follower": ("gate_{h}", {"vdd", "follow_{h}"}),
         "follower_sink": ("vbn", {"follow_{h}", "vss"}),
+        "lift": ("vlift", {"shift_{h}", "vss"}),
     },
     "summing_mirror": {
         "tap_input": ("mirror_{h}", {"drain_{h}", "vdd"}),
         "tap_copy": ("mirror_{h}", {"sum_{h}", "vdd"}),
         "tap_sink": ("sink_gate", {"hp_{h}", "vss"}),
+        "tap_loop": ("loop_gate", {"mirror_{h}", "hp_{h}"}),
+        "tap_pullup": ("pref", {"mirror_{h}", "vdd"}),
+        "tap_drain": ("drain_{h}", {"drain_{h}", "hp_{h}"}),
     },
     "pole_mirror": {
         "pole_diode": ("sum_{h}", {"sum_{h}", "source_diode_{h}"}),

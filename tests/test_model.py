@@ -1,0 +1,165 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import Plot, f3db, least_rejection  # noqa: E402
+from model import blocks  # noqa: E402
+from model.bench import figures, meets, mismatch_header, model_figures  # noqa: E402
+from model.filter import (Half, ModelError, NoiseSource, integrated_noise, output_noise, response,  # noqa: E402
+                          w0, zero_frequency)
+
+FREQUENCY = np.logspace(3, np.log10(200e6), 2001)
+
+
+def butterworth_half(corner_hz=5e6, k=1e-9):
+    """An ideal biquad with Q = 1/sqrt(2): gm1 = gm3, C2 = 2 C1, no losses, pole and tap ideal."""
+    gm = 1e-3
+    c1 = gm / (2 * np.pi * corner_hz * np.sqrt(2))
+    return Half(gm1=gm, lead_tau=0.0, lag_a=0.0, lag_b=0.0, gm3=gm, gds3=0.0, in_conductance=0.0,
+                in_capacitance=0.0, gate_conductance=0.0, gate_capacitance=0.0, alpha=1.0, c1=c1,
+                c2=2 * c1, c3=1e-18, tap_resistance=0.0, tap_inductance=0.0, k=k, pole_conductance=1.0,
+                sum_conductance=0.0, sum_capacitance=0.0, beta=1.0, source_conductance=0.0)
+
+
+def test_butterworth_corner():
+    half = butterworth_half()
+    values = response([half, half], FREQUENCY)
+    assert f3db(FREQUENCY, values) == pytest.approx(5e6, rel=0.005)
+    assert w0(half) / (2 * np.pi) == pytest.approx(5e6, rel=1e-9)
+    assert abs(values[0]) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_corner_follows_the_capacitors():
+    half = butterworth_half()
+    doubled = half.scaled({"c1": 2.0, "c2": 2.0})
+    assert f3db(FREQUENCY, response([doubled, doubled], FREQUENCY)) == pytest.approx(2.5e6, rel=0.005)
+
+
+def test_zeros_from_the_tap_share():
+    # alpha gm1 gm3 = k w^2 C1 C2 puts the notch at sqrt(alpha / k) w0
+    half = butterworth_half(k=1 / 6.5)
+    values = response([half, half], FREQUENCY)
+    notch = FREQUENCY[np.argmin(np.abs(values))]
+    assert zero_frequency(half) == pytest.approx(5e6 * np.sqrt(6.5), rel=1e-9)
+    assert notch == pytest.approx(zero_frequency(half), rel=0.01)
+    rejection, where = least_rejection(FREQUENCY, values, 13e6, 100e6)
+    assert rejection < 40
+
+
+def test_halves_are_averaged():
+    half = butterworth_half()
+    slow = half.scaled({"gm1": 0.5, "gm3": 0.5})
+    mixed = response([half, slow], FREQUENCY)
+    assert np.allclose(mixed, (response([half, half], FREQUENCY) + response([slow, slow], FREQUENCY)) / 2)
+
+
+def test_noise_of_a_flat_source():
+    # 1e-24 A^2/Hz into the summing node of each half, unity pole: 1e-24 / 4 x 2 halves over 4.9 MHz
+    half = butterworth_half()
+    source = NoiseSource("flat", 1e-24, 0.0, "sum")
+    frequency = np.linspace(1e5, 5e6, 50)
+    density = output_noise([half, half], [[source], [source]], frequency)
+    assert integrated_noise(frequency, density) == pytest.approx(np.sqrt(0.5e-24 * 4.9e6), rel=1e-6)
+
+
+def test_noise_needs_a_rising_grid():
+    with pytest.raises(ModelError):
+        integrated_noise([1e6, 1e5], [1.0, 1.0])
+
+
+def test_half_rejects_bad_parameters():
+    with pytest.raises(ModelError):
+        butterworth_half().scaled({"gm1": -1.0}).check()
+    with pytest.raises(ModelError):
+        butterworth_half().scaled({"c1": np.nan}).check()
+
+
+def test_lead_lag_fit_recovers_a_known_network():
+    frequency = np.logspace(4, 7, 31)
+    s = 2j * np.pi * frequency
+    lead, lag, follower, gm = 2e-7, 2.4e-7, 3e-9, 1.8e-3
+    values = gm * (1 + s * lead) / ((1 + s * lag) * (1 + s * follower))
+    fitted = blocks.shift_network(frequency, values)
+    assert fitted[0] == pytest.approx(gm, rel=1e-6)
+    assert fitted[1] == pytest.approx(lead, rel=1e-4)
+    assert fitted[2] == pytest.approx(lag + follower, rel=1e-4)
+    assert fitted[3] == pytest.approx(lag * follower, rel=1e-3)
+
+
+def test_lead_lag_fit_refuses_a_rising_gain():
+    frequency = np.logspace(4, 7, 31)
+    with pytest.raises(ModelError):
+        blocks.shift_network(frequency, -1e-3 * (1 + 2j * np.pi * frequency * 1e-7))
+
+
+def test_meets_every_limit_and_both_sides():
+    good = {"f3db_mhz": 5.0, "passband_dev_db": 0.5, "rejection_db": 30.0, "noise_na": 15.0}
+    assert meets(good)
+    for name, value in (("f3db_mhz", 4.5), ("f3db_mhz", 5.5), ("passband_dev_db", 1.1),
+                        ("rejection_db", 24.9), ("noise_na", 40.1)):
+        assert not meets({**good, name: value})
+
+
+def test_model_figures_of_the_butterworth():
+    half = butterworth_half()
+    result = model_figures([half, half], [[], []])
+    assert result["f3db_mhz"] == pytest.approx(5.0, rel=0.005)
+    assert result["noise_na"] == 0.0
+    assert figures(FREQUENCY, response([half, half], FREQUENCY))["dc_gain_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_mismatch_header_draws_every_section():
+    header = ".lib /m/cornerMOSlv.lib mos_ss\n.lib /m/cornerRES.lib res_wcs\n.lib /m/cornerDIO.lib dio_ss\n" \
+             ".option seed=1 reltol=1e-4\n"
+    text = mismatch_header(header, 7)
+    assert "mos_ss_mismatch" in text and "res_wcs_mismatch" in text
+    assert "dio_ss\n" in text and "seed=7" in text and "seed=1 " not in text
+
+
+def test_mismatch_header_refuses_a_header_without_sections():
+    with pytest.raises(ModelError):
+        mismatch_header(".temp 27\n", 3)
+
+
+# block results
+
+def test_missing_printed_value_fails():
+    with pytest.raises(ModelError):
+        blocks.value({"v(in_p)": 0.5}, "v(in_n)")
+
+
+def test_garbled_printed_value_fails():
+    with pytest.raises(ModelError):
+        blocks.printed("v(in_p) = 0.5x3\n")
+
+
+def test_device_roles_need_every_device():
+    cells = (ROOT / "circuit" / "biquad.spice").read_text()
+    cells += (ROOT / "circuit" / "summing_mirror.spice").read_text()
+    cells += (ROOT / "circuit" / "pole_mirror.spice").read_text()
+    found = blocks.devices(cells)
+    assert len(found[("m1", "p")]) == 1 and found[("m1", "p")][0].path == "xdut.xbiquad.xm1_p"
+    assert found[("m3", "n")][0].kind == "sg13_lv_nmos"
+    without_m3 = "\n".join(line for line in cells.splitlines() if not line.startswith("XM3_n"))
+    with pytest.raises(ModelError):
+        blocks.devices(without_m3)
+
+
+def test_missing_block_vector_fails():
+    frequency = np.logspace(4, 7, 31)
+    plot = Plot("AC Analysis", "complex", ["frequency"], {"frequency": frequency + 0j})
+    with pytest.raises(Exception) as raised:
+        blocks.halves(plot, {}, {("m3", "p"): {"gds": 1e-4}}, 27.0)
+    assert "i(vin_p_a)" in str(raised.value) or "no vector" in str(raised.value)
+
+
+def test_block_run_without_its_frequencies_fails():
+    frequency = np.logspace(5, 7, 21)
+    plot = Plot("AC Analysis", "complex", ["frequency"], {"frequency": frequency + 0j})
+    with pytest.raises(ModelError):
+        blocks.halves(plot, {}, {}, 27.0)
