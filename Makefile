@@ -50,3 +50,14 @@ review-runs:
 # because the operating bench probes devices by name
 crossings:
 	$(PYTHON) crossings/run.py --schematic
+
+# records too long for CI, on the extracted core: distortion against level and the model's yield
+records: layout
+	$(PYTHON) records/run.py
+
+# the datasheet's plots; matplotlib is needed here alone, so setup leaves it out
+plots: layout
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim $(CONFIG) ac --corner tt,slow,fast
+	$(PYTHON) doc/plots.py
+	$(PYTHON_EXE) doc/layout_png.py build/gds/biquad.gds build/gds/summing_mirror.gds build/gds/trim_bank.gds

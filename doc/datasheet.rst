@@ -1,0 +1,169 @@
+homodyne-pipe datasheet
+=======================
+
+homodyne-pipe is a third-order inverse-Chebyshev channel filter for the I or Q path of a zero-IF receiver on IHP SG13G2. It takes the mixer's output current, stays within 1 dB of its DC gain to 3.5 MHz, is 3 dB down at 5 MHz and rejects at least 25 dB from 13 MHz up. It runs from 1.08 V to 1.32 V over -40 C to 125 C and draws 1.05 mA at 1.2 V.
+
+The filter works in current mode and is pseudo-differential: two matched halves share the bias and the trim code, and the output is (i_p - i_n)/2. In each half a current biquad (the pipe filter cell) sets the complex pole pair with C1 and C2. The high-pass current of C1 goes through a regulated low-impedance tap, is scaled by 1/13 and summed with the biquad's low-pass current, which places a pair of transmission zeros near 13 MHz without moving the poles. A degenerated PMOS mirror with C3 on its input adds the real pole and drives the output. A 3-bit code scales C1, C2 and C3 together and trims the -3 dB frequency for each process corner.
+
+Pins
+----
+
+============  ==============  ==========================================================================
+Pin           Direction       Description
+============  ==============  ==========================================================================
+in_p, in_n    current input   signal current from the mixer, 40 uA peak full scale, differential
+out_p, out_n  current output  filtered current, DC current gain 0.5 (-6.34 dB typical), plus about 90 uA
+                              DC each at tt, into the next stage (2 kOhm to vss in every testbench)
+trim0..trim2  digital input   capacitor code, static, from the trim register
+vdd, vss      supply          1.08 V to 1.32 V
+============  ==============  ==========================================================================
+
+The trim register (``rtl/trim_register.sv``) holds the code. It loads ``data[2:0]`` on a rising clock edge while ``load`` is high and resets asynchronously to the typical code 3 while ``reset_n`` is low. Its ports and timing are described in the README.
+
+Operating conditions
+--------------------
+
+================================  ==========================================================
+Supply                            1.08 V to 1.32 V
+Temperature                       -40 C to 125 C
+Input                             Norton current source, 40 kOhm across the inputs
+Load                              2 kOhm to vss on each output
+Corners of the specification      tt (1.2 V, 27 C), slow (ss MOS, wcs passives, 1.08 V, -40 C),
+                                  fast (ff MOS, bcs passives, 1.32 V, 125 C)
+================================  ==========================================================
+
+Trim
+----
+
+Every capacitor is C_nom x (0.800 + 0.0686 n) for the code n = trim0 + 2 trim1 + 4 trim2, so the -3 dB frequency falls by about 6% a step. The code is searched once per process corner at 1.2 V and 27 C on the extracted core (``make trim``) and stored in ``trim/codes.spice``. It is then held over supply and temperature.
+
+========  =====  ==================  =========================  =========================
+Corner    Code   Capacitor scale     -3 dB at the stored code   Range, code 0 to code 7
+========  =====  ==================  =========================  =========================
+slow      0      0.800               5.076 MHz                  5.076 to 3.182 MHz
+tt        3      1.006               4.863 MHz                  6.102 to 3.835 MHz
+fast      6      1.212               4.988 MHz                  7.505 to 4.729 MHz
+========  =====  ==================  =========================  =========================
+
+The figures are from the trim bench of the sign-off run (extracted core, 1.2 V, 27 C). The slow corner uses the lowest code, so the trim has no range left below it.
+
+Characteristics
+---------------
+
+.. include:: figures.rst
+
+The model rows compare the behavioural model with the transistors at the same corner (``signoff sim signoff/homodyne_pipe.toml model --corner tt,slow,fast``, which also runs each corner at 1.08 V for the yield):
+
+=====================================  =========  ======  ======  ======
+Figure                                 Limit      tt      slow    fast
+=====================================  =========  ======  ======  ======
+model -3 dB against transistors, %     5          0.80    0.48    0.74
+model yield at 1.08 V, 2000 samples, % 99         100.0   100.0   99.45
+model DC gain, dB                                 -6.341  -6.302  -6.485
+transistor DC gain, dB                            -6.342  -6.301  -6.487
+model output noise, nA                            13.4    11.2    17.1
+=====================================  =========  ======  ======  ======
+
+Frequency response
+------------------
+
+.. image:: plots/response.png
+
+The plot shows the differential gain against its DC value on the extracted core at each corner's own supply and temperature, with its stored trim code, beside the ideal prototype: a third-order inverse Chebyshev with 32 dB of stopband attenuation, scaled to -3 dB at 5.0 MHz (``doc/plots.py``, from the ac runs of ``make plots``).
+
+=============================================  ===============  =========================
+Figure                                         Ideal            Extracted core, tt, 27 C
+=============================================  ===============  =========================
+-3 dB frequency                                5.00 MHz         4.86 MHz
+passband deviation, 100 kHz to 3.5 MHz         0.41 dB          0.56 dB
+least rejection, 13 to 100 MHz                 32.0 dB          31.2 dB
+gain at 13 MHz, against DC                     -60.1 dB         -32.2 dB
+DC current gain                                0 dB             -6.34 dB
+=============================================  ===============  =========================
+
+The ideal response has its zeros at 13.1 MHz. On the transistors the notch is filled to a shallow minimum near 13 MHz (-32.2 dB), and the stopband stays between -31 and -33 dB from 12 to 30 MHz. The tap's impedance is the main cause. In the model at tt, an ideal tap deepens the response at 14 MHz from -32.6 dB to -39.8 dB, while removing the conductances of the input and gate nodes gains only 0.8 dB. The trim step of 6% leaves the -3 dB frequency at tt 2.7% low at the stored code.
+
+Linearity
+---------
+
+.. image:: plots/thd_level.png
+
+THD against the peak level of one tone at 1 MHz and at 3.5 MHz, at the three corners on the extracted core, comes from ``make records`` (``doc/records.rst`` has the table). Each stage is class A, so the third harmonic grows about as the square of the level. The slow corner at -40 C carries the least current and is the worst. The full-scale figures of the sign-off run are in the table above (thd and thd_edge).
+
+Noise
+-----
+
+The output noise is integrated from 100 kHz to 5 MHz from .noise. The noise testbench also lists each device group's share of the output noise power. At fast, where the noise is highest (19.3 nA against 40 nA), the largest shares are:
+
+==========================================  ========  =======
+Group                                       nA rms    share
+==========================================  ========  =======
+PMOS sources into the gate nodes            7.1       13.7%
+m2, the low-pass output devices             6.8       12.4%
+pole mirror degeneration resistors          6.1       9.9%
+pole mirror output devices                  5.9       9.2%
+level servo lift sinks                      5.7       8.6%
+tap pull-up devices                         5.3       7.5%
+pole mirror diodes                          5.1       6.9%
+m1                                          5.0       6.6%
+tap loop devices                            4.8       6.3%
+==========================================  ========  =======
+
+These come from ``signoff sim signoff/homodyne_pipe.toml noise --corner fast`` on the extracted core (the noise bench's post script). The shares of the rest lie below 6% each.
+
+Behavioural model
+-----------------
+
+The model (``model/``) describes one half by its node equations and averages the two halves:
+
+* input node: (gm3 + gds3 + g_in + s C_in) v_in + i_C1 + (gm1(s) - gds3) v_gate = i_in
+* gate node: (gds3 + g_gate + s C2) v_gate - (gm3 + gds3) v_in = 0
+* C1 branch into the tap: i_C1 = s C1 v_in / (1 + s C1 (r_hp + s l_hp))
+* summing node: alpha gm1(s) v_gate + k i_C1, into the pole mirror beta g_d / (g_d + g_sum + s (C3 + C_sum))
+
+gm1(s) is m1's transconductance from the gate node through the follower and the bypassed shift resistor, gm1 (1 + s t_z)/(1 + s a + s^2 b). Its parameters come from block benches at the same corner: the biquad with its bias driven at the input node and at the gate node (both reach their sources through 1 F, so the biquad's own loop sets their rest levels), the tap driven at hp, the pole mirror driven at the summing node, and the trim bank at the stored code with its nodes held at the filter's rest levels. m3's output conductance and the drain conductances on the summing node come from the device operating points of the whole filter at rest, which the same command also simulates for the transistor -3 dB frequency. The output noise sums the drain noise of each signal-path device at rest (PSP's thermal and flicker densities), the pole mirror's degeneration resistors and the source resistance, each through its transfer to the output. It leaves out the shift resistors, the lift sinks and the tap's pull-up and loop devices, so it reads about 12% low (13.4 nA against 15.3 nA at tt).
+
+The yield draws each half's parameters from relative spreads that 16 fixed-seed mismatch runs of the block benches give, with the kit's mismatch models. A block run has its own bias, so the bias's share of a spread, which is common to both halves in the filter, is drawn for each half on its own.
+
+Layout
+------
+
+.. image:: plots/layout_biquad.png
+   :width: 30%
+.. image:: plots/layout_summing_mirror.png
+   :width: 30%
+.. image:: plots/layout_trim_bank.png
+   :width: 38%
+
+The biquad (27,899 um2), the summing mirror (9,789 um2) and the trim bank (566,328 um2) are drawn by ``layout/draw_core.py`` (``doc/layout.rst``). The biquad and the summing mirror are DRC clean and match LVS. The trim bank matches LVS, and its only DRC finding is MIM.gR, the kit's recommended total of 174,800 um2 of MIM on a chip, which its 285,967 um2 exceed. That row is open (``signoff/pending``).
+
+Changes from the 1.8 V original
+-------------------------------
+
+The design follows the current biquad pipe filter and the zeros by current summing of "Efficient Design of Linear High-Frequency Filters" (Chapters II and III), whose third-order inverse-Chebyshev prototype ran from 1.8 V in a 0.18 um CMOS process.
+
+============================  =====================================================================
+Change                        Reason
+============================  =====================================================================
+1.08 V to 1.32 V supply       the receiver's core supply on SG13G2. Stacked cascodes do not fit, so
+                              mirror accuracy comes from device length and matched drain voltages
+SG13G2 sg13_lv devices,       the process of the receiver, with its own corners, mismatch models and
+rppd, cap_cmim                capacitors
+3-bit capacitor trim          C1, C2 and C3 and the gm of the biquad move with process by more than
+                              the 8% that the -3 dB frequency may move. One code per process corner
+                              scales all three capacitors, which keeps Q and the zeros in place
+pseudo-differential halves    two single-ended halves with a shared bias cancel the even harmonics
+                              without a common-mode loop, which the low supply leaves no room for
+regulated tap                 a plain diode at the high-pass node leaves 1/gm in series with C1 and
+                              fills the notch (21 dB at 1 kOhm). A common-gate loop holds the tap
+                              below 200 ohm to 30 MHz
+gate-node reference           a level servo holds the gate nodes near vdd minus the PMOS sources'
+                              headroom at every corner and temperature, so m3 stays saturated hot
+DC current gain of 0.5        m2 and the pole mirror carry half of m1's current. m1 can then carry
+                              190 uA, which the THD limit at the slow corner needs, within 1.1 mA
+============================  =====================================================================
+
+Open items
+----------
+
+``signoff/pending`` lists what is not met: the trim bank's MIM.gR finding, two crossings of the ranges that leave a device below 0.1 V of headroom, and the stretch row im3 at the slow corner (-38.7 dBc against -45 dBc).

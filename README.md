@@ -38,14 +38,14 @@ circuit/homodyne_pipe.spice joins the five cells. The testbenches include it, an
 
 ## Results
 
-The figures below are on the extracted core: the biquad, the summing mirror and the trim bank as extracted from their drawn layouts, the pole mirror and the bias as schematics. They come from `signoff sim signoff/homodyne_pipe.toml BENCH --corner tt,slow,fast` for each bench (mismatch at slow alone), which runs exactly what `signoff run` runs for those rows. The corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -40 C) and fast (ff, bcs passives, 1.32 V, 125 C). The ac, start-up and mismatch rows also run at the temperatures given. The trim codes are 3, 0 and 6 at tt, slow and fast, found by the trim search on the extracted core at 1.2 V and 27 C.
+The figures below are on the extracted core: the biquad, the summing mirror and the trim bank as extracted from their drawn layouts, the pole mirror and the bias as schematics. They come from the sign-off run of the configuration (`signoff run signoff/homodyne_pipe.toml`, as .ci/run runs it), whose per-corner values doc/figures.rst tabulates. The corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -40 C) and fast (ff, bcs passives, 1.32 V, 125 C). The ac, start-up and mismatch rows also run at the temperatures given. The trim codes are 3, 0 and 6 at tt, slow and fast, found by the trim search on the extracted core at 1.2 V and 27 C. The datasheet (doc/datasheet.rst) gives the pins, the trim table, the response against the ideal prototype, linearity, noise by device and the changes from the 1.8 V original.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | -3 dB frequency at -40, 27, 125 C, MHz | 4.6 to 5.4 | 4.80, 4.86, 4.87 | 4.92, 5.03, 5.03 | 4.96, 5.02, 5.02 | met |
 | passband deviation, dB | 1.0 | 0.37 to 0.73 | 0.13 to 0.54 | 0.43 to 0.70 | met |
 | rejection 13 to 100 MHz, dB | 25 | 30.9 to 31.2 | 29.8 to 30.3 | 30.7 to 31.8 | met |
-| mismatch DC gain against -6.34 dB typical, 30 samples at -40 and 125 C, dB | +-0.5 | | -0.31 to +0.10 | | met |
+| mismatch DC gain against -6.34 dB typical, 30 samples at -40 and 125 C, dB | +-0.5 | | -0.31 to +0.12 | | met |
 | mismatch rejection, dB | 22 | | 29.3 to 30.7 | | met |
 | THD at 1 MHz, 40 uA, dBc | -40 | -53.5 | -42.6 | -65.1 | met |
 | output noise 100 kHz to 5 MHz, nA | 40 | 15.3 | 12.5 | 19.3 | met |
@@ -54,6 +54,8 @@ The figures below are on the extracted core: the biquad, the summing mirror and 
 | biquad and tap loop phase margin (least), deg | 40 | 49.2 | 45.0 | 52.7 | met |
 | bias start-up after a 10 us ramp at -40 and 125 C, us | 5 | 0, 0 | 0, 0 | 0, 0 | met |
 | IM3 at 2 MHz (stretch), dBc | -45 | -50.9 | -38.7 | -66.7 | missed at slow |
+| model -3 dB frequency against the transistors, % | 5 | 0.80 | 0.48 | 0.74 | met |
+| model yield at 1.08 V, 2000 samples (stretch), % | 99 | 100.0 | 100.0 | 99.45 | met |
 
 Rows of the project's own, from the same runs:
 
@@ -64,14 +66,16 @@ Rows of the project's own, from the same runs:
 | level servo settled after a 10 us ramp, -40 and 125 C, us | 10 | 3.0, 0.75 | 0.41, 4.3 | 0.39, 1.4 |
 | tap loop gain margin, dB | 10 | 24.6 | 25.1 | 22.9 |
 | largest hp impedance to 30 MHz, extracted tap, -40 to 125 C, ohm | 200 | 107 to 127 | 142 to 186 | 82 to 89 |
-| typical DC gain of the reference run against -6.34 dB, dB | +-0.1 | | -0.007 | |
+| typical DC gain of the reference run against -6.34 dB, dB | +-0.1 | | -0.002 | |
 | stored trim code against a fresh search | 0 | 0 | 0 | 0 |
 
 The drawn cells' own configurations give DRC clean and LVS matched for the biquad (27,899 um2) and the summing mirror (9,789 um2). The trim bank (566,328 um2) matches LVS, but the kit's DRC deck reports MIM.gR: its 285,967 um2 of MIM exceed the recommended 174,800 um2 on a chip (doc/failures.rst). LU.b (largest distance of N+ outside a well to a tie) measures 11.8, 15.2 and 6.8 um and the wide-metal spacing rules find no violation on the three cells.
 
 At slow, -40 C, THD is -42.6 dBc, 2.6 dB inside the specification's limit. The mismatch run at slow keeps every sample's -3 dB frequency within 4.77 to 5.08 MHz. On the schematic (`make review-runs`), every device that must stay saturated keeps 0.102 V or more of vds - vdsat at rest at the three corners and -40, 27 and 125 C. At the crossings of the ranges two cases keep less (doc/crossings.rst).
 
-Every row not met, and every part not built yet, stands in signoff/pending with its figure and cause. doc/design_review.rst holds the reviews of the plan, the first cut and the second cut, with the runs that cover each case, and doc/failures.rst the design failures met so far.
+The model rows come from the model bench, which also simulates the whole filter for its transistor -3 dB frequency. The behavioural model (model/) writes one half as its node equations, with gm, conductances and capacitances from block benches at the same corner (the biquad with its bias, the tap, the pole mirror and the trim bank), and averages the halves. Its DC gain agrees with the transistors within 0.002 dB and its rejection within 0.8 dB at the three corners. The yield draws both halves' parameters from the spreads of 16 fixed-seed mismatch runs of the block benches. `make records` runs THD against level at the three corners and the model's yield record into doc/records.rst, and `make plots` draws the datasheet's plots.
+
+Every row not met stands in signoff/pending with its figure and cause. doc/design_review.rst holds the reviews of the plan, the first cut and the second cut, with the runs that cover each case, and doc/failures.rst the design failures met so far.
 
 ## Trim register
 
@@ -126,11 +130,13 @@ A whole CI run holds about 360 ngspice runs. The filter's configuration runs 57 
 | benches/ | ngspice decks, their post scripts and the command benches (mismatch, loop) |
 | layout/ | the gdstk script that draws the biquad, the summing mirror and the trim bank, and the script that measures LU.b and the wide-metal rules |
 | measure/ | raw-file reader, -3 dB frequency, passband deviation, least rejection, tone amplitudes and THD |
-| tests/ | pytest tests of measure/, the rule script and the trim search, test inputs in tests/cases/, planted faults in tests/faults/ |
+| model/ | the behavioural model's equations, its block benches and the model bench (f3db against the transistors, yield) |
+| records/ | the script behind `make records` |
+| tests/ | pytest tests of measure/, the model, the rule script and the trim search, test inputs in tests/cases/, planted faults in tests/faults/ |
 | rtl/ | the trim register, its Icarus testbench and the script that drives and checks it |
 | flow/ | the trim register's OpenROAD flow settings, constraints, the script that runs the flow and the OpenSTA script |
 | design/ | gm/ID sweep and tables (generated by design/gmid.py), junction areas, the trim bank generator |
 | trim/ | the trim search, the writer of the stored codes and the codes themselves (generated by trim/store.py) |
 | crossings/ | corners at the crossings of the ranges and the script behind `make crossings` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, the crossings and the layout |
+| doc/ | datasheet, records (generated by records/run.py), the datasheet's figure table (generated by doc/figures.py) and plots (doc/plots.py, doc/layout_png.py), design review, design failures, the crossings and the layout |
