@@ -18,7 +18,19 @@ trim0..trim2  digital input   capacitor code, static, from the trim register
 vdd, vss      supply          1.08 V to 1.32 V
 ============  ==============  ==========================================================================
 
-The trim register (``rtl/trim_register.sv``) holds the code. It loads ``data[2:0]`` on a rising clock edge while ``load`` is high and resets asynchronously to the typical code 3 while ``reset_n`` is low. Its ports and timing are described in the README.
+The trim register (``rtl/trim_register.sv``) holds the code:
+
+===================  ==========  ====================================================
+Port                 Direction   Description
+===================  ==========  ====================================================
+clock                input       rising edge
+reset_n              input       asynchronous reset to code 3, active low
+load                 input       loads data on a rising clock edge while high
+data[2:0]            input       code to load
+trim0, trim1, trim2  output      stored code, bit 0 on trim0, to the filter's pins
+===================  ==========  ====================================================
+
+It was taken through the kit's OpenROAD flow at a 20 ns clock, with slow and fast Liberty corners and a 5% derate (README, section Trim register).
 
 Operating conditions
 --------------------

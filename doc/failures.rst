@@ -168,3 +168,23 @@ The kit's DRC deck reports MIM.gR on the trim bank: 285,967 um2 of MIM against a
 3. m1 and m3 at half their gm/ID at the same currents: their vdsat rises by about 0.1 V, which the input-node window at slow, 125 C and at tt, -40 C does not have (m1 and m3 keep 0.105 to 0.11 V there as drawn).
 
 Open: the drc check of the trim bank stays listed. Halving the capacitors needs more headroom than 1.08 V leaves, or a linearisation of m1 other than degeneration.
+
+Model gate node pinned by a voltage source
+------------------------------------------
+
+The first block benches held the biquad's input and gate nodes at the filter's rest levels with voltage sources. Under mismatch the level servo of the block's own bias then drove against the held gate node and wound up, and one sample read a negative gm1. Held nodes also fixed m3's current by its gate-source voltage, so gm3 spread 14% where the filter's loop holds it. The two nodes now reach their sources through 1 F, so the biquad's loop sets their rest levels as in the filter, and the spread of gm3 is 1.2% at tt.
+
+Model m2 share 8% high
+----------------------
+
+m2's share of m1's current read 0.55 from the block bench against 0.51 from the devices, because m3's drain sits on the gate node and its output conductance (0.14 mS at tt) enters the input node's current as well. The model now carries gds3 from the device operating point in all four terms of the biquad's node equations.
+
+Model DC gain 0.37 dB high
+--------------------------
+
+With the pole mirror bench alone, the model's DC gain read -5.97 dB against -6.34 dB on the transistors. The drains of m2 (26 uS) and the tap copy share the summing node with the pole diode (0.6 mS) and take 4% of the current. The model now loads the summing node with both drain conductances, and its DC gain is within 0.002 dB of the transistors at the three corners.
+
+Noise shares that summed to twice the total
+--------------------------------------------
+
+The integrated per-device noise that ngspice writes in the noise2 plot summed, in power, to 32.6 nA where the total read 15.3 nA (tt), and a device's own figure did not match its parts. The listing by device now integrates each device's spectrum from the noise1 plot, which sums to the total within 0.01%.

@@ -34,8 +34,8 @@ def limit(row):
 def worst(row, values):
     if "min" in row and "max" in row:
         low, high = min(values), max(values)
-        return f"{low:g}" if low == high else f"{low:g} to {high:g}"
-    return f"{(min(values) if 'min' in row else max(values)):g}"
+        return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+    return f"{(min(values) if 'min' in row else max(values)):.4g}"
 
 
 def table(header, body):
