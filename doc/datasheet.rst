@@ -70,7 +70,7 @@ The model rows compare the behavioural model with the transistors at the same co
 Figure                                 Limit      tt      slow    fast
 =====================================  =========  ======  ======  ======
 model -3 dB against transistors, %     5          0.80    0.48    0.74
-model yield at 1.08 V, 2000 samples, % 99         100.0   100.0   99.45
+model yield at 1.08 V, 2000 samples, % 99         100.0   100.0   100.0
 model DC gain, dB                                 -6.341  -6.302  -6.485
 transistor DC gain, dB                            -6.342  -6.301  -6.487
 model output noise, nA                            13.4    11.2    17.1

@@ -188,3 +188,8 @@ Noise shares that summed to twice the total
 --------------------------------------------
 
 The integrated per-device noise that ngspice writes in the noise2 plot summed, in power, to 32.6 nA where the total read 15.3 nA (tt), and a device's own figure did not match its parts. The listing by device now integrates each device's spectrum from the noise1 plot, which sums to the total within 0.01%.
+
+Model yield lowered by the level servo
+--------------------------------------
+
+The first yield at fast, 1.08 V read 99.45%, with a gm1 spread of 6.6% and samples from 4.46 to 5.36 MHz. Below about 100 kHz the level servo of a mismatched block bench turns part of each half's drive into common mode, which moves both halves' gm1 at 10 kHz in opposite senses (1.0 and 2.7 mS in one sample) while their mean stays within 0.3%. The filter's differential output cancels that share, but the yield draws the halves apart and kept it. The shift network is now fitted from 150 kHz up, the gm1 spread is 1.3% to 1.4% at the three corners, and the yield is 100% at each (2000 samples, -3 dB from 4.82 to 5.06 MHz at slow against 4.77 to 5.08 MHz in the 60 transistor mismatch samples).

@@ -130,7 +130,7 @@ def main():
     plot, = read_raw(folder / "filter.raw")
     transistor = figures(np.real(plot.scale), plot["iout"])
 
-    nominal = block_run(folder, "blocks", header, cells, levels, operating, temperature)
+    nominal = block_run(folder, "blocks_nominal", header, cells, levels, operating, temperature)
     sources = blocks.noise_sources(levels, operating, temperature)
     model = model_figures(nominal, sources)
 

@@ -215,6 +215,9 @@ def block_body(levels, operating):
 # low, where conductances show, and middle, where capacitances do; the run has ten points a decade
 LOW_HZ = 10e3
 MIDDLE_HZ = 1e6
+# under mismatch the level servo turns part of a half's drive into common mode below about
+# 100 kHz, which moves both halves' gm1 alike and leaves the difference, so gm1 is fitted above it
+SHIFT_FIT_FROM_HZ = 150e3
 
 
 def _vector(plot, name):
@@ -266,7 +269,8 @@ def halves(plot, levels, operating, temperature):
         y12, y22, ylp = into("in", "b"), into("gate", "b"), into("lp", "b")
         # m3's drain sits on the gate node, so its output conductance shows in all four terms
         gds3 = operating[("m3", half)]["gds"]
-        gm1, lead_tau, lag_a, lag_b = shift_network(frequency, y12 + gds3)
+        above = frequency >= SHIFT_FIT_FROM_HZ
+        gm1, lead_tau, lag_a, lag_b = shift_network(frequency[above], (y12 + gds3)[above])
 
         impedance = _vector(plot, f"v(hp_{half}_c)")[middle]
         z_sum = -_vector(plot, f"v(sum_{half}_d)")
@@ -284,7 +288,7 @@ def halves(plot, levels, operating, temperature):
             in_capacitance=(y11[middle] + y21[middle]).imag / omega + bank["in"] - bank["hp"],
             gate_conductance=y22[low].real - gds3,
             gate_capacitance=y22[middle].imag / omega,
-            alpha=(ylp[low] / (y12[low] + gds3)).real,
+            alpha=(ylp[above][0] / (y12[above][0] + gds3)).real,
             c1=bank["hp"],
             c2=bank["gate"],
             c3=bank["sum"],

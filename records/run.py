@@ -94,8 +94,7 @@ def write(thd, model):
     in_range = [row for row in misses if row[2] <= FULL_SCALE_UA]
 
     yield_rows, sigma_rows = [], []
-    for where, values in model.items():
-        corner = corner_of(where)
+    for corner, values in sorted(model.items(), key=lambda item: CORNERS.index(item[0])):
         yield_rows.append([corner, f"{values['yield_pct']:.2f}", f"{values['samples']:.0f}",
                            f"{values['sample_f3db_mhz_min']:.3f} to {values['sample_f3db_mhz_max']:.3f}",
                            f"{values['sample_passband_dev_db_max']:.3f}",
@@ -160,8 +159,11 @@ def main():
         for bench in RUNS:
             simulate(bench)
     thd = thd_rows(figures("thd_level"))
-    model = figures("model")
-    if set(corner_of(where) for where in model) != set(CORNERS):
+    model = {}
+    for where, values in sorted(figures("model").items()):
+        if "yield_pct" in values and corner_of(where) not in model:
+            model[corner_of(where)] = values
+    if set(model) != set(CORNERS):
         raise RecordError(f"the model ran at {sorted(model)}, not at every corner")
     write(thd, model)
 

@@ -55,7 +55,7 @@ The figures below are on the extracted core: the biquad, the summing mirror and 
 | bias start-up after a 10 us ramp at -40 and 125 C, us | 5 | 0, 0 | 0, 0 | 0, 0 | met |
 | IM3 at 2 MHz (stretch), dBc | -45 | -50.9 | -38.7 | -66.7 | missed at slow |
 | model -3 dB frequency against the transistors, % | 5 | 0.80 | 0.48 | 0.74 | met |
-| model yield at 1.08 V, 2000 samples (stretch), % | 99 | 100.0 | 100.0 | 99.45 | met |
+| model yield at 1.08 V, 2000 samples (stretch), % | 99 | 100.0 | 100.0 | 100.0 | met |
 
 Rows of the project's own, from the same runs:
 
