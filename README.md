@@ -107,7 +107,7 @@ The figures come from `signoff sim signoff/homodyne_pipe.toml logic` and `signof
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It runs every bench of signoff/homodyne_pipe.toml at the specification's corners, holds each figure to the locked limits in signoff/homodyne_pipe.limits.toml and plants the faults listed there. Each drawn cell has a configuration of its own (signoff/biquad.toml, signoff/summing_mirror.toml, signoff/trim_bank.toml) for its DRC, LVS, extraction and one row on the cell alone. Only a run whose last line reads SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN today, because the rows in signoff/pending are still open.
+The project needs `signoff`, the sign-off command installed on the machine. It runs every bench of signoff/homodyne_pipe.toml at the specification's corners, holds each figure to the locked limits in signoff/homodyne_pipe.limits.toml and plants the faults listed there: two circuit slips that must fail rejection and f3db (the high-pass copy returned to the other half, the pole mirror's degeneration drawn at an old length), m2 drawn with one two-finger unit too many in both halves (mismatch_gain), swapped trim skew (trim_code) and the register's trim bits reversed (logic_bench). The trim bank's configuration plants substrate ties drawn without their pSD implant in its layout (LVS and LU.b). Each drawn cell has a configuration of its own (signoff/biquad.toml, signoff/summing_mirror.toml, signoff/trim_bank.toml) for its DRC, LVS, extraction and one row on the cell alone. Only a run whose last line reads SIGNOFF PASS is signed off. The filter's configuration and the biquad's and summing mirror's end SIGNOFF PASS. The trim bank's ends SIGNOFF OPEN, because its DRC finding MIM.gR stands in signoff/pending.
 
 ## Running
 
@@ -118,7 +118,7 @@ make setup   # Python environment in build/venv with numpy, pytest and gdstk
 make ci      # the tests and the drawn cells, then signoff run on each configuration in signoff/
 ```
 
-A whole CI run holds about 360 ngspice runs. The filter's configuration runs 57 plain decks (ac at 9 corner and temperature points, the transient and noise benches, start-up at 6 points each, hp impedance at 9), 120 mismatch runs (30 samples at -40 C and 125 C, each with its reference), 18 loop runs and 3 trim searches, all on the extracted core. Its three circuit faults add about 132 more, and the drawn cells' configurations 23. The trim register's bench, its flow (about a minute) and its planted fault run alongside. A full run of .ci/run on an 8-core machine took 25 minutes before the last change to the planted faults.
+A whole CI run holds about 420 ngspice runs. The filter's configuration runs 57 plain decks (ac at 9 corner and temperature points, the transient and noise benches, start-up at 6 points each, hp impedance at 9), 120 mismatch runs (30 samples at -40 C and 125 C, each with its reference), 18 loop runs, 3 trim searches and 60 model runs (the whole filter and the block benches at each corner, and 16 mismatch runs of the blocks at each corner at 1.08 V), all on the extracted core. Its four circuit faults add about 141 more, and the drawn cells' configurations 23. The trim register's bench, its flow (about a minute) and its planted fault run alongside. .ci/run on a clean clone with an empty HOME took 18 minutes 22 seconds on an 8-core machine (commit 1c494d8), and ended SIGNOFF PASS for homodyne_pipe, the biquad and the summing mirror and SIGNOFF OPEN for the trim bank.
 
 `make layout` writes the drawn cells to build/gds/, `make rules` measures LU.b and the wide-metal spacing rules on all of them at once (each drawn cell's configuration holds them as rows), `make test` runs the tests alone, and `signoff sim signoff/homodyne_pipe.toml BENCH --corner tt` runs one bench at one corner. `make review-runs` repeats the runs recorded in doc/design_review.rst.
 
