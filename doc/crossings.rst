@@ -47,7 +47,7 @@ No stored code fits a mixed crossing, because skew maps only the three sign-off 
 Results of the second cut
 -------------------------
 
-One run of ``make crossings`` on the schematic (``python3 crossings/run.py --schematic``, the operating bench probing devices by name) gave the figures below. The search column is the -3 dB frequency at the searched code at 1.2 V and 27 C. The margins are the vds - vdsat of the operating bench at rest, p half. The rows are the specification's rows of those benches, judged by signoff sim. The DC gain is to be read against the typical -6.34 dB.
+One run of ``make crossings`` on the schematic (``python3 crossings/run.py --schematic``, the operating bench probing devices by name), made again after the change to ``rshunt=1e10`` in the options, gave the figures below. They differ from the run before that change by at most 1 kHz and 1 mV. The search column is the -3 dB frequency at the searched code at 1.2 V and 27 C. The margins are the vds - vdsat of the operating bench at rest, p half. The rows are the specification's rows of those benches, judged by signoff sim. The DC gain is to be read against the typical -6.34 dB.
 
 .. list-table::
    :header-rows: 1
@@ -68,8 +68,8 @@ One run of ``make crossings`` on the schematic (``python3 crossings/run.py --sch
      - Rows missed
    * - slow_cold
      - 1
-     - 4.821
-     - 4.672
+     - 4.822
+     - 4.673
      - 0.20
      - 30.5
      - -42.0
@@ -81,7 +81,7 @@ One run of ``make crossings`` on the schematic (``python3 crossings/run.py --sch
      - none
    * - fast_hot_low
      - 6
-     - 5.120
+     - 5.121
      - 5.052
      - 0.60
      - 29.7
@@ -94,7 +94,7 @@ One run of ``make crossings`` on the schematic (``python3 crossings/run.py --sch
      - none
    * - ss_bcs_cold
      - 6
-     - 5.084
+     - 5.085
      - 4.895
      - 0.14
      - 30.9
@@ -107,7 +107,7 @@ One run of ``make crossings`` on the schematic (``python3 crossings/run.py --sch
      - none
    * - ss_bcs_hot
      - 6
-     - 5.084
+     - 5.085
      - 4.852
      - 0.66
      - 29.5
@@ -120,20 +120,20 @@ One run of ``make crossings`` on the schematic (``python3 crossings/run.py --sch
      - none
    * - ff_wcs_cold
      - 1
-     - 4.885
-     - 4.777
+     - 4.886
+     - 4.778
      - 0.33
      - 31.0
      - -42.4
      - 135
      - -6.21
-     - 0.426
+     - 0.425
      - 0.083
      - 0.228
      - none
    * - ff_wcs_hot
      - 1
-     - 4.885
+     - 4.886
      - 4.813
      - 0.89
      - 31.1
@@ -150,6 +150,6 @@ No row of those benches is missed at any crossing. Two crossings leave a device 
 - ss_bcs_hot (ss MOS, bcs passives, 125 C, 1.08 V): m1 keeps 0.042 V and the gate-side source 0.052 V. The currents there are the highest of any slow-MOS point (bcs resistors), the level servo is idle because it can only raise the gate nodes, and the summing node, which m1's drain follows, sits lowest. The DC gain is 0.44 dB below its typical value. The review of the second cut found 2 of 30 mismatch samples past -0.5 dB there, on the netlists before the last changes (V2 of the design review).
 - ff_wcs_cold (ff MOS, wcs passives, -40 C, 1.08 V): m3 keeps 0.083 V, because the fast PMOS pole diode lifts the summing node, and m1's drain with it, while the servo holds the gate node where it does at the fast corner.
 
-Both are listed in signoff/pending. Mending them needs a level servo that can also lower the gate nodes, and a step between the summing node and m1's drain that shrinks when hot, neither of which is built.
+Neither misses a row, so neither is listed in signoff/pending. They are the points of least headroom in the ranges. Because the DC gain at ss_bcs_hot sits 0.44 dB below typical, its mismatch run was made too, on the extracted core (``signoff sim crossings/crossings.toml mismatch --corner ss_bcs_hot --samples 30 --at trim_code=6``): every sample keeps mismatch_gain, with a worst shift of -0.491 dB at 125 C, 0.009 dB inside the limit, and the least rejection is 29.6 dB. Mending them needs a level servo that can also lower the gate nodes, and a step between the summing node and m1's drain that shrinks when hot, neither of which is built.
 
 The first cut's run, before the level servo, the halved low-pass current and the retuned capacitors, missed f3db and passband at every 125 C crossing and thd at every -40 C crossing.

@@ -178,4 +178,4 @@ DC current gain of 0.5        m2 and the pole mirror carry half of m1's current.
 Open items
 ----------
 
-``signoff/pending`` lists what is not met: the trim bank's MIM.gR finding, two crossings of the ranges that leave a device below 0.1 V of headroom, and the stretch row im3 at the slow corner (-38.7 dBc against -45 dBc).
+``signoff/pending`` lists what is not met: the trim bank's MIM.gR finding and the stretch row im3 at the slow corner (-38.7 dBc against -45 dBc). At two crossings of the ranges (ss MOS with bcs passives at 125 C, ff MOS with wcs passives at -40 C, both at 1.08 V) a device keeps less than 0.1 V of vds - vdsat, and no row is missed there (``doc/crossings.rst``).
