@@ -98,7 +98,8 @@ def spreads(nominal, drawn):
     """Relative sigma of each parameter over the drawn blocks, both halves pooled."""
     result = {}
     for name in SPREAD:
-        deviations = [getattr(half, name) / getattr(reference, name) - 1
+        # a parameter that is zero at nominal has no relative spread
+        deviations = [getattr(half, name) / getattr(reference, name) - 1 if getattr(reference, name) else 0.0
                       for sample in drawn for half, reference in zip(sample, nominal)]
         result[name] = float(np.std(deviations, ddof=1))
     return result

@@ -163,3 +163,31 @@ def test_block_run_without_its_frequencies_fails():
     plot = Plot("AC Analysis", "complex", ["frequency"], {"frequency": frequency + 0j})
     with pytest.raises(ModelError):
         blocks.halves(plot, {}, {}, 27.0)
+
+
+def test_yield_counts_samples_on_both_sides_of_the_limits(monkeypatch):
+    from model import bench
+
+    half = butterworth_half()
+    none = {name: 0.0 for name in bench.SPREAD}
+
+    # the figures follow gm1 of the p half alone: f3db = 5 MHz x gm1 / 1 mS
+    def figures_of(halves, sources):
+        return {"f3db_mhz": 5.0 * halves[0].gm1 / 1e-3, "passband_dev_db": 0.5, "rejection_db": 30.0,
+                "noise_na": 10.0}
+
+    monkeypatch.setattr(bench, "model_figures", figures_of)
+    assert all(bench.meets(result) for result in bench.yield_samples([half, half], none, [[], []], count=5))
+    low = half.scaled({"gm1": 0.5})
+    assert not any(bench.meets(result) for result in bench.yield_samples([low, low], none, [[], []], count=5))
+    # 5% of gm1 puts the 8% window at 1.6 sigma: about 89% of samples inside
+    spread = {**none, "gm1": 0.05}
+    results = bench.yield_samples([half, half], spread, [[], []], count=2000, seed=3)
+    share = sum(bench.meets(result) for result in results) / len(results)
+    assert 0.86 < share < 0.92
+
+    # spreads of a known draw: +-10% on gm1 in the two samples' p halves, nothing else
+    drawn = [[half.scaled({"gm1": 1.1}), half], [half.scaled({"gm1": 0.9}), half]]
+    sigma = bench.spreads([half, half], drawn)
+    assert sigma["gm1"] == pytest.approx(np.std([0.1, 0.0, -0.1, 0.0], ddof=1), rel=1e-9)
+    assert sigma["gm3"] == 0.0
