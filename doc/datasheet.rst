@@ -66,15 +66,15 @@ Characteristics
 
 The model rows compare the behavioural model with the transistors at the same corner (``signoff sim signoff/homodyne_pipe.toml model --corner tt,slow,fast``, which also runs each corner at 1.08 V for the yield):
 
-=====================================  =========  ======  ======  ======
-Figure                                 Limit      tt      slow    fast
-=====================================  =========  ======  ======  ======
-model -3 dB against transistors, %     5          0.80    0.48    0.74
-model yield at 1.08 V, 2000 samples, % 99         100.0   100.0   100.0
-model DC gain, dB                                 -6.341  -6.302  -6.485
-transistor DC gain, dB                            -6.342  -6.301  -6.487
-model output noise, nA                            13.4    11.2    17.1
-=====================================  =========  ======  ======  ======
+========================================  =========  ======  ======  ======
+Figure                                    Limit      tt      slow    fast
+========================================  =========  ======  ======  ======
+model -3 dB against transistors, %        5          0.80    0.48    0.74
+model yield at 1.08 V, 2000 samples, %    99         100.0   100.0   100.0
+model DC gain, dB                                    -6.341  -6.302  -6.485
+transistor DC gain, dB                               -6.342  -6.301  -6.487
+model output noise, nA                               13.4    11.2    17.1
+========================================  =========  ======  ======  ======
 
 Frequency response
 ------------------
@@ -164,8 +164,9 @@ rppd, cap_cmim                capacitors
 3-bit capacitor trim          C1, C2 and C3 and the gm of the biquad move with process by more than
                               the 8% that the -3 dB frequency may move. One code per process corner
                               scales all three capacitors, which keeps Q and the zeros in place
-pseudo-differential halves    two single-ended halves with a shared bias cancel the even harmonics
-                              without a common-mode loop, which the low supply leaves no room for
+pseudo-differential halves    two matched single-ended halves with a shared bias cancel the even
+                              harmonics. A single-ended chain gave about -27 dBc of THD at tt, and
+                              more current could not close it within 1.1 mA
 regulated tap                 a plain diode at the high-pass node leaves 1/gm in series with C1 and
                               fills the notch (21 dB at 1 kOhm). A common-gate loop holds the tap
                               below 200 ohm to 30 MHz

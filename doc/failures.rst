@@ -99,7 +99,7 @@ gm r of the core falling with temperature
 When m1's drain was made to follow the summing node, the core's cascode gate (then vcg) rose with it, and the wide core device's drain sat at 0.31 V cold and 0.27 V hot. Its vds then fell to 0.14 V at 125 C, and gm r of the core fell 8% from -40 C to 125 C, which moved the -3 dB frequency with temperature. The cascode gate now has a leg of its own (a diode on an i r string), and gm r rises by 1% to 4% from -40 C to 125 C as in the first cut.
 
 m3 short of room at tt, -40 C with m1's drain at the summing node
-----------------------------------------------------------------
+-----------------------------------------------------------------
 
 With m1's drain held equal to the summing node, m3 kept 0.04 to 0.06 V at tt and fast, because the input node sat 0.1 V higher than the first cut's. A denser replica of the pole diode (2.1 um at 5 uA against the pole diode's 12 um fingers at about 7.5 uA) holds m1's drain about 0.11 V below the summing node, and the least margin is 0.105 V. The fixed step costs about 1% of DC gain drift over the corners, which the mismatch_gain row includes.
 
