@@ -37,8 +37,11 @@ def without_includes(path):
                    if not line.lower().startswith(".include"))
 
 
-def deck(title, header, cells, body):
-    """A whole deck: the corner's header, the cells, the top level, the trim code and the fixture."""
+def deck(title, header, cells, body, fixture=True):
+    """A whole deck: the corner's header, the cells, the top level, the trim code and the fixture.
+
+    Without the fixture the body instantiates the cells itself, as block benches do.
+    """
     parts = [
         title,
         header,
@@ -47,7 +50,7 @@ def deck(title, header, cells, body):
         (ROOT / "trim" / "codes.spice").read_text(),
         # the header's parameters again, so that a code given with --at outlasts the stored one
         "\n".join(line for line in header.splitlines() if line.lower().startswith(".param")),
-        (ROOT / "benches" / "fixture.spice").read_text(),
+        (ROOT / "benches" / "fixture.spice").read_text() if fixture else "",
         body,
         ".end",
     ]

@@ -39,6 +39,9 @@ def worst(row, values):
 
 
 def table(header, body):
+    """A simple reStructuredText table of any cells."""
+    header = [str(cell) for cell in header]
+    body = [[str(cell) for cell in line] for line in body]
     widths = [max(len(cell) for cell in column) for column in zip(header, *body)]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]

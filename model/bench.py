@@ -2,7 +2,6 @@
 """Model bench: the model's parameters from block runs at the corner, its -3 dB frequency against
 the whole transistor filter's, and at 1.08 V its yield over mismatch."""
 
-import os
 import pathlib
 import re
 import sys
@@ -13,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from compose import SimulationError, command, deck, environment, inputs, run  # noqa: E402
+from compose import command, deck, environment, inputs, run  # noqa: E402
 from measure import MeasureError, RawError, f3db, gain_at, least_rejection, passband_deviation, read_raw  # noqa: E402
 from model import blocks  # noqa: E402
 from model.filter import (ModelError, dc_gain, integrated_noise, output_noise, pole_frequency, q,  # noqa: E402
@@ -79,19 +78,12 @@ def mismatch_header(header, seed):
     return text
 
 
-def block_deck(title, header, cells, body):
-    """The cells alone, with the stored trim code and no filter fixture."""
-    parameters = "\n".join(line for line in header.splitlines() if line.lower().startswith(".param"))
-    codes = (ROOT / "trim" / "codes.spice").read_text()
-    return "\n".join([title, header, cells, codes, parameters, body, ".end"]) + "\n"
-
-
-def block_run(folder, name, header, cells, levels, operating, temperature):
-    run(folder, name, block_deck(f"homodyne-pipe model blocks {name}", header, cells,
-                                 blocks.block_body(levels, operating)))
+def block_run(folder, name, header, cells, levels, operating):
+    run(folder, name, deck(f"homodyne-pipe model blocks {name}", header, cells,
+                           blocks.block_body(levels, operating), fixture=False))
     plot, = read_raw(folder / "blocks.raw")
     (folder / "blocks.raw").rename(folder / f"{name}.raw")
-    return blocks.halves(plot, levels, operating, temperature)
+    return blocks.halves(plot, operating)
 
 
 def spreads(nominal, drawn):
@@ -131,7 +123,7 @@ def main():
     plot, = read_raw(folder / "filter.raw")
     transistor = figures(np.real(plot.scale), plot["iout"])
 
-    nominal = block_run(folder, "blocks_nominal", header, cells, levels, operating, temperature)
+    nominal = block_run(folder, "blocks_nominal", header, cells, levels, operating)
     sources = blocks.noise_sources(levels, operating, temperature)
     model = model_figures(nominal, sources)
 
@@ -152,8 +144,7 @@ def main():
 
     if abs(vdd - YIELD_VDD) > 1e-6:
         return
-    drawn = [block_run(folder, f"blocks_seed_{seed}", mismatch_header(header, seed), cells, levels, operating,
-                       temperature) for seed in MISMATCH_SEEDS]
+    drawn = [block_run(folder, f"blocks_seed_{seed}", mismatch_header(header, seed), cells, levels, operating) for seed in MISMATCH_SEEDS]
     sigma = spreads(nominal, drawn)
     for name, value in sigma.items():
         print(f"sigma_{name}_pct = {100 * value:.4f}")

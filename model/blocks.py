@@ -254,7 +254,7 @@ def shift_network(frequency, transconductance):
     return gm1, lead / gm1, a, b
 
 
-def halves(plot, levels, operating, temperature):
+def halves(plot, operating):
     """Each half's parameters from one block run, with m3's output conductance from the filter at rest."""
     frequency = np.real(plot.scale)
     low, middle = _index(frequency, LOW_HZ), _index(frequency, MIDDLE_HZ)

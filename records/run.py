@@ -10,6 +10,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+from figures import table  # noqa: E402
+
 CONFIG = "signoff/homodyne_pipe.toml"
 CORNERS = ("tt", "slow", "fast")
 THD_LIMIT_DBC = -40.0
@@ -64,14 +67,6 @@ def thd_rows(found):
     if not rows:
         raise RecordError("the level sweep printed no THD")
     return sorted(rows, key=lambda row: (CORNERS.index(row[0]), row[1], row[2]))
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    return "\n".join(lines + [rule])
 
 
 def write(thd, model):

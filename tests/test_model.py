@@ -154,7 +154,7 @@ def test_missing_block_vector_fails():
     frequency = np.logspace(4, 7, 31)
     plot = Plot("AC Analysis", "complex", ["frequency"], {"frequency": frequency + 0j})
     with pytest.raises(Exception) as raised:
-        blocks.halves(plot, {}, {("m3", "p"): {"gds": 1e-4}}, 27.0)
+        blocks.halves(plot, {("m3", "p"): {"gds": 1e-4}})
     assert "i(vin_p_a)" in str(raised.value) or "no vector" in str(raised.value)
 
 
@@ -162,7 +162,7 @@ def test_block_run_without_its_frequencies_fails():
     frequency = np.logspace(5, 7, 21)
     plot = Plot("AC Analysis", "complex", ["frequency"], {"frequency": frequency + 0j})
     with pytest.raises(ModelError):
-        blocks.halves(plot, {}, {}, 27.0)
+        blocks.halves(plot, {})
 
 
 def test_yield_counts_samples_on_both_sides_of_the_limits(monkeypatch):
