@@ -172,24 +172,24 @@ Open: the drc check of the trim bank stays listed. Halving the capacitors needs 
 Model gate node pinned by a voltage source
 ------------------------------------------
 
-The first block benches held the biquad's input and gate nodes at the filter's rest levels with voltage sources. Under mismatch the level servo of the block's own bias then drove against the held gate node and wound up, and one sample read a negative gm1. Held nodes also fixed m3's current by its gate-source voltage, so gm3 spread 14% where the filter's loop holds it. The two nodes now reach their sources through 1 F, so the biquad's loop sets their rest levels as in the filter, and the spread of gm3 is 1.2% at tt.
+The first block benches held the biquad's input and gate nodes at the filter's rest levels with voltage sources. Under mismatch the level servo of the block's own bias then drove against the held gate node and wound up, and one sample read a negative gm1. Held nodes also fixed m3's current by its gate-source voltage, so gm3 spread 14% where the filter's loop holds it (``signoff sim signoff/homodyne_pipe.toml model --corner tt``, extracted core, 1.08 V run). The two nodes now reach their sources through 1 F, so the biquad's loop sets their rest levels as in the filter, and the spread of gm3 is 1.2% at tt.
 
 Model m2 share 8% high
 ----------------------
 
-m2's share of m1's current read 0.55 from the block bench against 0.51 from the devices, because m3's drain sits on the gate node and its output conductance (0.14 mS at tt) enters the input node's current as well. The model now carries gds3 from the device operating point in all four terms of the biquad's node equations.
+m2's share of m1's current read 0.55 from the block bench against 0.51 from the devices (model bench at tt, extracted core), because m3's drain sits on the gate node and its output conductance (0.14 mS at tt) enters the input node's current as well. The model now carries gds3 from the device operating point in all four terms of the biquad's node equations.
 
 Model DC gain 0.37 dB high
 --------------------------
 
-With the pole mirror bench alone, the model's DC gain read -5.97 dB against -6.34 dB on the transistors. The drains of m2 (26 uS) and the tap copy share the summing node with the pole diode (0.6 mS) and take 4% of the current. The model now loads the summing node with both drain conductances, and its DC gain is within 0.002 dB of the transistors at the three corners.
+With the pole mirror bench alone, the model's DC gain read -5.97 dB against -6.34 dB on the transistors (model bench at tt, extracted core). The drains of m2 (26 uS) and the tap copy share the summing node with the pole diode (0.6 mS) and take 4% of the current. The model now loads the summing node with both drain conductances, and its DC gain is within 0.002 dB of the transistors at the three corners.
 
 Noise shares that summed to twice the total
 --------------------------------------------
 
-The integrated per-device noise that ngspice writes in the noise2 plot summed, in power, to 32.6 nA where the total read 15.3 nA (tt), and a device's own figure did not match its parts. The listing by device now integrates each device's spectrum from the noise1 plot, which sums to the total within 0.01%.
+The integrated per-device noise that ngspice writes in the noise2 plot summed, in power, to 32.6 nA where the total read 15.3 nA (the noise deck at tt on the extracted core, run by hand with the per-device listing), and a device's own figure did not match its parts. The listing by device now integrates each device's spectrum from the noise1 plot, which sums to the total within 0.01%.
 
 Model yield lowered by the level servo
 --------------------------------------
 
-The first yield at fast, 1.08 V read 99.45%, with a gm1 spread of 6.6% and samples from 4.46 to 5.36 MHz. Below about 100 kHz the level servo of a mismatched block bench turns part of each half's drive into common mode, which moves both halves' gm1 at 10 kHz in opposite senses (1.0 and 2.7 mS in one sample) while their mean stays within 0.3%. The filter's differential output cancels that share, but the yield draws the halves apart and kept it. The shift network is now fitted from 150 kHz up, the gm1 spread is 1.3% to 1.4% at the three corners, and the yield is 100% at each (2000 samples, -3 dB from 4.82 to 5.06 MHz at slow against 4.77 to 5.08 MHz in the 60 transistor mismatch samples).
+The first yield at fast, 1.08 V read 99.45% (``signoff sim signoff/homodyne_pipe.toml model --corner tt,slow,fast --at vdd=1.08``, extracted core), with a gm1 spread of 6.6% and samples from 4.46 to 5.36 MHz. Below about 100 kHz the level servo of a mismatched block bench turns part of each half's drive into common mode, which moves both halves' gm1 at 10 kHz in opposite senses (1.0 and 2.7 mS in one sample) while their mean stays within 0.3%. The filter's differential output cancels that share, but the yield draws the halves apart and kept it. The shift network is now fitted from 150 kHz up, the gm1 spread is 1.3% to 1.4% at the three corners, and the yield is 100% at each (2000 samples, -3 dB from 4.82 to 5.06 MHz at slow against 4.77 to 5.08 MHz in the 60 transistor mismatch samples).
