@@ -18,6 +18,11 @@ setplot noise2
 let noise_na = onoise_total * 1e9
 print noise_na
 
+* referred to the norton source, and the full-scale tone (40 uA peak) over it
+let input_noise_na = inoise_total * 1e9
+let dynamic_range_db = 20 * log10(40e-6 / sqrt(2) / inoise_total)
+print input_noise_na dynamic_range_db
+
 * each device's spectrum, for the listing by device
 setplot noise1
 write noise_spectra.raw

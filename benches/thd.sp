@@ -13,6 +13,7 @@ iin in_n in_p dc 0 sin(0 40u 1Meg)
 .control
 tran 2n 12u 0 2n
 let iout = (i(vsensep) - i(vsensen)) / 2
-write thd.raw iout
+let ihalf = i(vsensep) * 1
+write thd.raw iout ihalf
 .endc
 .end
