@@ -40,8 +40,12 @@ Cwire_pole_source pole_source vss 2f $ resistor link
 * vcg filter
 XRvcg_a vcg_raw vcg_mid vss rppd w=0.5u l=97u $ 100 kohm with xrvcg_b, gate load only so no dc drop
 XRvcg_b vcg_mid vcg vss rppd w=0.5u l=97u $ as xrvcg_a
-XCvcg_a vcg vss cap_cmim w=60u l=60u $ 5.4 pf, with xcvcg_b a 110 khz pole
-XCvcg_b vcg vss cap_cmim w=60u l=60u $ as xcvcg_a
+* the capacitors are pmos with the gate on vss and the well on vcg. an nmos gate on vcg leaks up
+* to 0.6 na/um2 when hot and would pull vcg 50 mv below the replica through the 100 kohm; the
+* pmos leaks a fifth of that, and vcg sits 9 mv low at fast, 1.32 v.
+XMvcg_cap_a vcg vss vcg vcg sg13_lv_pmos w=40u l=11u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 5.3 pf at tt (4.9 to 5.5 pf), vcg 0.40 v or more beyond vth; with xmvcg_cap_b a 147 khz pole
+XMvcg_cap_b vcg vss vcg vcg sg13_lv_pmos w=40u l=11u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ as xmvcg_cap_a
+Cwell_vcg vcg vss 200f $ estimated well to substrate, both capacitors in one well
 Cwire_vcg_mid vcg_mid vss 3f $ resistor link
 
 * vbn leg
@@ -52,13 +56,12 @@ Cwire_vbn_raw vbn_raw vss 3f $ local wire
 * vbn filter
 XRvbn_a vbn_raw vbn_mid vss rppd w=0.5u l=97u $ 100 kohm with xrvbn_b, gate load only so no dc drop
 XRvbn_b vbn_mid vbn vss rppd w=0.5u l=97u $ as xrvbn_a
-XCvbn_a vbn vss cap_cmim w=60u l=60u $ 5.4 pf, with xcvbn_b a 130 khz pole
-XCvbn_b vbn vss cap_cmim w=60u l=60u $ as xcvbn_a
+XMvbn_cap_a vss vbn vss vss sg13_lv_nmos w=50u l=10u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ 5.3 pf at tt (5.2 to 5.7 pf), vbn 0.17 v or more beyond vth; with xmvbn_cap_b a 147 khz pole
+XMvbn_cap_b vss vbn vss vss sg13_lv_nmos w=50u l=10u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ as xmvbn_cap_a
 Cwire_vbn_mid vbn_mid vss 3f $ resistor link
 
 * vbp decoupling
-XCvbp vbp vdd cap_cmim w=40u l=40u $ 2.4 pf to vdd, so supply steps keep the source-gate voltage
-Cplate_vbp vdd vss 11f $ bottom plate of xcvbp, the other bottom plates sit on vss
+XMvbp_cap vdd vbp vdd vdd sg13_lv_pmos w=20u l=11u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 2.4 pf to vdd (2.3 to 2.5 pf), so supply steps keep the source-gate voltage; vbp 0.11 v or more beyond vth
 
 * start-up
 XMstart_pullup_a sense1 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, two in series for about 0.3 ua
@@ -78,6 +81,8 @@ XRsense vdd sense_source vss rppd w=0.5u l=231u $ 120 kohm, 0.12 v at 1 ua
 XMsense_p vlift gate_p sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ eight bias-unit fingers at 0.5 ua, deep weak inversion
 XMsense_n vlift gate_n sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ as xmsense_p
 XMservo_reference vlift vbn vss vss sg13_lv_nmos w=0.7u l=4u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ about 1 ua, long so it stays a weak sink
+* the servo capacitor stays mim on vss. a pmos to vdd lifts vlift and the lift sinks with the
+* supply ramp, which delays the bias start-up.
 XCservo vlift vss cap_cmim w=81.6u l=81.6u $ 10 pf, servo crossover well below the biquad and the bypass doublet
 Cwire_vlift vlift vss 20f $ estimated wire load, runs to both halves
 Cwire_sense sense_source vss 5f $ estimated wire load, sense pair sources

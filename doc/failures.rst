@@ -193,3 +193,13 @@ Model yield lowered by the level servo
 --------------------------------------
 
 The first yield at fast, 1.08 V read 99.45% (``signoff sim signoff/homodyne_pipe.toml model --corner tt,slow,fast --at vdd=1.08``, extracted core), with a gm1 spread of 6.6% and samples from 4.46 to 5.36 MHz. Below about 100 kHz the level servo of a mismatched block bench turns part of each half's drive into common mode, which moves both halves' gm1 at 10 kHz in opposite senses (1.0 and 2.7 mS in one sample) while their mean stays within 0.3%. The filter's differential output cancels that share, but the yield draws the halves apart and kept it. The shift network is now fitted from 150 kHz up, the gm1 spread is 1.3% to 1.4% at the three corners, and the yield is 100% at each (2000 samples, -3 dB from 4.82 to 5.06 MHz at slow against 4.77 to 5.08 MHz in the 60 transistor mismatch samples).
+
+vcg filter on an NMOS gate capacitor
+------------------------------------
+
+The bias filters were moved from MIM to MOS capacitors. An NMOS gate on vcg (0.69 to 1.14 V over the corners) leaks up to 0.59 nA/um2 at fast, 125 C in the kit's models, against 0.11 nA/um2 for a PMOS whose gate is on vss and whose well is on vcg (a 10 um by 10 um device swept from 0.2 to 1.1 V at tt, slow and fast and -40, 27 and 125 C, in a deck outside the configuration that was not kept). With the 10.8 pF of the vcg filter behind 100 kOhm, the NMOS would hold vcg about 50 mV below its replica, because the drop is the leakage density times the filter's time constant over the capacitance density, whatever the sizes. The vcg capacitors are now PMOS with the gate on vss, and vcg sits 0.5 to 9 mV below the replica (2.5 mV at tt) in a power-up run of the schematic at the three corners, both supply ends and -40, 27 and 125 C (also a deck outside the configuration). vbn (0.36 to 0.48 V) keeps NMOS capacitors, whose leakage moves it by 2.2 mV at fast, 125 C and 0.2 mV at tt.
+
+Bias start-up delayed by MOS capacitors
+---------------------------------------
+
+With vcg, vbn, vbp and the servo capacitor all MOS, the bias settled 5.14 us after the end of a 10 us ramp at slow, 125 C against 5 us, where it had settled within the ramp (``signoff sim signoff/homodyne_pipe.toml startup --corner tt,slow,fast --at temp=-40,125``, extracted core with the bias schematic). The servo capacitor, as a PMOS to vdd, lifts vlift and the lift sinks with the supply. The start-up also releases once vcg_raw rises, and the 1 uA that the MIM drew through the vcg filter during the ramp had held vcg_raw down until the core current was well up. A MOS capacitor in depletion draws little of that, so the kick ends near 1 uA of core current and the core stays there, its cascode starved, until the ramp ends. The servo capacitor is MIM again (6,659 um2), and the same command gives 0 to 2.05 us for the core (worst at tt, 125 C) and 0 to 6.31 us for the gate nodes (worst at slow, 125 C), against 0 us and at most 4.33 us with every bias capacitor MIM. Open: the start-up's release still depends on the load of the vcg filter, and would be better tied to the core current.
