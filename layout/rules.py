@@ -1,13 +1,17 @@
 """Measures two of the kit's rules on drawn cells: LU.b and the wide-metal spacing rules.
 
-Prints lub_distance_um (the largest distance of N+ outside a well to a contacted substrate tie) and
-wide_spacing_violations, and exits non-zero when a layout can't be read.
+Prints lub_distance_um (the largest distance of N+ outside a well to a contacted substrate tie),
+wide_spacing_violations and mim_area_um2 (the MIM layer's area), and exits non-zero when a layout
+can't be read.
 With --check it also exits non-zero when either rule is broken, and with --netlist it first holds
 each layout's labels to the ports of its subcircuit there, so that the figures belong to that cell.
+With --path CONFIG it prints the MIM area of each cell of a configuration instead, from the layout
+where the cell has one and from the cap_cmim of its schematic where it has none, and one path's total.
 """
 
 import argparse
 import sys
+import tomllib
 
 import gdstk
 
@@ -15,6 +19,7 @@ ACTIV = (1, 0)
 CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+MIM = (36, 0)
 
 LATCHUP_UM = 20.0
 DISTANCE_STEP = 0.005
@@ -122,6 +127,44 @@ def wide_spacing(polygons, key, rules):
     return found
 
 
+def mim_area(polygons):
+    return sum(p.area() for p in merge(layer(polygons, MIM)))
+
+
+def length_um(text):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text) * 1e6
+
+
+def schematic_mim(netlist):
+    """Area of the cap_cmim instances of a netlist, from their w, l and m."""
+    total = 0.0
+    for line in open(netlist):
+        words = line.split("$")[0].lower().split()
+        if "cap_cmim" not in words:
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        total += length_um(values["w"]) * length_um(values["l"]) * float(values.get("m", "1"))
+    return total
+
+
+def path_mim(config):
+    """MIM area of each cell of a configuration, each cell counted once a path. Its paths are
+    taken from the project's root, where the command runs."""
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle)["cell"]
+    areas = {}
+    for cell in cells:
+        if cell.get("layout"):
+            library = gdstk.read_gds(cell["layout"])
+            areas[cell["name"]] = ("layout", mim_area(library.top_level()[0].get_polygons()))
+        else:
+            areas[cell["name"]] = ("schematic", schematic_mim(cell["schematic"]))
+    return areas
+
+
 def subckt_ports(netlist, name):
     for line in open(netlist):
         words = line.split()
@@ -158,18 +201,35 @@ def measure(path, netlist=None):
             details.append("%s: space under %g um beside a line wider than %g um over %g um, near %s"
                            % (name, space, width, run, where))
     results["wide_spacing_violations"] = total
+    results["mim_area_um2"] = mim_area(polygons)
     return results, details
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", nargs="+")
+    parser.add_argument("gds", nargs="*")
     parser.add_argument("--check", action="store_true", help="exit non-zero when a rule is broken")
     parser.add_argument("--netlist", help="netlist whose subcircuit of each layout's name must have its ports labelled")
+    parser.add_argument("--path", metavar="CONFIG", help="print the MIM area of each cell of this configuration")
     args = parser.parse_args()
+    if args.path:
+        try:
+            areas = path_mim(args.path)
+        except Exception as error:
+            print("error: %s: %s" % (args.path, error), file=sys.stderr)
+            return 1
+        for name, (source, area) in areas.items():
+            print("%s: %.0f um2 of MIM, from its %s" % (name, area, source))
+        total = sum(area for _, area in areas.values())
+        print("path_mim_area_um2 = %.0f" % total)
+        print("pair_mim_area_um2 = %.0f" % (2 * total))
+        return 0
+    if not args.gds:
+        parser.error("give a layout, or --path")
     status = 0
     distance = 0.0
     violations = 0
+    mim = 0.0
     for path in args.gds:
         try:
             results, details = measure(path, args.netlist)
@@ -180,10 +240,13 @@ def main():
             print("%s: %s" % (path, line), file=sys.stderr)
         distance = max(distance, results["lub_distance_um"])
         violations += results["wide_spacing_violations"]
+        mim += results["mim_area_um2"]
+        print("%s: %.0f um2 of MIM" % (path, results["mim_area_um2"]), file=sys.stderr)
         if args.check and (results["lu_b_violations"] or results["wide_spacing_violations"]):
             status = 1
     print("lub_distance_um = %.3f" % distance)
     print("wide_spacing_violations = %d" % violations)
+    print("mim_area_um2 = %.0f" % mim)
     return status
 
 

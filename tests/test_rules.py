@@ -79,7 +79,7 @@ def test_rule_figures_printed(tmp_path, capsys):
     sys.argv = ["rules.py", write(tmp_path, tie(0, 0) + n_plus(15, 0))]
     assert rules.main() == 0
     out = capsys.readouterr().out.splitlines()
-    assert out == ["lub_distance_um = 16.000", "wide_spacing_violations = 0"]
+    assert out == ["lub_distance_um = 16.000", "wide_spacing_violations = 0", "mim_area_um2 = 0"]
 
 
 def test_netlist_ports_must_be_labelled(tmp_path):
