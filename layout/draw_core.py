@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import sys
@@ -386,8 +387,11 @@ PLATE_GAP = 2.5
 SWITCH_GAP = 3.0
 EDGE_GAP = 4.0
 GROUP_GAP = 5.0
-DUMMY_WIDTH = 8.0
-DUMMY_PIECE = 160.0
+# ring strips: the narrowest mim that holds a vmim row under a topmetal1 of TM1.a width, with
+# 0.18 um of margin on each side
+DUMMY_WIDTH = 2.0
+DUMMY_METAL = 1.64
+DUMMY_PIECE = 1500.0
 JOINT = 4.0
 
 
@@ -588,9 +592,11 @@ class CapArray:
         return local
 
     def ring(self, floor, outline):
-        """Dummy plates on vss in a closed ring around the rows. The buses pass under its right side."""
+        """Dummy strips on vss in a closed ring around the rows, so the outer plates see the same edge
+        as the inner ones. The buses pass under its right side."""
         x0, y0, x1, y1 = outline
         inner = DUMMY_WIDTH + 1.2
+        metal = 0.6 + (DUMMY_WIDTH - DUMMY_METAL) / 2
         sides = [
             (x0, y0, x1, y0 + inner, True),
             (x0, y1 - inner, x1, y1, True),
@@ -600,22 +606,23 @@ class CapArray:
         for sx0, sy0, sx1, sy1, along_x in sides:
             # pieces within MIM.g, with a via joint from top plate to bottom plate between them and at the ends
             length = sx1 - sx0 if along_x else sy1 - sy0
-            count = int((length - JOINT) / (DUMMY_PIECE + JOINT)) + 1
+            count = math.ceil((length - JOINT) / (DUMMY_PIECE + JOINT))
             piece = (length - (count + 1) * JOINT) / count
             for k in range(count + 1):
                 start = k * (piece + JOINT)
                 if along_x:
                     if k < count:
                         parts.draw_cmim(floor.cell, sx0 + start + JOINT, sy0 + 0.6, piece, DUMMY_WIDTH)
-                    parts.topvia_array(floor.cell, sx0 + start + 0.8, sy0 + 2.0, sx0 + start + JOINT - 0.8, sy1 - 2.0)
+                    parts.topvia_array(floor.cell, sx0 + start + 0.8, sy0 + 0.6, sx0 + start + JOINT - 0.8, sy1 - 0.6)
                 else:
                     if k < count:
                         parts.draw_cmim(floor.cell, sx0 + 0.6, sy0 + start + JOINT, DUMMY_WIDTH, piece)
-                    parts.topvia_array(floor.cell, sx0 + 2.0, sy0 + start + 0.8, sx1 - 2.0, sy0 + start + JOINT - 0.8)
-            parts.rect(floor.cell, "topmetal1", sx0 + 1.0, sy0 + 1.0, sx1 - 1.0, sy1 - 1.0)
+                    parts.topvia_array(floor.cell, sx0 + 0.6, sy0 + start + 0.8, sx1 - 0.6, sy0 + start + JOINT - 0.8)
             if along_x:
+                parts.rect(floor.cell, "topmetal1", sx0 + 1.0, sy0 + metal, sx1 - 1.0, sy1 - metal)
                 parts.rect(floor.cell, "metal5", sx0, sy0, sx1, sy1)
             else:
+                parts.rect(floor.cell, "topmetal1", sx0 + metal, sy0 + 1.0, sx1 - metal, sy1 - 1.0)
                 parts.rect(floor.cell, "metal5", sx0, y0, sx1, y1)
 
         # the ring to both channels' vss buses
