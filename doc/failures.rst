@@ -202,7 +202,7 @@ The bias filters were moved from MIM to MOS capacitors. An NMOS gate on vcg (0.6
 Bias start-up delayed by MOS capacitors
 ---------------------------------------
 
-With vcg, vbn, vbp and the servo capacitor all MOS, the bias settled 5.14 us after the end of a 10 us ramp at slow, 125 C, against a limit of 5 us. With MIM it had settled within the ramp (``signoff sim signoff/homodyne_pipe.toml startup --corner tt,slow,fast --at temp=-40,125``, extracted core with the bias schematic). The servo capacitor, as a PMOS to vdd, lifts vlift and the lift sinks with the supply. The start-up also releases once vcg_raw rises, and the 1 uA that the MIM drew through the vcg filter during the ramp had held vcg_raw down until the core current was well up. A MOS capacitor in depletion draws little of that, so the kick ends near 1 uA of core current. The cascode gate of the core then sits near 0.15 V, the wide device stays in triode and the core stays near 1 uA until the ramp ends (power-up runs of the schematic at tt and slow, 125 C, outside the configuration). The servo capacitor is MIM again (6,659 um2), and the same command gives 0 to 2.05 us for the core (worst at tt, 125 C) and 0 to 6.31 us for the gate nodes (worst at slow, 125 C), against 0 us and at most 4.33 us with every bias capacitor MIM. Open: the start-up's release still depends on the load of the vcg filter, and would be better tied to the core current.
+With vcg, vbn, vbp and the servo capacitor all MOS, the bias settled 5.14 us after the end of a 10 us ramp at slow, 125 C, against a limit of 5 us. With MIM it had settled within the ramp (``signoff sim signoff/homodyne_pipe.toml startup --corner tt,slow,fast --at temp=-40,125``, extracted core with the bias schematic). The servo capacitor, as a PMOS to vdd, lifts vlift and the lift sinks with the supply. The start-up also releases once vcg_raw rises, and the 1 uA that the MIM drew through the vcg filter during the ramp had held vcg_raw down until the core current was well up. A MOS capacitor in depletion draws little of that, so the kick ends near 1 uA of core current. The cascode gate of the core then sits near 0.15 V, the wide device stays in triode and the core stays near 1 uA until the ramp ends (power-up runs of the schematic at tt and slow, 125 C, outside the configuration). With the vcg filter on MIM and the servo capacitor a PMOS, the core still settled 1.23 to 3.32 us after the ramp. The servo capacitor is MIM again (6,659 um2), and the same command gives 0 to 2.05 us for the core (worst at tt, 125 C) and 0 to 6.31 us for the gate nodes (worst at slow, 125 C), against 0 us and at most 4.33 us with every bias capacitor MIM. Open: the start-up's release still depends on the load of the vcg filter, and would be better tied to the core current.
 
 MIM.gR after the narrow dummy ring
 ----------------------------------
