@@ -193,3 +193,13 @@ Model yield lowered by the level servo
 --------------------------------------
 
 The first yield at fast, 1.08 V read 99.45% (``signoff sim signoff/homodyne_pipe.toml model --corner tt,slow,fast --at vdd=1.08``, extracted core), with a gm1 spread of 6.6% and samples from 4.46 to 5.36 MHz. Below about 100 kHz the level servo of a mismatched block bench turns part of each half's drive into common mode, which moves both halves' gm1 at 10 kHz in opposite senses (1.0 and 2.7 mS in one sample) while their mean stays within 0.3%. The filter's differential output cancels that share, but the yield draws the halves apart and kept it. The shift network is now fitted from 150 kHz up, the gm1 spread is 1.3% to 1.4% at the three corners, and the yield is 100% at each (2000 samples, -3 dB from 4.82 to 5.06 MHz at slow against 4.77 to 5.08 MHz in the 60 transistor mismatch samples).
+
+Trim bank MIM with m3 degenerated
+---------------------------------
+
+Two more changes were simulated on the schematic after the three above. Each degenerates m3 with rppd in its source, gives the vcg replica a resistor of the same drop so that the input node still follows the summing node, and biases the gate-side source from a leg of its own at a third of the unit density (three unit fingers on one vbn unit), which lowers its vdsat at ss MOS with bcs passives, 1.08 V, 125 C from 0.260 V to 0.193 V in the fourth change. Neither degenerates m1 and m2, because the stack of the gate-side source, m3 and m1 has no room left for their drop at ss MOS with bcs passives, 1.08 V, 125 C once m3 takes its own.
+
+4. m3 at 90 uA (11 fingers) with 0.34 kOhm, m1 and m2 at twice their width, the shift bypass at 5 pF, a standing 5 uA pull-up into each shift node so that the level servo can lower the gate nodes, and the sense resistor at 73 kOhm. Refitted to C1 44.3 pF, C2 32.1 pF and C3 22.9 pF, the plates need 169,116 um2 at the top code, and the searched codes are 1, 3 and 7 at slow, tt and fast. The ac rows hold at the three corners and temperature ends (f3db 4.76 to 5.09 MHz, passband 0.30 to 0.81 dB, rejection 32.7 dB or more), and the 8-sample mismatch run gives -0.39 to +0.07 dB. THD at slow reads -40.8 dBc at 1 MHz and -38.4 dBc at 3.5 MHz, the biquad loop keeps 36.0 degrees at slow, and the supply at tt is 1.096 mA. The wide m1 sits nearer weak inversion, m3 carries the 3.5 MHz tone at a modulation of about 0.5 at slow, -40 C, and the smaller bypass moves the shift network's doublet towards the loop's crossover. At the crossings the gate-side source keeps 0.062 V at ff MOS with wcs passives, 1.08 V, 125 C, and the passband reaches 1.36 dB at ss MOS with bcs passives, 1.08 V, -40 C (code 6).
+5. m3 back at 117 uA (14 fingers) with 0.47 kOhm (gm r about 1), m1, m2 and the 10 pF bypass as drawn, with the bias leg, the pull-up and the servo of the fourth change. THD at slow is -42.1 dBc at 1 MHz and -41.1 dBc at 3.5 MHz, the biquad loop keeps 41.5 degrees at slow, and the supply at tt is 1.072 mA against 1.052 mA for the filter as drawn. A fit of the fourth change's ac response at tt with m1 at its drawn width and the 10 pF bypass puts C1 near 54 pF, C2 near 27 pF and C3 near 21 pF, about 173,000 um2 of plates at the top code, so this change was not refitted.
+
+The runs were ``signoff sim signoff/homodyne_pipe.toml trim --corner tt,slow,fast --schematic``, then with the searched codes stored ``signoff sim signoff/homodyne_pipe.toml ac --corner tt,slow,fast --at temp=-40,27,125 --schematic``, ``signoff sim signoff/homodyne_pipe.toml thd thd_edge loop --corner tt,slow,fast --schematic``, ``signoff sim signoff/homodyne_pipe.toml supply --corner tt --schematic``, ``signoff sim signoff/homodyne_pipe.toml mismatch --corner slow --at temp=-40,125 --samples 8 --schematic`` ``signoff sim crossings/crossings.toml ac --corner ss_bcs_hot --at trim_code=6 --schematic`` and ``signoff sim crossings/crossings.toml operating --corner ff_wcs_hot --schematic``, all on the schematic. The noise row was not measured, because the noise bench's listing by device finds m3 by its terminals and stops on a degenerated m3. The operating bench takes m3's vds from the gate and input nodes, so with a degenerated m3 it counts the resistor's drop as margin and needs m3's source node instead. The filter stays as drawn, and the drc check of the trim bank stays listed. Closing the area within the supply and THD at slow needs m3's linearity at a lower current or a gate-side source that gives the stack more than the third-density bias does.
