@@ -29,12 +29,14 @@ Cwire_cascode_hold2 cascode_hold2 vss 2f $ resistor link
 * the replica's source copies the summing node (a ninth of a pole diode and its degeneration),
 * so m1's drain follows m2's over supply, process and temperature.
 XMvcg_source vcg_raw vbp vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ a reference unit at twice the length, about 5 ua
-XMvcg_replica vcg_raw vcg_raw hold vss sg13_lv_nmos w=2.8u l=0.5u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u $ m3 at its 1.8 ua/um, bulk at vss for the same body effect
+XMvcg_replica vcg_raw vcg_raw replica_source vss sg13_lv_nmos w=2.8u l=0.5u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u $ m3 at its 1.8 ua/um, bulk at vss for the same body effect
+XRreplica replica_source hold vss rppd w=0.5u l=21.7u $ 24 times the degeneration of m3 at 1/24 of its current, the same drop
 XMhold_pole hold hold pole_source vdd sg13_lv_pmos w=2.1u l=1u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u $ 2.9 times the pole diode density, so in sits about 0.11 v below sum and m3 keeps its room
 XRhold_pole vdd pole_source vss rppd w=0.5u l=20.8u $ eighteen times the pole degeneration
 XMhold_sink hold vbn vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ one vbn unit, 10 ua less the 5 ua of xmvcg_replica leaves 5 ua in the pole replica
 Cwire_vcg_raw vcg_raw vss 4f $ local wire
 Cwire_hold hold vss 4f $ local wire
+Cwire_replica_source replica_source vss 2f $ resistor link
 Cwire_pole_source pole_source vss 2f $ resistor link
 
 * vcg filter
@@ -71,10 +73,10 @@ Cwire_start_sense1 sense1 vss 1f $ local wire
 Cwire_start_sense2 sense2 vss 1f $ local wire
 
 * gate-node level servo
-* the sense pair turns on once the gate nodes average about 0.4 v below vdd, and raises the
+* the sense pair turns on once the gate nodes average about 0.32 v below vdd, and raises the
 * lift current. its source resistor makes that level rise with temperature along with the
 * vdsat of the gate-side source.
-XRsense vdd sense_source vss rppd w=0.5u l=231u $ 120 kohm, 0.12 v at 1 ua
+XRsense vdd sense_source vss rppd w=0.5u l=100u $ 52 kohm, 0.05 v at 1 ua
 XMsense_p vlift gate_p sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ eight bias-unit fingers at 0.5 ua, deep weak inversion
 XMsense_n vlift gate_n sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ as xmsense_p
 XMservo_reference vlift vbn vss vss sg13_lv_nmos w=0.7u l=4u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ about 1 ua, long so it stays a weak sink

@@ -202,4 +202,16 @@ Two more changes were simulated on the schematic after the three above. Each deg
 4. m3 at 90 uA (11 fingers) with 0.34 kOhm, m1 and m2 at twice their width, the shift bypass at 5 pF, a standing 5 uA pull-up into each shift node so that the level servo can lower the gate nodes, and the sense resistor at 73 kOhm. Refitted to C1 44.3 pF, C2 32.1 pF and C3 22.9 pF, the plates need 169,116 um2 at the top code, and the searched codes are 1, 3 and 7 at slow, tt and fast. The ac rows hold at the three corners and temperature ends (f3db 4.76 to 5.09 MHz, passband 0.30 to 0.81 dB, rejection 32.7 dB or more), and the 8-sample mismatch run gives -0.39 to +0.07 dB. THD at slow reads -40.8 dBc at 1 MHz and -38.4 dBc at 3.5 MHz, the biquad loop keeps 36.0 degrees at slow, and the supply at tt is 1.096 mA. The wide m1 sits nearer weak inversion, m3 carries the 3.5 MHz tone at a modulation of about 0.5 at slow, -40 C, and the smaller bypass moves the shift network's doublet towards the loop's crossover. At the crossings the gate-side source keeps 0.062 V at ff MOS with wcs passives, 1.08 V, 125 C, and the passband reaches 1.36 dB at ss MOS with bcs passives, 1.08 V, -40 C (code 6).
 5. m3 back at 117 uA (14 fingers) with 0.47 kOhm (gm r about 1), m1, m2 and the 10 pF bypass as drawn, with the bias leg, the pull-up and the servo of the fourth change. THD at slow is -42.1 dBc at 1 MHz and -41.1 dBc at 3.5 MHz, the biquad loop keeps 41.5 degrees at slow, and the supply at tt is 1.072 mA against 1.052 mA for the filter as drawn. A fit of the fourth change's ac response at tt with m1 at its drawn width and the 10 pF bypass puts C1 near 54 pF, C2 near 27 pF and C3 near 21 pF, about 173,000 um2 of plates at the top code, so this change was not refitted.
 
-The runs were ``signoff sim signoff/homodyne_pipe.toml trim --corner tt,slow,fast --schematic``, then with the searched codes stored ``signoff sim signoff/homodyne_pipe.toml ac --corner tt,slow,fast --at temp=-40,27,125 --schematic``, ``signoff sim signoff/homodyne_pipe.toml thd thd_edge loop --corner tt,slow,fast --schematic``, ``signoff sim signoff/homodyne_pipe.toml supply --corner tt --schematic``, ``signoff sim signoff/homodyne_pipe.toml mismatch --corner slow --at temp=-40,125 --samples 8 --schematic`` ``signoff sim crossings/crossings.toml ac --corner ss_bcs_hot --at trim_code=6 --schematic`` and ``signoff sim crossings/crossings.toml operating --corner ff_wcs_hot --schematic``, all on the schematic. The noise row was not measured, because the noise bench's listing by device finds m3 by its terminals and stops on a degenerated m3. The operating bench takes m3's vds from the gate and input nodes, so with a degenerated m3 it counts the resistor's drop as margin and needs m3's source node instead. The filter stays as drawn, and the drc check of the trim bank stays listed. Closing the area within the supply and THD at slow needs m3's linearity at a lower current or a gate-side source that gives the stack more than the third-density bias does.
+The runs were ``signoff sim signoff/homodyne_pipe.toml trim --corner tt,slow,fast --schematic``, then with the searched codes stored ``signoff sim signoff/homodyne_pipe.toml ac --corner tt,slow,fast --at temp=-40,27,125 --schematic``, ``signoff sim signoff/homodyne_pipe.toml thd thd_edge loop --corner tt,slow,fast --schematic``, ``signoff sim signoff/homodyne_pipe.toml supply --corner tt --schematic``, ``signoff sim signoff/homodyne_pipe.toml mismatch --corner slow --at temp=-40,125 --samples 8 --schematic``, ``signoff sim crossings/crossings.toml ac --corner ss_bcs_hot --at trim_code=6 --schematic`` and ``signoff sim crossings/crossings.toml operating --corner ff_wcs_hot --schematic``, all on the schematic. The noise row was not measured, because the noise bench's listing by device finds m3 by its terminals and stops on a degenerated m3. The operating bench takes m3's vds from the gate and input nodes, so with a degenerated m3 it counts the resistor's drop as margin and needs m3's source node instead.
+
+The fifth change with its capacitors refitted by a least-squares match of the ac response at tt, code 3, to the prototype (100 kHz to 11 MHz) needed C1 37.9 pF, C2 35.7 pF and C3 17.9 pF, because the fit moves the response's shape from C1 and C3 into C2. The schematic now holds C1 36.19 pF, C2 38.46 pF and C3 17.80 pF (157,443 um2 of plates at the top code), with the gate-side source in 27 third-density fingers and two vbp units, the follower sink at one vbn unit and the sense resistor at 52 kOhm. The drawn biquad and the trim bank's drawing do not follow it yet.
+
+Gate node held at vdd after power-up
+------------------------------------
+
+With the whole gate-side source on its own bias leg, the bias start-up at slow, -40 C settled 7.9 us after the 10 us ramp (the limit is 5 us) and the function row read -15 dB there (``signoff sim signoff/homodyne_pipe.toml startup tran --corner slow --at temp=-40 --schematic``, schematic). The leg's sink follows vbn, which its filter delays, so the gate nodes stayed low while vdd rose. The level servo saw them low, wound vlift up to 0.86 V and held m1 off through the lift sinks, and the gate nodes sat at vdd until the servo's 1 uA reference had discharged its capacitor, about 17 us from the start. Two vbp units of each gate-side source now pull the gate node up with vbp, and the same run settles in 2.1 us with the servo settled in 5.7 us.
+
+Gate-side source short of room when hot
+---------------------------------------
+
+With the sense resistor at 52 kOhm, which gives m3 and its degeneration room at -40 C, the level servo holds the gate nodes about 0.32 V below vdd, and the gate-side source keeps 0.075 V at tt, 125 C and 0.040 V at fast, 125 C (``signoff sim crossings/crossings.toml operating --corner tt,slow,fast --at temp=-40,125 --schematic``, schematic). The servo's level falls with the threshold of its sense pair and rises too little with temperature to follow the vdsat of the gate-side source. Open: a level that tracks that vdsat rather than a sense threshold.
