@@ -73,10 +73,10 @@ Cwire_start_sense1 sense1 vss 1f $ local wire
 Cwire_start_sense2 sense2 vss 1f $ local wire
 
 * gate-node level servo
-* the sense pair turns on once the gate nodes average about 0.32 v below vdd, and raises the
+* the sense pair turns on once the gate nodes average about 0.34 v below vdd, and raises the
 * lift current. its source resistor makes that level rise with temperature along with the
 * vdsat of the gate-side source.
-XRsense vdd sense_source vss rppd w=0.5u l=100u $ 52 kohm, 0.05 v at 1 ua
+XRsense vdd sense_source vss rppd w=0.5u l=148u $ 77 kohm, 0.08 v at 1 ua
 XMsense_p vlift gate_p sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ eight bias-unit fingers at 0.5 ua, deep weak inversion
 XMsense_n vlift gate_n sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ as xmsense_p
 XMservo_reference vlift vbn vss vss sg13_lv_nmos w=0.7u l=4u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ about 1 ua, long so it stays a weak sink

@@ -235,8 +235,11 @@ def wire_caps(floor, caps):
 M12_ORDER = "acadcbabc-cdadcbaca"
 M3_ORDER = "pnnppnn-ppnnppn"
 FOLLOWER_ORDER = "npp-nnp"
-# single fingers on one shared source; A in_p, B gate_p, C in_n, D gate_n
-SOURCE_ORDER = "ABBCCBBDDAADDBBCCDD-DDAABBDDCCDDBBAABBC"
+# single fingers on one shared source; A in_p, B gate_p, C in_n, D gate_n, E and F the gate nodes
+# start-up units, G the gate-side bias diode. The right half mirrors the left with the halves
+# swapped, and A, B, C, D and G each have their centroid on the middle dummy
+SOURCE_ORDER = ("BBDDDDBBDABCDBBGDDBBADBGDDDBBCDDBBDBBECFBDCDADB"
+                "-DBCBABDEAFDDBDDBBADDBBBGDBCDDBBGDDBADCBDDBBBBDD")
 BYPASS_GAP = 6.0
 
 
@@ -289,16 +292,19 @@ def biquad():
     order = [("vdd", 1)] + pattern(FOLLOWER_ORDER, legend, dummy="vdd") + [("vdd", 1)]
     floor.add(mos_row(devices, "nmos", order, "vss"))
 
-    order = [("vss", 1)] + pattern("pnnp", {"p": "xmfollower_sink_p", "n": "xmfollower_sink_n"}, 1) + [("vss", 1)]
+    legend = {"p": "xmfollower_sink_p", "g": "xmgate_bias_sink", "n": "xmfollower_sink_n"}
+    order = [("vss", 1)] + pattern("pgn", legend, 1) + [("vss", 1)]
     floor.add(mos_row(devices, "nmos", order, "vss"))
 
     order = [("vss", 1), ("xmlift_p", 1), ("xmlift_n", 1), ("vss", 1)]
     floor.add(mos_row(devices, "nmos", order, "vss"))
 
     floor.add(resistor_row(devices, [("xrshift_p", 2), ("xrshift_n", 2)]))
+    floor.add(resistor_row(devices, [("xrdegeneration3_p", 1), ("xrdegeneration3_n", 1)]))
 
     # pmos sources of both halves in one group
-    legend = {"A": "xmsource_in_p", "B": "xmsource_gate_p", "C": "xmsource_in_n", "D": "xmsource_gate_n"}
+    legend = {"A": "xmsource_in_p", "B": "xmsource_gate_p", "C": "xmsource_in_n", "D": "xmsource_gate_n",
+              "E": "xmsource_gate_start_p", "F": "xmsource_gate_start_n", "G": "xmgate_bias"}
     order = [("vdd", 1)] + pattern(SOURCE_ORDER, legend, 1, "vdd") + [("vdd", 1)]
     row = floor.add(mos_row(devices, "pmos", order, "vdd"), gap=3.0)
     pairs = [("xmsource_in_p", "xmsource_gate_p"), ("xmsource_in_n", "xmsource_gate_n"),
@@ -307,8 +313,8 @@ def biquad():
 
     # straps over the rows, the p half's on the left and the n half's on the right; the bypass
     # capacitors' straps run on up under the plates
-    nets = ["follow_p", "shift_p", "in_p", "gate_p", "lp_p", "rshift_p_1", "vbp", "vss", "vcg", "vbn", "vlift", "vdd",
-            "rshift_n_1", "lp_n", "gate_n", "in_n", "shift_n", "follow_n"]
+    nets = ["follow_p", "shift_p", "in_p", "source3_p", "gate_p", "lp_p", "rshift_p_1", "vbp", "vbp_gate", "vss", "vcg",
+            "vbn", "vlift", "vdd", "rshift_n_1", "lp_n", "gate_n", "source3_n", "in_n", "shift_n", "follow_n"]
     floor.straps.channel(nets, floor.axis - (len(nets) - 1) * parts.STRAP_PITCH / 2)
     bypass_caps(floor, devices, ["xcbypass_n", "xcbypass_p"])
     return finish(floor, devices)
@@ -378,8 +384,8 @@ P_ON_TOP = [True, True, False, True, True, False, False]
 # halves of the fixed plates: the outer rows above and below the channels, and the fixed plates
 # beside the units in c1's unit rows, chosen so that each half's plates have nearly one centroid
 FIXED = {
-    "c1": {"top": "npnpnpnpn", "bottom": "pnpnpnpnp", "upper": "pppp", "lower": "nnnn"},
-    "c2": {"top": "pnpn", "bottom": "npnp", "upper": "", "lower": ""},
+    "c1": {"top": "npnpn", "bottom": "pnpnp", "upper": "", "lower": ""},
+    "c2": {"top": "pnpnp", "bottom": "npnpn", "upper": "", "lower": ""},
     "c3": {"top": "pnp", "bottom": "npn", "upper": "", "lower": ""},
 }
 PLATE_GAP = 2.5
