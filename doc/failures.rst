@@ -214,7 +214,7 @@ With the whole gate-side source on its own bias leg, the bias start-up at slow, 
 Gate-side source short of room when hot
 ---------------------------------------
 
-With the gate-side source at a third of the unit density and the sense resistor at 52 kOhm, which gives m3 and its degeneration room at -40 C, the level servo held the gate nodes about 0.32 V below vdd, and the gate-side source kept 0.075 V at tt, 125 C and 0.040 V at fast, 125 C (``signoff sim crossings/crossings.toml operating --corner tt,slow,fast --at temp=-40,125 --schematic``, schematic). The servo's level falls with the threshold of its sense pair and rises too little with temperature to follow the vdsat of the gate-side source. The gate-side source now runs at a quarter of the unit density and the sense resistor is 77 kOhm, so the source keeps 0.105 V at fast, 125 C and m3 keeps about 0.107 V at tt, -40 C once its resistor's drop is taken off the bench's figure. The crossings still keep less: the gate-side source 0.078 V at ff MOS with wcs passives, 1.08 V, 125 C, m3 about 0.09 V at ff MOS with wcs passives, 1.08 V, -40 C, and m1 0.038 V at ss MOS with bcs passives, 1.08 V, 125 C (``signoff sim crossings/crossings.toml operating --corner ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --schematic``). Open: a level that tracks that vdsat rather than a sense threshold, and an input node that rises when hot.
+With the gate-side source at a third of the unit density and the sense resistor at 52 kOhm, which gives m3 and its degeneration room at -40 C, the level servo held the gate nodes about 0.32 V below vdd, and the gate-side source kept 0.075 V at tt, 125 C and 0.040 V at fast, 125 C (``signoff sim crossings/crossings.toml operating --corner tt,slow,fast --at temp=-40,125 --schematic``, schematic). The servo's level falls with the threshold of its sense pair and rises too little with temperature to follow the vdsat of the gate-side source. The gate-side source now runs at a quarter of the unit density and the sense resistor is 77 kOhm, so the source keeps 0.105 V at fast, 125 C and m3 keeps about 0.10 V at tt, -40 C once its resistor's drop is taken off the bench's figure. The crossings still keep less: the gate-side source 0.078 V at ff MOS with wcs passives, 1.08 V, 125 C, m3 about 0.09 V at ff MOS with wcs passives, 1.08 V, -40 C, and m1 0.038 V at ss MOS with bcs passives, 1.08 V, 125 C (``signoff sim crossings/crossings.toml operating --corner ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --schematic``). Open: a level that tracks that vdsat rather than a sense threshold, and an input node that rises when hot.
 
 Supply above its budget with the gate-side bias leg
 ---------------------------------------------------
