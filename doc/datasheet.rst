@@ -128,12 +128,16 @@ Behavioural model
 
 The model (``model/``) describes one half by its node equations and averages the two halves:
 
-* input node: (gm3 + gds3 + g_in + s C_in) v_in + i_C1 + (gm1(s) - gds3) v_gate = i_in
+* input node: (gm3 + gds3 + g_in + s C_in + s C_s / (1 + s t_s)) v_in + i_C1 + (gm1(s) - gds3) v_gate = i_in
 * gate node: (gds3 + g_gate + s C2) v_gate - (gm3 + gds3) v_in = 0
 * C1 branch into the tap: i_C1 = s C1 v_in / (1 + s C1 (r_hp + s l_hp))
 * summing node: alpha gm1(s) v_gate + k i_C1, into the pole mirror beta g_d / (g_d + g_sum + s (C3 + C_sum))
 
-gm1(s) is m1's transconductance from the gate node through the follower and the bypassed shift resistor, gm1 (1 + s t_z)/(1 + s a + s^2 b). Its parameters come from block benches at the same corner: the biquad with its bias driven at the input node and at the gate node (both reach their sources through 1 F, so the biquad's own loop sets their rest levels), the tap driven at hp, the pole mirror driven at the summing node, and the trim bank at the stored code with its nodes held at the filter's rest levels. m3's output conductance and the drain conductances on the summing node come from the device operating points of the whole filter at rest, which the same command also simulates for the transistor -3 dB frequency. The output noise sums the drain noise of each signal-path device at rest (PSP's thermal and flicker densities), the pole mirror's degeneration resistors and the source resistance, each through its transfer to the output. It leaves out the shift resistors, the lift sinks and the tap's pull-up and loop devices, so it reads about 12% low (13.4 nA against 15.3 nA at tt).
+gm1(s) is m1's transconductance from the gate node through the follower and the bypassed shift resistor, gm1 (1 + s t_z)/(1 + s a + s^2 b). m3 and its degeneration resistor r count as one device between the gate and input nodes, so gm3 and gds3 are each m3's own divided by 1 + (gm + gmb + gds) r. The term s C_s / (1 + s t_s) is the input node's path through m1's drain-gate capacitance into the shift node, which m1 returns as current until the bypass capacitor shorts the shift resistor. It adds about 3.2 pF below 0.5 MHz and 10 uS above at tt, and is read from the input node's admittance at 10 kHz and at 5 MHz.
+
+The parameters come from block benches at the same corner: the biquad with its bias driven at the input node and at the gate node (both reach their sources through 1 F, so the biquad's own loop sets their rest levels, and vlift is held for AC through 1 F because the level servo runs open loop with the gate nodes held), the tap driven at hp, the pole mirror driven at the summing node, and the trim bank at the stored code with its nodes held at the filter's rest levels. m3's conductances and the drain conductances on the summing node come from the device operating points of the whole filter at rest, and m3's resistor from its drop there. The same command also simulates that filter for the transistor -3 dB frequency.
+
+The output noise sums the drain noise of each signal-path device at rest (PSP's thermal and flicker densities), the resistors that degenerate m3 and the pole mirror, and the source resistance, each through its transfer to the output. With g = gm + gmb + gds of m3, its drain noise reaches the nodes divided by 1 + g r and its resistor's noise current multiplied by g r / (1 + g r). It leaves out the shift resistors, the lift sinks and the tap's pull-up and loop devices, so it reads about 5% low (13.9 nA against 14.7 nA at tt).
 
 The yield draws each half's parameters from relative spreads that 16 fixed-seed mismatch runs of the block benches give, with the kit's mismatch models. A block run has its own bias, so the bias's share of a spread, which is common to both halves in the filter, is drawn for each half on its own.
 

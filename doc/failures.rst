@@ -235,3 +235,8 @@ Supply above its budget with the gate-side bias leg
 ---------------------------------------------------
 
 The gate-side source's own leg adds one vbn unit, and with the source at 36 fingers the supply at tt read 1.054 mA against 1.052 mA before the change (``signoff sim signoff/homodyne_pipe.toml supply --corner tt --schematic``, schematic). One finger fewer a half brought it to 1.043 mA but THD at slow to -41.1 dBc. The follower sink is now one vbn unit and the shift resistor 30 kOhm, so the lift that sets the gate level is smaller, and the supply reads 1.048 mA with THD at slow at -41.7 dBc (1 MHz) and -42.5 dBc (3.5 MHz).
+
+Model yield lowered by the open level servo
+-------------------------------------------
+
+With m3 degenerated, the model yield at tt, 1.08 V read 97.85% against 99% (``signoff sim signoff/homodyne_pipe.toml model --corner tt``, extracted core). The gm1 spread was 6.7% and the samples ran from 4.35 to 5.45 MHz. The biquad's block benches hold the gate nodes, so the level servo runs open loop there. Under mismatch its sense pair turns the differential drive into a lift current that grows as 1/f, and in one sample m1's transconductance read 6.2 mS and 7.2 mS in magnitude at 10 kHz in the two halves against 1.7 mS, and was still 8% off at 150 kHz, above which the shift network was fitted. In the filter the servo's own loop holds that common mode down. vlift is now held for AC through 1 F in the block benches, and the fit takes the whole run again. The same command at tt, slow and fast gives a gm1 spread of 0.8% to 2.0% and a yield of 100% at each corner.

@@ -83,7 +83,7 @@ def block_run(folder, name, header, cells, levels, operating):
                            blocks.block_body(levels, operating), fixture=False))
     plot, = read_raw(folder / "blocks.raw")
     (folder / "blocks.raw").rename(folder / f"{name}.raw")
-    return blocks.halves(plot, operating)
+    return blocks.halves(plot, levels, operating)
 
 
 def spreads(nominal, drawn):

@@ -14,14 +14,20 @@ SENSE = {"p": 1, "n": -1}
 # 40 kOhm rppd across the inputs: each half sees half of it to the differential ground
 SOURCE_RESISTANCE = 40e3
 
-# device roles by gate net and the unordered pair of drain and source nets; {h} is the half
+# device roles by gate net and the unordered pair of drain and source nets; {h} is the half.
+# A gate of None marks an rppd resistor by its two ends. A role whose nets name no half, such as
+# the gate-side source's bias leg, is one device set shared by both halves.
 ROLES = {
     "biquad": {
         "m1": ("shift_{h}", {"in_{h}", "vss"}),
         "m2": ("shift_{h}", {"lp_{h}", "vss"}),
-        "m3": ("vcg", {"gate_{h}", "in_{h}"}),
+        "m3": ("vcg", {"gate_{h}", "source3_{h}"}),
+        "degeneration3": (None, {"source3_{h}", "in_{h}"}),
         "source_in": ("vbp", {"in_{h}", "vdd"}),
-        "source_gate": ("vbp", {"gate_{h}", "vdd"}),
+        "source_gate": ("vbp_gate", {"gate_{h}", "vdd"}),
+        "source_gate_start": ("vbp", {"gate_{h}", "vdd"}),
+        "gate_bias": ("vbp_gate", {"vbp_gate", "vdd"}),
+        "gate_bias_sink": ("vbn", {"vbp_gate", "vss"}),
         "follower": ("gate_{h}", {"vdd", "follow_{h}"}),
         "follower_sink": ("vbn", {"follow_{h}", "vss"}),
         "lift": ("vlift", {"shift_{h}", "vss"}),
@@ -40,13 +46,18 @@ ROLES = {
     },
 }
 INSTANCES = {"biquad": "xbiquad", "summing_mirror": "xsumming", "pole_mirror": "xpole"}
-PARAMETERS = ("gm", "gds", "ids", "sid", "sfl")
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PARAMETERS = ("gm", "gmb", "gds", "ids", "sid", "sfl")
 
 
 @dataclass(frozen=True)
 class Device:
     path: str
     kind: str
+
+    @property
+    def transistor(self):
+        return self.kind in TRANSISTORS
 
     def probe(self, parameter):
         return f"@n.{self.path}.n{self.kind}[{parameter}]"
@@ -59,27 +70,44 @@ def subckt_lines(cells, name):
     return match.group(0).splitlines()
 
 
+def terminals(line):
+    """Kind, gate and the unordered pair of channel nets of a MOS or rppd instance, or None."""
+    fields = line.split()
+    if len(fields) < 5 or not fields[0].lower().startswith("x"):
+        return None
+    if fields[4].lower() == "rppd":
+        return "rppd", None, {fields[1], fields[2]}
+    if len(fields) >= 6 and fields[5].lower() in TRANSISTORS:
+        return fields[5].lower(), fields[2], {fields[1], fields[3]}
+    return None
+
+
 def devices(cells):
-    """Every device of each role, found by its nets in the netlist (schematic or extracted)."""
+    """Every device of each role, found by its nets in the netlist (schematic or extracted).
+
+    The key is the role and its half, or None for a role shared by both halves.
+    """
     found = {}
     for cell, roles in ROLES.items():
         lines = subckt_lines(cells, cell)
-        for half in HALVES:
-            for role, (gate, channel) in roles.items():
-                gate_net = gate.format(h=half)
+        for role, (gate, channel) in roles.items():
+            shared = not any("{h}" in net for net in (gate or "", *channel))
+            for half in (None,) if shared else HALVES:
+                gate_net = gate.format(h=half) if gate else None
                 channel_nets = {net.format(h=half) for net in channel}
                 members = []
                 for line in lines:
-                    fields = line.split()
-                    if len(fields) < 6 or not fields[0].lower().startswith("x"):
+                    found_terminals = terminals(line)
+                    if found_terminals is None:
                         continue
-                    kind = fields[5].lower()
-                    if kind not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                    kind, line_gate, line_channel = found_terminals
+                    if (kind == "rppd") != (gate is None):
                         continue
-                    if fields[2] == gate_net and {fields[1], fields[3]} == channel_nets:
-                        members.append(Device(f"xdut.{INSTANCES[cell]}.{fields[0].lower()}", kind))
+                    if line_gate == gate_net and line_channel == channel_nets:
+                        members.append(Device(f"xdut.{INSTANCES[cell]}.{line.split()[0].lower()}", kind))
                 if not members:
-                    raise ModelError(f"no {role} device in {cell}, half {half}")
+                    where = "both halves" if shared else f"half {half}"
+                    raise ModelError(f"no {role} device in {cell}, {where}")
                 found[(role, half)] = members
     return found
 
@@ -88,6 +116,7 @@ def devices(cells):
 
 LEVELS = {
     "in": "v(in_{h})",
+    "source3": "v(xdut.xbiquad.source3_{h})",
     "gate": "v(xdut.gate_{h})",
     "sum": "v(xdut.sum_{h})",
     "hp": "v(xdut.hp_{h})",
@@ -101,7 +130,8 @@ def filter_body(found):
     prints = [f"print {expression.format(h=half)}" for half in HALVES for expression in LEVELS.values()]
     for members in found.values():
         for device in members:
-            prints += [f"print {device.probe(parameter)}" for parameter in PARAMETERS]
+            if device.transistor:
+                prints += [f"print {device.probe(parameter)}" for parameter in PARAMETERS]
     return "\n".join([
         "vdd vdd 0 {vdd}",
         "iin in_n in_p dc 0 ac 1",
@@ -140,9 +170,27 @@ def rest(log, found):
               for half in HALVES for node, expression in LEVELS.items()}
     operating = {}
     for key, members in found.items():
-        operating[key] = {parameter: sum(value(values, device.probe(parameter)) for device in members)
-                          for parameter in PARAMETERS}
+        transistors = [device for device in members if device.transistor]
+        if transistors:
+            operating[key] = {parameter: sum(value(values, device.probe(parameter)) for device in transistors)
+                              for parameter in PARAMETERS}
     return levels, operating
+
+
+def degeneration3(levels, operating, half):
+    """m3's source resistor, from its drop at rest."""
+    return (levels[("source3", half)] - levels[("in", half)]) / abs(operating[("m3", half)]["ids"])
+
+
+def m3_feedback(levels, operating, half):
+    """(gm + gmb + gds) r of m3 and its source resistor, the factor that divides its conductances."""
+    point = operating[("m3", half)]
+    return (point["gm"] + point["gmb"] + point["gds"]) * degeneration3(levels, operating, half)
+
+
+def m3_output_conductance(levels, operating, half):
+    """m3 with its source resistor, seen from the gate node with the input node held."""
+    return operating[("m3", half)]["gds"] / (1 + m3_feedback(levels, operating, half))
 
 
 # the blocks alone, each held at the filter's rest levels
@@ -155,10 +203,14 @@ def block_body(levels, operating):
 
     # biquad with its bias, input node driven (a) and gate node driven (b). Both nodes reach their
     # sources through 1 F, so the biquad's own loop sets their rest levels, as in the filter.
+    # vlift is held for ac through 1 F as well. With the gate nodes held, the level servo runs open
+    # loop, and under mismatch its sense pair turns the differential drive into a lift current
+    # that grows as 1/f. In the filter the servo's own loop holds that common mode down.
     for tag, driven in (("a", "in"), ("b", "gate")):
         lines.append(f"xbias_{tag} vbp_{tag} vbn_{tag} vcg_{tag} vlift_{tag} gate_p_{tag} gate_n_{tag} vdd 0 constant_gm_bias")
         lines.append(f"xbiquad_{tag} in_p_{tag} in_n_{tag} gate_p_{tag} gate_n_{tag} lp_p_{tag} lp_n_{tag} "
                      f"vbp_{tag} vbn_{tag} vcg_{tag} vlift_{tag} vdd 0 biquad")
+        lines.append(f"cvlift_{tag} vlift_{tag} 0 1")
         for half in HALVES:
             for node in ("in", "gate"):
                 ac = f" ac {SENSE[half]}" if node == driven else ""
@@ -215,9 +267,8 @@ def block_body(levels, operating):
 # low, where conductances show, and middle, where capacitances do; the run has ten points a decade
 LOW_HZ = 10e3
 MIDDLE_HZ = 1e6
-# under mismatch the level servo turns part of a half's drive into common mode below about
-# 100 kHz, which moves both halves' gm1 alike and leaves the difference, so gm1 is fitted above it
-SHIFT_FIT_FROM_HZ = 150e3
+# the run's point at the 5 MHz band edge
+EDGE_HZ = 10 ** 6.7
 
 
 def _vector(plot, name):
@@ -254,8 +305,32 @@ def shift_network(frequency, transconductance):
     return gm1, lead / gm1, a, b
 
 
-def halves(plot, operating):
-    """Each half's parameters from one block run, with m3's output conductance from the filter at rest."""
+def input_admittance(frequency, admittance):
+    """g + s C + s C_shift / (1 + s tau) from the input node's own admittance.
+
+    m1's drain-gate capacitance drives the shift node, and m1 turns that back into current at
+    the input node until the bypass capacitor shorts the shift resistor: about 3 pF below 0.5 MHz
+    and 10 uS above it at tt. g and C + C_shift are read low, C and g + C_shift / tau at the
+    band edge, where omega tau is near 10 and the branch reads as its conductance within 1%.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    y = np.asarray(admittance, dtype=complex)
+    low, edge = _index(frequency, LOW_HZ), _index(frequency, EDGE_HZ)
+    conductance = y[low].real
+    capacitance = y[edge].imag / (2 * np.pi * frequency[edge])
+    shift_capacitance = y[low].imag / (2 * np.pi * frequency[low]) - capacitance
+    step = y[edge].real - conductance
+    if shift_capacitance <= 0 or step <= 0:
+        raise ModelError(f"the input node's admittance has no shift branch: {shift_capacitance:.3g} F, {step:.3g} S")
+    return conductance, capacitance, shift_capacitance, shift_capacitance / step
+
+
+def halves(plot, levels, operating):
+    """Each half's parameters from one block run, with m3's output conductance from the filter at rest.
+
+    m3 and its source resistor act as one device between the gate and input nodes, so gm3 and
+    gds3 are the pair's: gm3 is the block's forward transconductance less gds3.
+    """
     frequency = np.real(plot.scale)
     low, middle = _index(frequency, LOW_HZ), _index(frequency, MIDDLE_HZ)
     omega = 2 * np.pi * MIDDLE_HZ
@@ -268,9 +343,9 @@ def halves(plot, operating):
         y11, y21 = into("in", "a"), into("gate", "a")
         y12, y22, ylp = into("in", "b"), into("gate", "b"), into("lp", "b")
         # m3's drain sits on the gate node, so its output conductance shows in all four terms
-        gds3 = operating[("m3", half)]["gds"]
-        above = frequency >= SHIFT_FIT_FROM_HZ
-        gm1, lead_tau, lag_a, lag_b = shift_network(frequency[above], (y12 + gds3)[above])
+        gds3 = m3_output_conductance(levels, operating, half)
+        gm1, lead_tau, lag_a, lag_b = shift_network(frequency, y12 + gds3)
+        in_conductance, in_capacitance, in_shift_capacitance, in_shift_tau = input_admittance(frequency, y11 + y21)
 
         impedance = _vector(plot, f"v(hp_{half}_c)")[middle]
         z_sum = -_vector(plot, f"v(sum_{half}_d)")
@@ -284,11 +359,13 @@ def halves(plot, operating):
             lag_b=lag_b,
             gm3=-y21[low].real - gds3,
             gds3=gds3,
-            in_conductance=(y11[low] + y21[low]).real,
-            in_capacitance=(y11[middle] + y21[middle]).imag / omega + bank["in"] - bank["hp"],
+            in_conductance=in_conductance,
+            in_capacitance=in_capacitance + bank["in"] - bank["hp"],
+            in_shift_capacitance=in_shift_capacitance,
+            in_shift_tau=in_shift_tau,
             gate_conductance=y22[low].real - gds3,
             gate_capacitance=y22[middle].imag / omega,
-            alpha=(ylp[above][0] / (y12[above][0] + gds3)).real,
+            alpha=(ylp[low] / (y12[low] + gds3)).real,
             c1=bank["hp"],
             c2=bank["gate"],
             c3=bank["sum"],
@@ -322,11 +399,18 @@ def noise_sources(levels, operating, temperature):
         diode_r, diode_share = degeneration("source_diode")
         output_r, output_share = degeneration("source_output")
         follower = operating[("follower", half)]["gm"]
+        # the degenerated m3 passes its own drain noise divided by 1 + g r and the resistor's
+        # noise current times g r / (1 + g r)
+        feedback = m3_feedback(levels, operating, half)
+        degeneration_r = degeneration3(levels, operating, half)
         half_sources = [
             source("m1", "in"),
             source("source_in", "in"),
-            source("m3", "in_gate"),
+            source("m3", "in_gate", 1 / (1 + feedback)),
+            NoiseSource(f"degeneration3_{half}", 4 * BOLTZMANN * kelvin / degeneration_r, 0.0, "in_gate",
+                        feedback / (1 + feedback)),
             source("source_gate", "gate"),
+            source("source_gate_start", "gate"),
             source("m2", "sum"),
             # the follower and its sink move m1 and m2 together, so their noise cancels at low frequency
             NoiseSource(f"follower_{half}",

@@ -16,9 +16,12 @@ class Half:
     """One half's small-signal parameters, in siemens, farads, ohms, henries and seconds.
 
     gm1 is m1's transconductance seen from the gate node at low frequency. The follower and the
-    bypassed shift resistor shape it as (1 + s lead_tau) / (1 + s lag_a + s^2 lag_b). gm3 is the
-    common-gate m3's, gds3 its output conductance between the gate and input nodes, and alpha m2's
-    share of m1's current. k and beta are the tap copy's and the pole mirror's current ratios.
+    bypassed shift resistor shape it as (1 + s lead_tau) / (1 + s lag_a + s^2 lag_b). gm3 and gds3
+    belong to the common-gate m3 with its source resistor, taken as one device between the gate and
+    input nodes: each of m3's own is divided by 1 + (gm + gmb + gds) r. alpha is m2's share of
+    m1's current, and k and beta are the tap copy's and the pole mirror's current ratios.
+    in_shift_capacitance and in_shift_tau are the input node's branch through m1's drain-gate
+    capacitance and the shift node.
     """
 
     gm1: float
@@ -29,6 +32,8 @@ class Half:
     gds3: float
     in_conductance: float
     in_capacitance: float
+    in_shift_capacitance: float
+    in_shift_tau: float
     gate_conductance: float
     gate_capacitance: float
     alpha: float
@@ -104,7 +109,8 @@ def pole(half, s):
 def transfer(half, frequency, at="in"):
     """Output current per unit current injected at a node: in, gate or sum.
 
-    Input node: (gm3 + gds3 + g_in + s C_in) v_in + i_c1 + (gm1 - gds3) v_gate = i
+    Input node: (gm3 + gds3 + g_in + s C_in + y_shift) v_in + i_c1 + (gm1 - gds3) v_gate = i
+    Shift branch: y_shift = s C_shift / (1 + s tau_shift)
     Gate node: (gds3 + g_gate + s C2) v_gate - (gm3 + gds3) v_in = i
     C1 branch: i_c1 = s C1 v_in / (1 + s C1 z_hp), z_hp = r_hp + s l_hp
     Summing node: alpha gm1 v_gate + k i_c1, drawn through the pole mirror
@@ -115,7 +121,9 @@ def transfer(half, frequency, at="in"):
     gm1 = shift(half, s)
     gate = half.gds3 + half.gate_conductance + s * (half.c2 + half.gate_capacitance)
     c1_branch = s * half.c1 / (1 + s * half.c1 * (half.tap_resistance + s * half.tap_inductance))
-    node_in = half.gm3 + half.gds3 + half.in_conductance + half.source_conductance + s * half.in_capacitance + c1_branch
+    shift_branch = s * half.in_shift_capacitance / (1 + s * half.in_shift_tau)
+    node_in = (half.gm3 + half.gds3 + half.in_conductance + half.source_conductance + s * half.in_capacitance
+               + shift_branch + c1_branch)
     forward = half.gm3 + half.gds3
     back = gm1 - half.gds3
     # v_gate = (forward v_in + i_gate) / gate, put into the input node's equation
@@ -154,7 +162,7 @@ class NoiseSource:
 
 def noise_transfer(half, source, frequency):
     if source.node == "in_gate":
-        # a device between the gate and input nodes, such as m3
+        # a device between the gate and input nodes, such as m3 or its source resistor
         return transfer(half, frequency, "in") - transfer(half, frequency, "gate")
     if source.node == "follower":
         # a voltage at the follower's input moves m1 and m2 alike, but not m3

@@ -21,7 +21,7 @@ def butterworth_half(corner_hz=5e6, k=1e-9):
     gm = 1e-3
     c1 = gm / (2 * np.pi * corner_hz * np.sqrt(2))
     return Half(gm1=gm, lead_tau=0.0, lag_a=0.0, lag_b=0.0, gm3=gm, gds3=0.0, in_conductance=0.0,
-                in_capacitance=0.0, gate_conductance=0.0, gate_capacitance=0.0, alpha=1.0, c1=c1,
+                in_capacitance=0.0, in_shift_capacitance=0.0, in_shift_tau=0.0, gate_conductance=0.0, gate_capacitance=0.0, alpha=1.0, c1=c1,
                 c2=2 * c1, c3=1e-18, tap_resistance=0.0, tap_inductance=0.0, k=k, pole_conductance=1.0,
                 sum_conductance=0.0, sum_capacitance=0.0, beta=1.0, source_conductance=0.0)
 
@@ -91,6 +91,21 @@ def test_lead_lag_fit_recovers_a_known_network():
     assert fitted[3] == pytest.approx(lag * follower, rel=1e-3)
 
 
+def test_input_admittance_recovers_a_known_network():
+    # the block run's grid; reading the branch at 5 MHz, ten times its corner, costs about 1%
+    frequency = np.logspace(4, 7, 31)
+    s = 2j * np.pi * frequency
+    values = 60e-6 + s * 0.4e-12 + s * 3.2e-12 / (1 + s * 0.32e-6)
+    fitted = blocks.input_admittance(frequency, values)
+    assert fitted == pytest.approx((60e-6, 0.4e-12, 3.2e-12, 0.32e-6), rel=0.02)
+
+
+def test_input_admittance_needs_a_shift_branch():
+    frequency = np.logspace(4, 7, 31)
+    with pytest.raises(ModelError):
+        blocks.input_admittance(frequency, 60e-6 + 2j * np.pi * frequency * 0.4e-12)
+
+
 def test_lead_lag_fit_refuses_a_rising_gain():
     frequency = np.logspace(4, 7, 31)
     with pytest.raises(ModelError):
@@ -138,23 +153,49 @@ def test_garbled_printed_value_fails():
         blocks.printed("v(in_p) = 0.5x3\n")
 
 
+def schematic_cells():
+    return "".join((ROOT / "circuit" / f"{cell}.spice").read_text()
+                   for cell in ("biquad", "summing_mirror", "pole_mirror"))
+
+
 def test_device_roles_need_every_device():
-    cells = (ROOT / "circuit" / "biquad.spice").read_text()
-    cells += (ROOT / "circuit" / "summing_mirror.spice").read_text()
-    cells += (ROOT / "circuit" / "pole_mirror.spice").read_text()
+    cells = schematic_cells()
     found = blocks.devices(cells)
     assert len(found[("m1", "p")]) == 1 and found[("m1", "p")][0].path == "xdut.xbiquad.xm1_p"
     assert found[("m3", "n")][0].kind == "sg13_lv_nmos"
-    without_m3 = "\n".join(line for line in cells.splitlines() if not line.startswith("XM3_n"))
-    with pytest.raises(ModelError):
-        blocks.devices(without_m3)
+    assert [device.path for device in found[("degeneration3", "p")]] == ["xdut.xbiquad.xrdegeneration3_p"]
+    assert not found[("degeneration3", "p")][0].transistor
+    assert [device.path for device in found[("source_gate_start", "n")]] == ["xdut.xbiquad.xmsource_gate_start_n"]
+    assert [device.path for device in found[("gate_bias_sink", None)]] == ["xdut.xbiquad.xmgate_bias_sink"]
+    for name in ("XM3_n", "XRdegeneration3_p", "XMgate_bias "):
+        without = "\n".join(line for line in cells.splitlines() if not line.startswith(name))
+        with pytest.raises(ModelError):
+            blocks.devices(without)
+
+
+def test_every_biquad_device_has_a_role():
+    cells = schematic_cells()
+    named = {device.path for members in blocks.devices(cells).values() for device in members}
+    drawn = {f"xdut.xbiquad.{line.split()[0].lower()}" for line in blocks.subckt_lines(cells, "biquad")
+             if blocks.terminals(line)}
+    # the shift resistors are split in two when extracted, so the noise listing names them by cell
+    assert drawn - named == {"xdut.xbiquad.xrshift_p", "xdut.xbiquad.xrshift_n"}
+
+
+def test_degenerated_m3_divides_its_conductances():
+    levels = {("source3", "p"): 0.40, ("in", "p"): 0.345}
+    operating = {("m3", "p"): {"gm": 1.6e-3, "gmb": 0.3e-3, "gds": 0.1e-3, "ids": 117e-6}}
+    assert blocks.degeneration3(levels, operating, "p") == pytest.approx(470, rel=1e-3)
+    assert blocks.m3_feedback(levels, operating, "p") == pytest.approx(2e-3 * 470, rel=1e-3)
+    assert blocks.m3_output_conductance(levels, operating, "p") == pytest.approx(0.1e-3 / 1.94, rel=1e-3)
 
 
 def test_missing_block_vector_fails():
     frequency = np.logspace(4, 7, 31)
     plot = Plot("AC Analysis", "complex", ["frequency"], {"frequency": frequency + 0j})
     with pytest.raises(Exception) as raised:
-        blocks.halves(plot, {("m3", "p"): {"gds": 1e-4}})
+        blocks.halves(plot, {("source3", "p"): 0.4, ("in", "p"): 0.35},
+                      {("m3", "p"): {"gm": 1e-3, "gmb": 2e-4, "gds": 1e-4, "ids": 1e-4}})
     assert "i(vin_p_a)" in str(raised.value) or "no vector" in str(raised.value)
 
 
@@ -162,7 +203,7 @@ def test_block_run_without_its_frequencies_fails():
     frequency = np.logspace(5, 7, 21)
     plot = Plot("AC Analysis", "complex", ["frequency"], {"frequency": frequency + 0j})
     with pytest.raises(ModelError):
-        blocks.halves(plot, {})
+        blocks.halves(plot, {}, {})
 
 
 def test_yield_counts_samples_on_both_sides_of_the_limits(monkeypatch):
