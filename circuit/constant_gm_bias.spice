@@ -80,8 +80,13 @@ Cwire_start_sense2 sense2 vss 1f $ local wire
 * lift current. its source resistor makes that level rise with temperature along with the
 * vdsat of the gate-side source.
 XRsense vdd sense_source vss rppd w=0.5u l=148u $ 77 kohm, 0.08 v at 1 ua
-XMsense_p vlift gate_p sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ eight bias-unit fingers at 0.5 ua, deep weak inversion
-XMsense_n vlift gate_n sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ as xmsense_p
+XMsense_p sense_drain gate_p sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ eight bias-unit fingers at 0.5 ua, deep weak inversion
+XMsense_n sense_drain gate_n sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ as xmsense_p
+* the sense pair reaches vlift through an nmos on vcg. while the gate nodes charge at power-up the
+* pair would pump vlift far above its working level (up to 0.9 v), hold m1 off and wait about 5 us
+* for the 1 ua reference; the nmos blocks it until vcg is up and caps vlift at vcg less a vgs.
+XMsense_cascode vlift vcg sense_drain vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=13.36u pd=6.76u $ 0.49 v or more above the highest working vlift, triode at 1 ua
+Cwire_sense_drain sense_drain vss 3f $ local wire
 XMservo_reference vlift vbn vss vss sg13_lv_nmos w=0.7u l=4u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ about 1 ua, long so it stays a weak sink
 * the servo capacitor stays mim on vss. a pmos to vdd lifts vlift and the lift sinks with the
 * supply ramp, which delays the bias start-up.
