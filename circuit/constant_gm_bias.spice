@@ -44,8 +44,8 @@ XRvcg_a vcg_raw vcg_mid vss rppd w=0.5u l=97u $ 100 kohm with xrvcg_b, gate load
 XRvcg_b vcg_mid vcg vss rppd w=0.5u l=97u $ as xrvcg_a
 * the capacitors are pmos with the gate on vss and the well on vcg. an nmos gate on vcg leaks up
 * to 0.6 na/um2 when hot and would pull vcg 50 mv below the replica through the 100 kohm; the
-* pmos leaks a fifth of that, and vcg sits 9 mv low at fast, 1.32 v.
-XMvcg_cap_a vcg vss vcg vcg sg13_lv_pmos w=40u l=11u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 5.3 pf at tt (4.9 to 5.5 pf), vcg 0.40 v or more beyond vth; with xmvcg_cap_b a 147 khz pole
+* pmos leaks a fifth of that, and vcg sits up to 18 mv low hot at 1.32 v.
+XMvcg_cap_a vcg vss vcg vcg sg13_lv_pmos w=40u l=11u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 5.3 pf at tt (5.0 to 5.6 pf), vcg 0.40 v or more beyond vth; with xmvcg_cap_b a 147 khz pole
 XMvcg_cap_b vcg vss vcg vcg sg13_lv_pmos w=40u l=11u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ as xmvcg_cap_a
 Cwell_vcg vcg vss 200f $ estimated well to substrate, both capacitors in one well
 Cwire_vcg_mid vcg_mid vss 3f $ resistor link
@@ -58,7 +58,7 @@ Cwire_vbn_raw vbn_raw vss 3f $ local wire
 * vbn filter
 XRvbn_a vbn_raw vbn_mid vss rppd w=0.5u l=97u $ 100 kohm with xrvbn_b, gate load only so no dc drop
 XRvbn_b vbn_mid vbn vss rppd w=0.5u l=97u $ as xrvbn_a
-XMvbn_cap_a vss vbn vss vss sg13_lv_nmos w=50u l=10u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ 5.3 pf at tt (5.2 to 5.7 pf), vbn 0.17 v or more beyond vth; with xmvbn_cap_b a 147 khz pole
+XMvbn_cap_a vss vbn vss vss sg13_lv_nmos w=50u l=10u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ 5.3 pf at tt (5.15 to 5.7 pf), vbn 0.15 v or more beyond vth; with xmvbn_cap_b a 147 khz pole
 XMvbn_cap_b vss vbn vss vss sg13_lv_nmos w=50u l=10u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ as xmvbn_cap_a
 Cwire_vbn_mid vbn_mid vss 3f $ resistor link
 
