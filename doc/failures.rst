@@ -240,3 +240,39 @@ Model yield lowered by the open level servo
 -------------------------------------------
 
 With m3 degenerated, the model yield at tt, 1.08 V read 97.85% against 99% (``signoff sim signoff/homodyne_pipe.toml model --corner tt``, extracted core). The gm1 spread was 6.7% and the samples ran from 4.35 to 5.45 MHz. The biquad's block benches hold the gate nodes, so the level servo runs open loop there. Under mismatch its sense pair turns the differential drive into a lift current that grows as 1/f, and in one sample m1's transconductance read 6.2 mS and 7.2 mS in magnitude at 10 kHz in the two halves against 1.7 mS, and was still 8% off at 150 kHz, above which the shift network was fitted. In the filter the servo's own loop holds that common mode down. vlift is now held for AC through 1 F in the block benches, and the fit takes the whole run again. The same command at tt, slow and fast gives a gm1 spread of 0.8% to 2.0% and a yield of 100% at each corner.
+
+Class-AB tap not adopted
+------------------------
+
+A class-AB high-pass tap was drawn and simulated on the second cut's biquad (one sense unit on the mirror node against a replica of the sink, a deficit diode driving a 13-unit pull-down on hp, a cascoded 1/13 copy of the pull-down into sum and a 40 ohm series resistor at the plate port). The entries below record what it met. The filter keeps the class-A tap: the best class-AB variant still misses the stretch row im3 at slow (-41.8 dBc against -45 dBc on the extracted core), and it takes 33 uA more at tt (1.085 mA against the specification's 1.1 mA), 3.5 degrees of the tap loop's phase margin at slow (41.2 degrees against 40) and the last 0.1 V of headroom from three of its devices (the loop device 0.095 V and the pull-down copy 0.076 V at slow, 125 C, the sense device 0.059 V at fast, 125 C; ``signoff sim signoff/homodyne_pipe.toml tap_operating --corner tt,slow,fast --at temp=-40,27,125 --schematic``). Those binding margins are worth more than 3 dB on a stretch row that still misses.
+
+Pull-down copy high without a cascode
+-------------------------------------
+
+The first copy of the class-AB pull-down drained straight into sum. In weak inversion its output conductance is large, and sum sits 0.2 V to 0.3 V above hp, so the copy read 8% to 15% high with the pull-down group at 1 um (copy_error of ``signoff sim signoff/homodyne_pipe.toml hp_impedance --corner slow,tt,fast --schematic``, schematic). A cascode on the loop gate now holds the copy's drain at the level of hp. At 4 um the cascode ran denser than the loop device and the copy read 2% to 5% low, and at 16 um the error is -0.1% to -1.1% at rest and -2.4% at worst over the sum window (same run).
+
+Biquad phase margin lost to the pull-down's loop gain
+-----------------------------------------------------
+
+With the pull-down's gain equal to the input's, the biquad loop's phase margin at slow fell from 44.9 to 39.8 degrees (``signoff sim signoff/homodyne_pipe.toml loop --corner slow,tt,fast --schematic``, schematic). The added loop gain lowers the tap's resistive part below 3 MHz from 73 ohm to 44 ohm, and that resistance in series with C1 had given the biquad loop its lead near the 4.2 MHz crossover. An rppd between C1's plate and hp restores it (see below for its value), and the margin is 43.1 degrees at slow on the schematic and 43.0 degrees on the extracted core (loop bench as above, and without ``--schematic``).
+
+Filter response moved by the series resistor
+--------------------------------------------
+
+The first series resistor was 55 ohm (4 um by 0.8 um). With it the -3 dB frequency fell by about 3.5% (4.70 MHz at tt, 27 C against 4.86 MHz), the passband deviation at tt, 125 C rose to 0.91 dB and the least rejection at fast, 125 C fell to 27.3 dB (``signoff sim signoff/homodyne_pipe.toml ac --corner tt,slow,fast``, extracted core), and the trim search chose codes 2 and 5 at tt and fast against the stored 3 and 6 (``signoff sim signoff/homodyne_pipe.toml trim --corner tt,slow,fast``, extracted core). The biquad's w0 and Q follow the resistive part of the impedance in series with C1, about 70 ohm with the class-A tap, and the resistor added to the pull-down's lower impedance made it about 95 ohm. The resistor is now 5 um by 0.5 um, and on the schematic at tt the -3 dB frequency is 4.96 MHz to 5.08 MHz against 4.94 MHz to 5.03 MHz with the class-A tap (``signoff sim signoff/homodyne_pipe.toml ac --corner tt --schematic``).
+
+Tap loop margin with a fast pull-down
+-------------------------------------
+
+With the pull-down, its diode and its copy at 0.5 um, the tap loop's phase margin was 36.7 degrees at tt, and at 0.25 um it was 25.8 degrees at fast (loop bench as above, schematic). The deficit node and the pull-down gate carry 0.5 uA to 2 uA at rest, so their poles lie at 40 MHz to 60 MHz, near the tap loop's 70 MHz to 100 MHz crossover, where the path's gain of twice the input's adds its lag. The group is drawn at 1 um, and the margin is 50.1 degrees at slow on the schematic and 41.2 degrees on the extracted core (``signoff sim signoff/homodyne_pipe.toml loop --corner tt,slow,fast``). The slower path costs about 4 dB to 5 dB of IM3 at slow on the schematic.
+
+IM3 at slow, -40 C short of -47 dBc with the class-AB tap
+---------------------------------------------------------
+
+C1 passes both blockers of the im3 bench to hp, about 80 uA of two-tone peak at slow, -40 C against a class-A input current of 30 uA there, so the input cut off and hp left regulation (-38.7 dBc, extracted core). The class-AB tap keeps the input conducting through the blockers' peaks. On the schematic it reaches -46.3 dBc at slow (``signoff sim signoff/homodyne_pipe.toml im3 --corner slow --schematic``), but on the extracted core ``signoff sim signoff/homodyne_pipe.toml im3 --corner slow,tt,fast`` gives -41.8, -56.0 and -66.6 dBc (-42.7 dBc at slow with the first, 55 ohm series resistor). The drawn deficit node and pull-down gate carry 16 fF and 26 fF of wiring, which slows the path as the 1 um group does. The whole filter then draws 1.085 mA at tt (``signoff sim signoff/homodyne_pipe.toml supply --corner tt``, extracted core), within the specification's 1.1 mA but above the 1.05 mA that the supply budget allows it, because the peak the path can take is 26 times its reference current, and the reference must stand about 20% above the sense current at slow, -40 C. Three other variants were tried on the schematic, with the loop, supply and hp impedance benches run with ``--schematic`` and IM3 from the im3 deck run by hand at slow, -40 C against the 2 MHz reference of the class-A filter:
+
+1. A quasi-floating-gate drive: a pmos whose gate is coupled from the input's drain by 1.35 pF and biased from a replica diode through about 78 kOhm of rppd drives the pull-down, so that its current rises as the input's falls. With 1.9 uA of standing pull-down current IM3 was -37.7 dBc (1.070 mA), and with 11 uA it was -40.8 dBc (1.088 mA). The pull-down rises only once the input has nearly cut off.
+2. The kept path with fewer sink units and a 9 um reference, to stay within 1.05 mA: -42.3 and -43.4 dBc at 1.045 and 1.047 mA, but the deficit at slow, -40 C fell to 0.07 uA to 0.16 uA, the path was barely on, and hp impedance reached 269 ohm and 367 ohm there.
+3. The reference taken from the loop-gate replica's leg, which rises less from slow to tt than the tap's current, so that the standing current at tt is lower: -47.5 dBc at 1.047 mA, but at slow and tt, 27 C the deficit fell to tens of nA, and with a 0.5 um series resistor hp impedance reached 303 ohm and 217 ohm there.
+
+Open: the stretch row im3 at slow (-41.8 dBc against -45 dBc) and a supply of 1.05 mA or less. A faster path (the group at 0.5 um and straps for the deficit and pull-down gate nets kept short) would need the tap loop's phase margin back by other means.
