@@ -276,3 +276,21 @@ C1 passes both blockers of the im3 bench to hp, about 80 uA of two-tone peak at 
 3. The reference taken from the loop-gate replica's leg, which rises less from slow to tt than the tap's current, so that the standing current at tt is lower: -47.5 dBc at 1.047 mA, but at slow and tt, 27 C the deficit fell to tens of nA, and with a 0.5 um series resistor hp impedance reached 303 ohm and 217 ohm there.
 
 Open: the stretch row im3 at slow (-41.8 dBc against -45 dBc) and a supply of 1.05 mA or less. A faster path (the group at 0.5 um and straps for the deficit and pull-down gate nets kept short) would need the tap loop's phase margin back by other means.
+
+DC gain and gate-side source short at ff MOS when hot
+-----------------------------------------------------
+
+At ff MOS with bcs passives, 1.08 V, 125 C the extracted core read a DC gain of -6.682 dB, 0.34 dB below the typical -6.34 dB, and the gate-side source kept 0.093 V there and 0.076 V at ff MOS with wcs passives, 1.08 V, 125 C (``signoff sim signoff/crossings.toml ac trim``, extracted, and ``signoff sim crossings/crossings.toml operating --corner fast_hot_low,ff_wcs_hot --schematic``, schematic). The level servo holds the gate nodes at a sense threshold that is lowest with fast PMOS and falls with temperature, so the gate-side source sits near its knee when hot. Its output conductance then loads the gate node, and the share of the input current that reaches m1 was 0.14 dB lower than at tt (a small-signal probe of m1's and m2's currents on the schematic, in a deck outside the configuration that was not kept). A sense resistor of 95 kOhm in place of 77 kOhm lifts the level by about 35 mV when hot and 14 mV at -40 C. The DC gain at that crossing then reads -6.629 dB on the extracted core, and the gate-side source keeps 0.128 V and 0.109 V at the two crossings. The cost is m3 at -40 C, where the gate nodes now sit lower. Read from m3's source node in the same probe deck, m3 keeps 0.078 V against 0.092 V at ff MOS with wcs passives, 1.08 V, -40 C and 0.092 V against 0.105 V at tt, -40 C. The trim search found the same codes at the three corners and the crossings (``make trim`` and ``signoff sim signoff/crossings.toml trim``, extracted). The sense resistor stays at 77 kOhm, because tt, -40 C is a corner of the specification and m3's margin there would fall below 0.1 V, while the crossing's DC gain would pass by 0.011 dB only. The crossing_gain row of signoff/crossings.toml stays listed in signoff/pending with -6.682 dB.
+
+m1 short of room at ss MOS with bcs passives, 1.08 V, 125 C
+-----------------------------------------------------------
+
+At ss MOS with bcs passives, 1.08 V, 125 C m1 keeps 0.039 V of vds - vdsat, and the extracted -3 dB frequency is 4.619 MHz against the 4.75 MHz that the crossings must keep (``signoff sim signoff/crossings.toml ac trim``, extracted, and ``signoff sim crossings/crossings.toml operating --corner ss_bcs_hot --schematic``, schematic). m1's drain follows the summing node, which sits lowest with slow PMOS and bcs passives when hot, and m1 at its knee adds conductance to the input node. The DC gain limits every fix, because m2 takes about 0.24 dB more of the low-pass current for each 0.1 V by which its drain sits above m1's, and the 125 C crossings at 1.08 V have only 0.01 to 0.03 dB left within the 0.3 dB window. The changes below were simulated on the schematic with ``signoff sim signoff/crossings.toml ac --schematic``, the operating bench at the crossings and at tt, slow and fast at -40 C and 125 C, and the probe deck above for m3's source node:
+
+1. The pole replica of the bias 6 um wide in place of 2.1 um, with the 77 kOhm sense resistor, so that m1's drain sits 0.02 to 0.05 V below the summing node in place of 0.07 to 0.12 V. m1 keeps 0.125 V at the crossing and the -3 dB frequency there rises by 1.6% to 4.842 MHz, but the DC gain falls to -6.81 dB there and to -6.80 dB at ff MOS with bcs passives, 1.08 V, 125 C. m3 keeps 0.041 to 0.072 V at the 1.08 V crossings at 125 C and at ff MOS with wcs passives, -40 C, and 0.049 V at tt, -40 C.
+2. The pole pair 168 um wide (14 fingers of 12 um) in place of 108 um, with the pole replica at 6 um and the 95 kOhm sense resistor. The summing node rises by 0.05 V, the DC gain recovers to -6.64 dB and -6.62 dB at the two hot crossings, and the -3 dB frequency at ss MOS with bcs passives reads 4.941 MHz. m3 then keeps 0.016 to 0.060 V at every 125 C crossing and 0.028 V at ff MOS with wcs passives, -40 C. With the wider pole pair alone, the DC gain rises by 0.09 to 0.17 dB at every crossing and reads -6.013 dB at ff MOS with wcs passives, 1.32 V, -40 C, above the window, and the -3 dB frequency rises by about 2% everywhere, which the trim search takes back.
+3. The level servo sensing each gate node through an NMOS replica follower of its own (one 5 um finger on about 1 uA) with a 1u/2u sense pair, so that the level falls with the NMOS threshold when cold and rises when hot. The level came out at 0.20 to 0.22 V below vdd at -40 C and 0.35 to 0.44 V at 125 C, and m3 entered its knee when hot (-0.012 V at ff MOS with wcs passives, 1.08 V, 125 C). The follower's vgs falls with temperature, so every level built from a PMOS threshold less that vgs rises too steeply.
+
+A fourth change took the core's cascode gate from two string resistors in place of three, to take the bias current's supply dependence (4.3% from 1.08 V to 1.32 V at the crossing) out of the -3 dB frequency. The core current fell by 11% and its supply dependence rose to 7.3%.
+
+Open, and listed in signoff/pending: m1's margin and the -3 dB frequency at ss MOS with bcs passives, 1.08 V, 125 C, and m3 at ff MOS with wcs passives, 1.08 V, -40 C (about 0.09 V). Both need an input-node level that does not follow the threshold of the pole diode, with the DC gain held by other means than m2's drain step. One such means is a pole pair whose output conductance takes less of the current when hot, since the copy loses 1.3% into the 2 kOhm load at ff MOS with bcs passives, 1.08 V, 125 C.
