@@ -46,10 +46,10 @@ review-runs:
 	signoff sim $(CONFIG) operating --corner tt,slow,fast --at temp=-40,27,125 --schematic
 	signoff sim $(CONFIG) tap_operating --corner tt,slow,fast --at temp=-40,27,125 --schematic
 
-# searched code and short benches at the crossings of the ranges, outside CI; on the schematic,
-# because the operating bench probes devices by name
-crossings:
-	$(PYTHON) crossings/run.py --schematic
+# searched code and short benches at the crossings of the ranges, outside CI; on the extracted core
+# but for the operating bench, which probes devices by name
+crossings: layout
+	$(PYTHON) crossings/run.py
 
 # records too long for CI, on the extracted core: distortion against level and the model's yield
 records: layout

@@ -16,8 +16,10 @@ from store import StoreError, printed, searched  # noqa: E402
 CONFIG = "crossings/crossings.toml"
 OUT = ROOT / "build" / "crossings"
 
-# hp_impedance holds no trim capacitor, and signoff refuses a parameter that a deck never uses
-CODED_BENCHES = ["ac", "operating", "thd"]
+# hp_impedance holds no trim capacitor, and signoff refuses a parameter that a deck never uses.
+# The operating bench probes devices by name, so it alone runs on the schematic.
+CODED_BENCHES = ["ac", "thd"]
+SCHEMATIC_BENCHES = ["operating"]
 PLAIN_BENCHES = ["hp_impedance"]
 
 # column, bench, figure, format
@@ -39,9 +41,9 @@ COLUMNS = [
 EXTRA = sys.argv[1:]
 
 
-def sim(benches, corners, folder, at=()):
+def sim(benches, corners, folder, at=(), extra=()):
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", "3",
-               "--out", str(folder.relative_to(ROOT)), *EXTRA]
+               "--out", str(folder.relative_to(ROOT)), *EXTRA, *extra]
     for setting in at:
         command += ["--at", setting]
     print("$ " + " ".join(command), flush=True)
@@ -78,6 +80,8 @@ def main():
         name, temp = corner["name"], corner["temp"]
         code, search_mhz = codes[name]
         output = sim(CODED_BENCHES, [name], OUT / name / "coded", [f"temp={temp}", f"trim_code={code}"])
+        output += sim(SCHEMATIC_BENCHES, [name], OUT / name / "schematic", [f"temp={temp}", f"trim_code={code}"],
+                      ["--schematic"])
         output += sim(PLAIN_BENCHES, [name], OUT / name / "plain", [f"temp={temp}"])
         figures = {bench: values for bench, where, _, values, _ in printed(output) if where == name}
 
