@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was reviewed before any circuit existed, by readers who had only the requirements and the plan. The findings R1 to R13 are theirs, in the project's terms, and a second reading of the plan added the cases P1 to P4. The first cut was then read by one reviewer (D1 to D5), and the second cut, which changed the biquad's level shift, the DC current gain and the bias, was given with its netlists to one more reviewer who had no part in it (V1 to V10). Each table gives what the present circuit (the second cut) does about each case and the run that covers it. A figure marked extracted comes from the three drawn cells' extracted netlists with the pole mirror and the bias as schematics; one marked schematic comes from the schematics alone. No figure here comes from a model.
+The plan of the filter was reviewed before any circuit existed, by readers who had only the requirements and the plan. The findings R1 to R13 are theirs, in the project's terms, and a second reading of the plan added the cases P1 to P4. The first cut was then read by one reviewer (D1 to D5), and the second cut, which changed the biquad's level shift, the DC current gain and the bias, was given with its netlists to one more reviewer who had no part in it (V1 to V10). The tables up to the review of the second cut give what the second cut did about each case, with its figures, and the run that covers it. The landed second cut was then read again (S1 to S4, L1 to L6), its revision was reviewed as a plan (B1 to B5), and the third cut, which degenerates m3 and refits the capacitors, by one more reviewer (T1 to T5); those tables give the third cut's answer. A figure marked extracted comes from the three drawn cells' extracted netlists with the pole mirror and the bias as schematics; one marked schematic comes from the schematics alone. No figure here comes from a model.
 
 Runs named below: ``signoff sim signoff/homodyne_pipe.toml BENCH --corner tt,slow,fast`` on the extracted core (ac, thd, thd_edge, loop, noise, supply, tran, startup, startup_slow, hp_impedance, im3, and mismatch at slow), ``make review-runs`` for the operating bench on the schematic, and ``make crossings`` (schematic) for the crossings.
 
@@ -219,8 +219,153 @@ The second cut (the gate-node level servo, the DC current gain of 0.5, m1's drai
      - Corrected (pole mirror gm r 0.65, the reference's current, the core's length).
      - reading of circuit/.
 
+Review of the landed second cut
+-------------------------------
+
+The landed second cut (every binding row met on the extracted core, three of five cells drawn) was read by one reviewer who had no part in it, with the netlists, the decks, the sign-off configuration and the documents. S2 to S4 and L5 come from that reviewer's runs on the extracted core, S1 from a count of the netlists, L1 and L2 from hand estimates. The third cut answers them as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - S1
+     - MIM a path was 323,600 um2 (trim bank plates 256,000, its dummy plates 30,000, bias capacitors 22,700, biquad bypass 13,300, tap 1,600), so an I and Q pair held 3.7 times the kit's 174,800 um2 recommendation for a whole chip.
+     - serious
+     - m3 degenerated (gm r about 1), the capacitors refitted to C1 36.04, C2 38.71 and C3 17.94 pF a half, the bias's filter and decoupling capacitors on MOS capacitance and the dummy ring as 2 um strips. The trim bank holds 163,525 um2, one path 185,149 um2 and an I and Q pair 370,297 um2. A pair within the chip's recommendation (87,400 um2 a path) is not reached.
+     - trim_bank configuration, drc check: no MIM.gR finding, SIGNOFF PASS. ``python3 layout/rules.py --path signoff/homodyne_pipe.toml`` prints each cell's MIM and the totals.
+   * - S2
+     - At ss MOS with bcs passives, 1.08 V, 125 C the extracted core gave DC gain -6.776 dB, f3db 4.730 MHz and passband 0.749 dB at code 6. m1 kept 0.042 V and the gate-side source 0.052 V. At ff MOS with wcs passives, -40 C, m3 kept 0.083 V.
+     - serious
+     - Partly mended. The gate-side source runs at a quarter of the unit density from a bias leg of its own and keeps 0.149 V there, and the DC gain reads -6.626 dB. m1 still keeps about 0.04 V, and f3db reads 4.62 MHz, below the 4.75 MHz that the crossings are held to. The attempts are in doc/failures.rst (m1 short of room at ss MOS with bcs passives, 1.08 V, 125 C), and the row is listed in signoff/pending.
+     - signoff/crossings.toml in CI: crossing_f3db, crossing_passband, crossing_rejection, crossing_gain and crossing_trim_code at the two crossings and their 1.32 V twins, on the extracted core. ``make crossings`` (doc/crossings.rst).
+   * - S3
+     - Each output carries 52 to 176 uA of standing current besides the 20 uA signal peak, and the current falls 1% at 0.43 V at slow. The 2 kOhm load hides what the next stage must sink.
+     - serious
+     - Not mended in this cut. The compliance bench and its row belong to the output interface, which the next cut builds with the longer pole pair. The datasheet states the standing current.
+     - operating bench, pole diode current (datasheet, Output).
+   * - S4
+     - The differential output offset under mismatch (0.56 uA sigma at tt, 16 samples) was printed by no bench.
+     - serious
+     - The mismatch bench prints each sample's output offset and its input-referred value. The datasheet states both.
+     - mismatch bench: offset_ua and input_offset_ua, at slow in CI and at tt by ``signoff sim signoff/homodyne_pipe.toml mismatch --corner tt --samples 30``.
+   * - L1
+     - The trim steps are linear in C, so about 8% at code 0 and 5% at code 7 in frequency, not about 6%.
+     - minor
+     - The datasheet gives the steps as they are.
+     - trim bench at the three corners (f3db at codes 0 and 7).
+   * - L2
+     - The shift resistor's bypass forms a doublet near 0.6 to 0.8 MHz inside the biquad loop, so the step may settle slower than the ideal's.
+     - minor
+     - Shown, not moved. The 1% settling is 285 ns at tt against the ideal's 297 ns, but 397 ns at slow, and the 0.1% settling is 737 ns at tt and 899 ns at slow against 421 ns. Moving the doublet above the band needs a larger bypass (more MIM) or a smaller shift resistor (more lift current), and a smaller bypass cost the biquad loop 8 degrees at slow (doc/failures.rst, Trim bank MIM with m3 degenerated).
+     - step bench (``signoff sim signoff/homodyne_pipe.toml step --corner tt,slow,fast``), datasheet, Step response.
+   * - L3
+     - The output noise row reads after the DC gain of 0.5, so the input-referred noise and the dynamic range were not stated.
+     - minor
+     - The noise bench prints the noise referred to the input source and the dynamic range of a 40 uA peak tone over it.
+     - noise bench: input_noise_na, dynamic_range_db.
+   * - L4
+     - The crossings ran on the schematic only, and none at 1.32 V.
+     - minor
+     - The crossings run on the extracted core (the operating bench on the schematic), with their 1.32 V twins.
+     - ``make crossings``, signoff/crossings.toml.
+   * - L5
+     - Supply ripple reaches the outputs as common-mode current (0.18 uA per mV at 1 MHz), and each half carries HD2 of about -29 dBc in common mode.
+     - minor
+     - The datasheet states the common-mode figures that the next stage must reject.
+     - supply_rejection bench; thd bench, hd2_half_dbc.
+   * - L6
+     - The vcg and vbn filter comments gave 110 and 130 kHz for two equal filters, and the tap sink's comment gave 83 uA against 70 uA by ratio.
+     - minor
+     - Comments follow the netlist (both filters about 147 kHz, the tap sink's ratio current).
+     - reading of circuit/.
+
+Review of the revised plan
+--------------------------
+
+The revision for capacitor area, intermodulation and the crossings was read by one reviewer against the netlists, the crossings and the gm/ID tables, with operating points of its own on the schematic. The degenerated netlist, the class-AB tap and the MOS capacitors were not simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - B1
+     - The gate-side source, m3 and m1 share one stack whose margins sum to 0.364 V at ss MOS with bcs passives, 1.08 V, 125 C. Degeneration of m3 (gm r 1) and of m1 (gm r 0.5) drops 0.14 to 0.16 V, more than the slack.
+     - serious
+     - m3 alone is degenerated. The gate-side source buys the drop back at a quarter of the unit density (36 fingers), biased from its own leg. m1 and m2 are not degenerated.
+     - operating bench at the three corners and the crossings (``make crossings``).
+   * - B2
+     - The trim bank closes under 174,800 um2 only with both degenerations, by the hand budget.
+     - serious
+     - The refit moved capacitance from C1 to C2 (C1 36.04 pF, C2 38.71 pF), so m3's degeneration alone brings the plates to 157,843 um2 at the top code.
+     - trim_bank drc, and the MIM count of layout/rules.py.
+   * - B3
+     - DC gain at the hot crossings already misses the 0.3 dB window, and a drop in m2 would widen the miss.
+     - serious
+     - m2 takes no drop. The DC gain at ff MOS with bcs passives, 1.08 V, 125 C still reads -6.682 dB. A higher servo level passed it by 0.011 dB but took m3 at tt, -40 C below 0.1 V, and was not kept (doc/failures.rst). Listed in signoff/pending.
+     - crossing_gain row of signoff/crossings.toml.
+   * - B4
+     - A class-AB tap adds standing current to a supply at 1.052 mA, and its pull-down loads hp or the loop node.
+     - serious
+     - The class-AB tap was drawn and simulated with its pull-down on a node of its own. It reached -41.8 dBc at slow on the extracted core for 33 uA more (1.085 mA) and 3.5 degrees less tap loop margin, and was not adopted (doc/failures.rst, Class-AB tap not adopted). im3 stays listed.
+     - im3 stretch row, supply, loop.
+   * - B5
+     - The output compliance is about 0.42 V at slow, -40 C, set by the output PMOS's channel-length modulation, so a 0.45 V row fails.
+     - serious
+     - Not built in this cut, as S3.
+     - as S3.
+
+Review of the third cut
+-----------------------
+
+The third cut (m3 degenerated, the gate-side source on its own leg, the refitted capacitors and the MOS bias capacitors) was given to one more reviewer who had no part in it, with only the specification and a plan of the change that pointed to the netlists. The cases were worked on the schematic with the project's benches and decks of the reviewer's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - T1
+     - The noise listing and the model found no m3, whose source now ends on its degeneration resistor, so the noise, model_f3db and model_yield rows had no value.
+     - serious
+     - The model's device roles follow the new netlist, m3 and its resistor enter the model as one degenerated device, and the resistor's noise is added.
+     - noise, model_f3db and model_yield rows.
+   * - T2
+     - From a 1 us or 100 ns supply ramp the level servo wound vlift up to 0.9 V while the gate nodes charged, held m1 off and waited about 5 us for its 1 uA reference. At fast, -40 C the bias settled 6.9 us after a 1 us ramp (limit 5 us), and the gate node 10.3 us after it at slow, 1.32 V, -40 C.
+     - serious
+     - The sense pair reaches vlift through an NMOS on vcg, which blocks it until vcg is up and caps vlift at vcg less a vgs (0.49 V or more above the highest working level). The bias now settles within 1.5 us and the gate node within 6 us of a 1 us ramp.
+     - startup_fast_ramp and servo_startup_fast_ramp rows (1 us ramp, -40 C and 125 C at each corner).
+   * - T3
+     - The plan's start-up figures were low (3.0 us at slow, 125 C, not 0 us).
+     - minor
+     - Corrected. With the vlift cap the 10 us ramp settles within 0.7 us.
+     - startup row.
+   * - T4
+     - Capacitor comments in the bias did not match the measured levels (vcg sags up to 18 mV, the vbn capacitor 0.15 V beyond threshold).
+     - minor
+     - Comments follow the measured levels.
+     - reading of circuit/constant_gm_bias.spice.
+   * - T5
+     - The gate-side start-up units run on vbp at the unit density and keep 0.029 V of vds - vdsat at fast, 125 C.
+     - minor
+     - Not mended. They pull the gate nodes up while the gate-side bias leg, whose sink follows the filtered vbn, is still low. No row moves (passband 0.81 dB and THD -56 dBc at ff MOS with wcs passives, 125 C). A bias leg on the unfiltered vbn, whose noise the halves share, would let them go.
+     - operating bench (least margin names them at tt and fast, 125 C).
+
 
 Changes from the plan
 ---------------------
 
-The present circuit departs from the plan in these places, each reviewed as above. The biquad's gate node drives m1 and m2 through an NMOS source follower, a 20 kOhm shift resistor bypassed by 10 pF, and a lift current set by a level servo in the bias cell (D1). m2 and the pole pair carry half of m1's current, so the DC current gain is 0.5 (-6.0 dB by the ratio, -6.34 dB typical with m2's output conductance), and the tap copies 1/13 of the high-pass current. m1's drain follows the summing node through a replica of the pole diode in the vcg leg. The tap uses an NMOS common-gate device that senses hp and drives the gates of the input PMOS and its copy, with a self-biased replica setting the loop device's vds.
+The present circuit departs from the plan in these places, each reviewed as above. In the third cut m3 carries a 0.47 kOhm rppd in its source and the vcg replica the same drop, the gate-side source runs at a quarter of the unit density from a bias leg of its own with two vbp units beside it for power-up, the shift resistor is 30 kOhm, the level servo's sense pair reaches vlift through an NMOS on vcg, and the bias filters are MOS capacitors (T1 to T5). The biquad's gate node drives m1 and m2 through an NMOS source follower, a shift resistor bypassed by 10 pF, and a lift current set by a level servo in the bias cell (D1). m2 and the pole pair carry half of m1's current, so the DC current gain is 0.5 (-6.0 dB by the ratio, -6.34 dB typical with m2's output conductance), and the tap copies 1/13 of the high-pass current. m1's drain follows the summing node through a replica of the pole diode in the vcg leg. The tap uses an NMOS common-gate device that senses hp and drives the gates of the input PMOS and its copy, with a self-biased replica setting the loop device's vds.
