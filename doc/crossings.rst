@@ -1,59 +1,39 @@
 Crossings
 =========
 
-The three corners of the sign-off configuration join slow transistors with slow passives and fast with fast, each at one supply and temperature. The specification's ranges also allow the crossings below, which are run outside CI at 1.08 V, the worst supply for headroom. They are defined as corners in crossings/crossings.toml, which includes the sign-off configuration and is never run by CI.
+The three corners of the sign-off configuration join slow transistors with slow passives and fast with fast, each at one supply and temperature. The specification's ranges also allow the crossings below. They are defined as corners in crossings/crossings.toml, at 1.08 V and again at 1.32 V, which includes the sign-off configuration and is run by ``make crossings`` outside CI.
+
+=============  =====  ========  ===============
+Crossing       MOS    Passives  Temperature, C
+=============  =====  ========  ===============
+slow_cold      ss     wcs       -40
+fast_hot_low   ff     bcs       125
+ss_bcs_cold    ss     bcs       -40
+ss_bcs_hot     ss     bcs       125
+ff_wcs_cold    ff     wcs       -40
+ff_wcs_hot     ff     wcs       125
+=============  =====  ========  ===============
+
+The 1.32 V twins carry the suffix _high. fast_hot_low at 1.32 V is the fast corner itself and is left out.
+
+No stored code of trim/codes.spice fits a mixed crossing, because skew maps only the three sign-off corners. ``make crossings`` therefore runs the trim search at each crossing (1.2 V, 27 C, the crossing's process and passives) and passes the code it finds to the ac, thd and operating benches with ``--at trim_code=N``. The hp_impedance bench holds no trim capacitor and runs without it. Every bench runs at the crossing's own temperature and supply. The ac, thd and hp_impedance benches run on the extracted core, and the operating bench on the schematic, because it probes devices by name. The table is written to build/crossings/table.md, and a figure that a bench does not deliver ends the target with an error.
+
+In CI
+-----
+
+signoff/crossings.toml holds ss_bcs_hot, ff_wcs_cold and ff_wcs_hot with their 1.32 V twins, and fast_hot_low, as corners of its own, each with its searched code as a parameter. ``signoff run`` judges there, on the extracted core: crossing_f3db (4.75 to 5.4 MHz), crossing_passband (at most 1 dB), crossing_rejection (at least 25 dB), crossing_gain (DC gain within 0.3 dB of the typical -6.34 dB) and crossing_trim_code (the held code against a fresh search). crossing_f3db and crossing_gain are listed in signoff/pending.
+
+Results of the third cut
+------------------------
+
+One run of ``make crossings`` on the circuits of commit 73e7496 gave the figures below. The search column is the -3 dB frequency at the searched code at 1.2 V and 27 C. The margins are the vds - vdsat of the operating bench at rest, p half, on the schematic, and m3's is taken from its own source. The DC gain is to be read against the typical -6.34 dB. No row of the specification is missed at any crossing.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - MOS
-     - Passives
      - Supply, V
-     - Temperature, C
-   * - slow_cold
-     - ss
-     - wcs
-     - 1.08
-     - -40
-   * - fast_hot_low
-     - ff
-     - bcs
-     - 1.08
-     - 125
-   * - ss_bcs_cold
-     - ss
-     - bcs
-     - 1.08
-     - -40
-   * - ss_bcs_hot
-     - ss
-     - bcs
-     - 1.08
-     - 125
-   * - ff_wcs_cold
-     - ff
-     - wcs
-     - 1.08
-     - -40
-   * - ff_wcs_hot
-     - ff
-     - wcs
-     - 1.08
-     - 125
-
-No stored code fits a mixed crossing, because skew maps only the three sign-off corners. ``make crossings`` therefore runs the trim search at each crossing (1.2 V, 27 C, the crossing's process and passives) and passes the code it finds to the ac, operating and thd benches with ``--at trim_code=N``. The hp_impedance bench holds no trim capacitor and runs without it. Every bench runs at the crossing's own temperature. The mixed crossings carry skew 0, so the hp_impedance bench sinks its typical share of current from the summing node there. The table is written to build/crossings/table.md, and a figure that a bench does not deliver ends the target with an error.
-
-Results of the second cut
--------------------------
-
-One run of ``make crossings`` on the schematic (``python3 crossings/run.py --schematic``, the operating bench probing devices by name), made again after the change to ``rshunt=1e10`` in the options, gave the figures below. They differ from the run before that change by at most 1 kHz and 1 mV. The search column is the -3 dB frequency at the searched code at 1.2 V and 27 C. The margins are the vds - vdsat of the operating bench at rest, p half. The rows are the specification's rows of those benches, judged by signoff sim. The DC gain is to be read against the typical -6.34 dB.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 7 7 7 7 7 7 7 7 7 7 7 7
-
-   * - Crossing
+     - Temp, C
      - Code
      - Search, MHz
      - f3db, MHz
@@ -65,91 +45,178 @@ One run of ``make crossings`` on the schematic (``python3 crossings/run.py --sch
      - m1 margin, V
      - m3 margin, V
      - Gate-side source margin, V
-     - Rows missed
+     - Least margin, V
    * - slow_cold
-     - 1
-     - 4.822
-     - 4.673
-     - 0.20
-     - 30.5
-     - -42.0
-     - 163
-     - -6.30
-     - 0.348
-     - 0.180
-     - 0.211
-     - none
+     - 1.08
+     - -40
+     - 0
+     - 5.192
+     - 5.146
+     - 0.24
+     - 30.7
+     - -42.2
+     - 186
+     - -6.28
+     - 0.342
+     - 0.130
+     - 0.259
+     - 0.130
    * - fast_hot_low
+     - 1.08
+     - 125
      - 6
-     - 5.121
-     - 5.052
-     - 0.60
-     - 29.7
-     - -64.7
-     - 86
-     - -6.64
-     - 0.118
-     - 0.146
-     - 0.107
-     - none
+     - 4.989
+     - 4.782
+     - 0.75
+     - 31.7
+     - -62.3
+     - 94
+     - -6.68
+     - 0.117
+     - 0.140
+     - 0.093
+     - 0.020
    * - ss_bcs_cold
+     - 1.08
+     - -40
      - 6
-     - 5.085
-     - 4.895
-     - 0.14
-     - 30.9
-     - -49.2
-     - 116
-     - -6.38
-     - 0.311
-     - 0.237
-     - 0.166
-     - none
+     - 4.945
+     - 4.841
+     - 0.24
+     - 31.4
+     - -48.0
+     - 130
+     - -6.35
+     - 0.306
+     - 0.180
+     - 0.223
+     - 0.180
    * - ss_bcs_hot
+     - 1.08
+     - 125
      - 6
-     - 5.085
-     - 4.852
-     - 0.66
-     - 29.5
-     - -63.3
-     - 100
-     - -6.78
-     - 0.042
-     - 0.270
-     - 0.052
-     - none
+     - 4.945
+     - 4.619
+     - 0.79
+     - 31.4
+     - -62.3
+     - 108
+     - -6.63
+     - 0.039
+     - 0.161
+     - 0.149
+     - 0.039
    * - ff_wcs_cold
+     - 1.08
+     - -40
      - 1
-     - 4.886
-     - 4.778
-     - 0.33
-     - 31.0
-     - -42.4
-     - 135
+     - 4.838
+     - 4.779
+     - 0.57
+     - 31.9
+     - -42.8
+     - 153
      - -6.21
-     - 0.425
-     - 0.083
-     - 0.228
-     - none
+     - 0.412
+     - 0.092
+     - 0.220
+     - 0.092
    * - ff_wcs_hot
+     - 1.08
+     - 125
      - 1
-     - 4.886
-     - 4.813
-     - 0.89
-     - 31.1
-     - -57.3
-     - 112
-     - -6.57
-     - 0.200
-     - 0.129
-     - 0.102
-     - none
+     - 4.838
+     - 4.643
+     - 0.95
+     - 31.7
+     - -55.7
+     - 124
+     - -6.63
+     - 0.194
+     - 0.135
+     - 0.076
+     - 0.017
+   * - slow_cold_high
+     - 1.32
+     - -40
+     - 0
+     - 5.192
+     - 5.217
+     - 0.34
+     - 31.7
+     - -44.3
+     - 146
+     - -6.16
+     - 0.548
+     - 0.113
+     - 0.304
+     - 0.113
+   * - ss_bcs_cold_high
+     - 1.32
+     - -40
+     - 6
+     - 4.945
+     - 4.966
+     - 0.46
+     - 32.1
+     - -49.1
+     - 104
+     - -6.22
+     - 0.508
+     - 0.119
+     - 0.314
+     - 0.119
+   * - ss_bcs_hot_high
+     - 1.32
+     - 125
+     - 6
+     - 4.945
+     - 4.901
+     - 0.58
+     - 31.9
+     - -64.6
+     - 92
+     - -6.51
+     - 0.217
+     - 0.169
+     - 0.188
+     - 0.109
+   * - ff_wcs_cold_high
+     - 1.32
+     - -40
+     - 1
+     - 4.838
+     - 4.905
+     - 0.67
+     - 32.5
+     - -44.6
+     - 123
+     - -6.10
+     - 0.616
+     - 0.122
+     - 0.222
+     - 0.122
+   * - ff_wcs_hot_high
+     - 1.32
+     - 125
+     - 1
+     - 4.838
+     - 4.749
+     - 0.94
+     - 32.0
+     - -56.6
+     - 109
+     - -6.50
+     - 0.385
+     - 0.173
+     - 0.082
+     - 0.023
 
-No row of those benches is missed at any crossing. Two crossings leave a device below the 0.1 V of vds - vdsat that the three corners keep:
+Against the crossings' own targets (f3db at least 4.75 MHz, DC gain within 0.3 dB of typical, every saturated device 0.1 V or more at rest):
 
-- ss_bcs_hot (ss MOS, bcs passives, 125 C, 1.08 V): m1 keeps 0.042 V and the gate-side source 0.052 V. The currents there are the highest of any slow-MOS point (bcs resistors), the level servo is idle because it can only raise the gate nodes, and the summing node, which m1's drain follows, sits lowest. The DC gain is 0.44 dB below its typical value. The review of the second cut found 2 of 30 mismatch samples past -0.5 dB there, on the netlists before the last changes (V2 of the design review).
-- ff_wcs_cold (ff MOS, wcs passives, -40 C, 1.08 V): m3 keeps 0.083 V, because the fast PMOS pole diode lifts the summing node, and m1's drain with it, while the servo holds the gate node where it does at the fast corner.
+- ss_bcs_hot (1.08 V): f3db 4.62 MHz, m1 0.039 V. m1's drain follows the summing node, which sits lowest with slow PMOS and bcs passives when hot. Listed in signoff/pending (crossing_f3db).
+- ff_wcs_hot (1.08 V) and its twin: f3db 4.64 and 4.75 MHz, the gate-side source 0.076 and 0.082 V. The least margin there (0.017 V) is the gate-side start-up units on vbp (T5 of the design review).
+- fast_hot_low: DC gain -6.68 dB, 0.04 dB outside the window. Listed in signoff/pending (crossing_gain). The least margin (0.020 V) is the start-up units again.
+- ff_wcs_cold (1.08 V): m3 keeps 0.092 V.
 
-Neither misses a row, so neither is listed in signoff/pending. They are the points of least headroom in the ranges. Because the DC gain at ss_bcs_hot sits 0.44 dB below typical, its mismatch run was made too, on the extracted core (``signoff sim crossings/crossings.toml mismatch --corner ss_bcs_hot --samples 30 --at trim_code=6``): every sample keeps mismatch_gain, with a worst shift of -0.491 dB at 125 C, 0.009 dB inside the limit, and the least rejection is 29.6 dB. Mending them needs a level servo that can also lower the gate nodes, and a step between the summing node and m1's drain that shrinks when hot, neither of which is built.
-
-The first cut's run, before the level servo, the halved low-pass current and the retuned capacitors, missed f3db and passband at every 125 C crossing and thd at every -40 C crossing.
+The attempts on these points are recorded in doc/failures.rst (m1 short of room at ss MOS with bcs passives, 1.08 V, 125 C, and DC gain and gate-side source short at ff MOS when hot). The second cut's run kept m1 at 0.042 V and the gate-side source at 0.052 V at ss_bcs_hot, with a DC gain 0.44 dB below typical there.

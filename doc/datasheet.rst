@@ -12,7 +12,7 @@ Pins
 Pin           Direction       Description
 ============  ==============  ==========================================================================
 in_p, in_n    current input   signal current from the mixer, 40 uA peak full scale, differential
-out_p, out_n  current output  filtered current, DC current gain 0.5 (-6.34 dB typical), plus about 90 uA
+out_p, out_n  current output  filtered current, DC current gain 0.5 (-6.34 dB typical), plus about 92 uA
                               DC each at tt, into the next stage (2 kOhm to vss in every testbench)
 trim0..trim2  digital input   capacitor code, static, from the trim register
 vdd, vss      supply          1.08 V to 1.32 V
@@ -47,33 +47,33 @@ Corners of the specification      tt (1.2 V, 27 C), slow (ss MOS, wcs passives, 
 Trim
 ----
 
-Every capacitor is C_nom x (0.800 + 0.0686 n) for the code n = trim0 + 2 trim1 + 4 trim2, so the -3 dB frequency falls by about 6% a step. The code is searched once per process corner at 1.2 V and 27 C on the extracted core (``make trim``) and stored in ``trim/codes.spice``. It is then held over supply and temperature.
+Every capacitor is C_nom x (0.800 + 0.0686 n) for the code n = trim0 + 2 trim1 + 4 trim2. The steps are equal in C, so the -3 dB frequency falls by 7.9% from code 0 to code 1 and by 5.4% from code 6 to code 7. The code is searched once per process corner at 1.2 V and 27 C on the extracted core (``make trim``) and stored in ``trim/codes.spice``. It is then held over supply and temperature.
 
 ========  =====  ==================  =========================  =========================
 Corner    Code   Capacitor scale     -3 dB at the stored code   Range, code 0 to code 7
 ========  =====  ==================  =========================  =========================
-slow      0      0.800               5.076 MHz                  5.076 to 3.182 MHz
-tt        3      1.006               4.863 MHz                  6.102 to 3.835 MHz
-fast      6      1.212               4.988 MHz                  7.505 to 4.729 MHz
+slow      0      0.800               5.192 MHz                  5.192 to 3.205 MHz
+tt        3      1.006               4.920 MHz                  6.221 to 3.851 MHz
+fast      6      1.212               4.989 MHz                  7.594 to 4.721 MHz
 ========  =====  ==================  =========================  =========================
 
-The figures are from the trim bench of the sign-off run (extracted core, 1.2 V, 27 C). The slow corner uses the lowest code, so the trim has no range left below it.
+The figures are from the trim bench of the sign-off run (extracted core, 1.2 V, 27 C, commit 73e7496). The slow corner uses the lowest code, so the trim has no range left below it.
 
 Characteristics
 ---------------
 
 .. include:: figures.rst
 
-The model rows compare the behavioural model with the transistors at the same corner (``signoff sim signoff/homodyne_pipe.toml model --corner tt,slow,fast``, which also runs each corner at 1.08 V for the yield):
+The model rows compare the behavioural model with the transistors at the same corner (the model bench of the sign-off run at commit 73e7496, which also runs each corner at 1.08 V for the yield):
 
 ========================================  =========  ======  ======  ======
 Figure                                    Limit      tt      slow    fast
 ========================================  =========  ======  ======  ======
-model -3 dB against transistors, %        5          0.80    0.48    0.74
+model -3 dB against transistors, %        5          0.90    0.85    1.06
 model yield at 1.08 V, 2000 samples, %    99         100.0   100.0   100.0
-model DC gain, dB                                    -6.341  -6.302  -6.485
-transistor DC gain, dB                               -6.342  -6.301  -6.487
-model output noise, nA                               13.4    11.2    17.1
+model DC gain, dB                                    -6.347  -6.282  -6.537
+transistor DC gain, dB                               -6.347  -6.281  -6.539
+model output noise, nA                               13.9    12.0    17.6
 ========================================  =========  ======  ======  ======
 
 Frequency response
@@ -86,14 +86,14 @@ The plot shows the differential gain against its DC value on the extracted core 
 =============================================  ===============  =========================
 Figure                                         Ideal            Extracted core, tt, 27 C
 =============================================  ===============  =========================
--3 dB frequency                                5.00 MHz         4.86 MHz
-passband deviation, 100 kHz to 3.5 MHz         0.41 dB          0.56 dB
-least rejection, 13 to 100 MHz                 32.0 dB          31.2 dB
-gain at 13 MHz, against DC                     -60.1 dB         -32.2 dB
-DC current gain                                0 dB             -6.34 dB
+-3 dB frequency                                5.00 MHz         4.92 MHz
+passband deviation, 100 kHz to 3.5 MHz         0.41 dB          0.55 dB
+least rejection, 13 to 100 MHz                 32.0 dB          32.0 dB
+gain at 13 MHz, against DC                     -60.1 dB         -48.2 dB
+DC current gain                                0 dB             -6.35 dB
 =============================================  ===============  =========================
 
-The ideal response has its zeros at 13.1 MHz. On the transistors the notch is filled to a shallow minimum near 13 MHz (-32.2 dB), and the stopband stays between -31 and -33 dB from 12 to 30 MHz. The tap's impedance is the main cause. In the model at tt, an ideal tap deepens the response at 14 MHz from -32.6 dB to -39.8 dB, while removing the conductances of the input and gate nodes gains only 0.8 dB. The trim step of 6% leaves the -3 dB frequency at tt 2.7% low at the stored code.
+The ideal response has its zeros at 13.1 MHz. On the transistors the notch near 13 MHz is filled to -48.2 dB, and the least rejection from 13 MHz up is 32.0 dB at 22.4 MHz, which the tap's impedance in series with C1 sets. The transistor column comes from the ac run at tt, 27 C of the sign-off run at commit 73e7496. The step of 6.4% from code 3 to code 4 leaves the -3 dB frequency at tt 1.6% low at the stored code.
 
 Linearity
 ---------
@@ -105,23 +105,88 @@ THD against the peak level of one tone at 1 MHz and at 3.5 MHz, at the three cor
 Noise
 -----
 
-The output noise is integrated from 100 kHz to 5 MHz from .noise. The noise testbench also lists each device group's share of the output noise power. At fast, where the noise is highest (19.3 nA against 40 nA), the largest shares are:
+The output noise is integrated from 100 kHz to 5 MHz from .noise. Referred to the input, the noise bench divides each frequency's output density by the filter's gain before integrating, and the dynamic range is a 40 uA peak tone (28.3 uA rms) over that input-referred noise. The figures come from the noise bench of the sign-off run at commit 73e7496 (extracted core).
+
+================================  ======  ======  ======
+Figure                            tt      slow    fast
+================================  ======  ======  ======
+output noise, nA rms              14.7    11.9    19.0
+input-referred noise, nA rms      32.5    24.9    43.1
+dynamic range, dB                 58.8    61.1    56.3
+================================  ======  ======  ======
+
+The DC current gain of 0.5 halves the signal and not every noise source, so the input-referred noise is more than twice the output noise. The noise bench also lists each device group's share of the output noise power. At fast, where the noise is highest, the largest shares are:
 
 ==========================================  ========  =======
 Group                                       nA rms    share
 ==========================================  ========  =======
-PMOS sources into the gate nodes            7.1       13.7%
-m2, the low-pass output devices             6.8       12.4%
-pole mirror degeneration resistors          6.1       9.9%
-pole mirror output devices                  5.9       9.2%
-level servo lift sinks                      5.7       8.6%
-tap pull-up devices                         5.3       7.5%
-pole mirror diodes                          5.1       6.9%
-m1                                          5.0       6.6%
-tap loop devices                            4.8       6.3%
+PMOS sources into the gate nodes            7.4       15.3%
+level servo lift sinks                      7.0       13.7%
+m2, the low-pass output devices             6.9       13.1%
+pole mirror degeneration resistors          6.1       10.3%
+pole mirror output devices                  5.9       9.6%
+pole mirror diodes                          5.1       7.3%
+m1                                          4.9       6.7%
+PMOS sources into the input nodes           4.5       5.7%
 ==========================================  ========  =======
 
-These come from ``signoff sim signoff/homodyne_pipe.toml noise --corner fast`` on the extracted core (the noise bench's post script). The shares of the rest lie below 6% each.
+The shares of the rest lie below 5% each. m3 and its degeneration resistor give 0.4% and 0.5%, and the gate-side source's start-up units 2.4%.
+
+Offset
+------
+
+The mismatch bench prints each sample's differential output current at rest (the output offset) and the same divided by the sample's DC gain (the input-referred offset). The kit's mismatch models give:
+
+========================================  ==============  ==============  ==============  ==============
+Figure, sigma of 30 samples               slow, -40 C     slow, 125 C     tt, -40 C       tt, 125 C
+========================================  ==============  ==============  ==============  ==============
+output offset, uA                         0.41            0.52            0.50            0.63
+input-referred offset, uA                 0.85            1.11            1.02            1.33
+largest output offset, uA                 0.99            1.25            1.21            1.49
+========================================  ==============  ==============  ==============  ==============
+
+The slow columns come from the mismatch rows of the sign-off run at commit 73e7496, the tt columns from ``signoff sim signoff/homodyne_pipe.toml mismatch --corner tt --samples 30`` on the same circuits, all on the extracted core. The sigma at tt, 125 C is 3.2% of the 20 uA output peak. The filter has no offset trim.
+
+Output interface and common mode
+--------------------------------
+
+Each output sources its standing current, the pole mirror's copy, besides the signal, and the next stage must sink it. It grows with temperature because the constant-gm bias raises every current when hot. From the operating bench on the schematic (``signoff sim signoff/homodyne_pipe.toml operating --corner tt,slow,fast --at temp=-40,27,125 --schematic``, p half):
+
+=======  ===========  ===========  ===========
+Corner   -40 C, uA    27 C, uA     125 C, uA
+=======  ===========  ===========  ===========
+tt       63           92           147
+slow     52           76           123
+fast     77           111          177
+=======  ===========  ===========  ===========
+
+Every testbench loads each output with 2 kOhm to vss. The output compliance, the highest output voltage at which the DC gain holds, is not yet characterised by a bench of its own.
+
+The halves cancel in the differential output what they share, and the next stage must reject the rest as common mode. The supply_rejection bench puts 1 V of ripple on vdd with no input signal (``signoff sim signoff/homodyne_pipe.toml supply_rejection --corner tt,slow,fast``, extracted core), and the thd bench prints the second harmonic of one half's output current for the full-scale 1 MHz tone (sign-off run at commit 73e7496):
+
+===============================================  ======  ======  ======
+Figure                                           tt      slow    fast
+===============================================  ======  ======  ======
+common-mode output from vdd at 1 MHz, uA/mV      0.109   0.083   0.143
+common-mode output from vdd at 100 kHz, uA/mV    0.023   0.034   0.028
+differential output from vdd at 1 MHz, uA/V      0.52    0.76    0.55
+HD2 of one half, 1 MHz, 40 uA peak, dBc          -32.4   -28.1   -37.1
+===============================================  ======  ======  ======
+
+Step response
+-------------
+
+The step bench drives a 20 uA differential step with a 1 ns edge through the Norton source once the filter has settled from power-up, and compares the differential output with the ideal prototype's step, computed from its poles and zeros (``signoff sim signoff/homodyne_pipe.toml step --corner tt,slow,fast``, extracted core):
+
+=====================================  =======  ======  ======  ======
+Figure                                 ideal    tt      slow    fast
+=====================================  =======  ======  ======  ======
+overshoot, %                           9.7      9.4     13.2    8.3
+settling to 1% of the final, ns        297      285     397     273
+settling to 0.1% of the final, ns      421      737     899     436
+=====================================  =======  ======  ======  ======
+
+The shift resistor and its bypass capacitor form a doublet near 0.6 MHz inside the biquad loop, and its slow residue holds the 0.1% settling at tt and slow longer than the ideal's. Moving it above the band needs a larger bypass (more MIM) or a smaller shift resistor (more lift current), so it stays (doc/design_review.rst, L2).
 
 Behavioural model
 -----------------
@@ -151,7 +216,21 @@ Layout
 .. image:: plots/layout_trim_bank.png
    :width: 38%
 
-The biquad (27,899 um2), the summing mirror (9,789 um2) and the trim bank (566,328 um2) are drawn by ``layout/draw_core.py`` (``doc/layout.rst``). The biquad and the summing mirror are DRC clean and match LVS. The trim bank matches LVS, and its only DRC finding is MIM.gR, the kit's recommended total of 174,800 um2 of MIM on a chip, which its 285,967 um2 exceed. That row is open (``signoff/pending``).
+The biquad (47,301 um2), the summing mirror (9,789 um2) and the trim bank (364,484 um2) are drawn by ``layout/draw_core.py`` (``doc/layout.rst``). All three are DRC clean and match LVS. The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR). ``python3 layout/rules.py --path signoff/homodyne_pipe.toml`` counts it from the layouts and, for the pole mirror and the bias, from their schematics:
+
+=====================  ==========
+Cell                   MIM, um2
+=====================  ==========
+trim_bank              163,525
+biquad                 13,317
+constant_gm_bias       6,659
+summing_mirror         1,648
+pole_mirror            0
+one path (I or Q)      185,149
+I and Q pair           370,297
+=====================  ==========
+
+The trim bank alone keeps within the recommendation, while an I and Q pair holds 2.1 times it.
 
 Changes from the 1.8 V original
 -------------------------------
@@ -178,9 +257,13 @@ gate-node reference           a level servo holds the gate nodes near vdd minus 
                               headroom at every corner and temperature, so m3 stays saturated hot
 DC current gain of 0.5        m2 and the pole mirror carry half of m1's current. m1 can then carry
                               190 uA, which the THD limit at the slow corner needs, within 1.1 mA
+m3 degenerated by rppd        C1 follows gm3, so halving gm3 with a 0.47 kOhm resistor (gm r about 1)
+                              brings the trim bank within the kit's recommended MIM on a chip. The
+                              gate-side source runs at a quarter of the unit density to give the
+                              resistor's drop room in the stack
 ============================  =====================================================================
 
 Open items
 ----------
 
-``signoff/pending`` lists what is not met: the trim bank's MIM.gR finding and the stretch row im3 at the slow corner (-38.7 dBc against -45 dBc). At two crossings of the ranges (ss MOS with bcs passives at 125 C, ff MOS with wcs passives at -40 C, both at 1.08 V) a device keeps less than 0.1 V of vds - vdsat, and no row is missed there (``doc/crossings.rst``).
+``signoff/pending`` lists what is not met. The stretch row im3 misses at the slow corner (-36.6 dBc against -45 dBc), because the class-A tap's input cuts off on the two blockers' peaks. At the crossings of the ranges the -3 dB frequency reads 4.62 MHz at ss MOS with bcs passives, 1.08 V, 125 C and 4.64 MHz at ff MOS with wcs passives, 1.08 V, 125 C, against the 4.75 MHz that the crossings are held to, and the DC gain reads -6.68 dB at ff MOS with bcs passives, 1.08 V, 125 C, 0.34 dB below typical. No row of the specification is missed at any crossing (``doc/crossings.rst``). The gate-side source's start-up units keep less than 0.1 V of vds - vdsat at 125 C (T5 of ``doc/design_review.rst``), and the output compliance has no bench yet.

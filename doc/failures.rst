@@ -294,3 +294,8 @@ At ss MOS with bcs passives, 1.08 V, 125 C m1 keeps 0.039 V of vds - vdsat, and 
 A fourth change took the core's cascode gate from two string resistors in place of three, to take the bias current's supply dependence (4.3% from 1.08 V to 1.32 V at the crossing) out of the -3 dB frequency. The core current fell by 11% and its supply dependence rose to 7.3%.
 
 Open, and listed in signoff/pending: m1's margin and the -3 dB frequency at ss MOS with bcs passives, 1.08 V, 125 C, and m3 at ff MOS with wcs passives, 1.08 V, -40 C (about 0.09 V). Both need an input-node level that does not follow the threshold of the pole diode, with the DC gain held by other means than m2's drain step. One such means is a pole pair whose output conductance takes less of the current when hot, since the copy loses 1.3% into the 2 kOhm load at ff MOS with bcs passives, 1.08 V, 125 C.
+
+Level servo wound up from a fast supply ramp
+--------------------------------------------
+
+From a 1 us supply ramp the bias settled 6.9 us after the ramp at fast, -40 C and the gate node 8.2 us after it at slow, -40 C (``signoff sim signoff/homodyne_pipe.toml startup_fast --corner fast,slow --at temp=-40,125 --schematic``, schematic). While the gate nodes charged, the sense pair saw them low and pumped vlift up to about 0.9 V through its 77 kOhm source resistor, ten times the 1 uA that the servo's reference sink takes back, so the lift sinks held m1 off until the reference had discharged the 10 pF. A PMOS limiter in the sense pair's source, tried first, cut the pumping but moved the servo's level by 0.07 V and slowed its settling to 18 us. The pair now reaches vlift through an NMOS with its gate on vcg, which passes nothing until vcg is up and caps vlift at vcg less a vgs, 0.49 V or more above its highest working level. The same runs settle within 1.5 us (bias) and 6 us (gate node), the operating points are unchanged, and the start-up from a 1 us ramp is held by two rows of the project's own.

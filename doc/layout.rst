@@ -8,9 +8,9 @@ Every device is drawn by the script on the kit's layers, with the geometry of th
 =============== ============== ========== ========= =========================================
 Cell            Size, um       Area, um2  MIM, um2  Matched groups
 =============== ============== ========== ========= =========================================
-biquad          95.8 x 291.2   27,899     13,317    m1 and m2, m3, PMOS sources, followers
+biquad          151.8 x 311.6  47,301     13,317    m1 and m2, m3, PMOS sources, followers
 summing_mirror  107.8 x 90.8   9,789      1,648     tap input and copy, sinks, loop devices
-trim_bank       829.7 x 682.6  566,328    285,967   unit and fixed plates of C1, C2 and C3
+trim_bank       597.3 x 610.3  364,484    163,525   unit and fixed plates of C1, C2 and C3
 =============== ============== ========== ========= =========================================
 
 Construction
@@ -25,20 +25,23 @@ A matched group is written in the script as a string of one letter a unit, and `
 Biquad
 ------
 
-The rows are, from the bottom: m1 and m2, m3, the followers, the follower sinks, the lift sinks, the shift resistors and the PMOS sources. The two bypass capacitors stand above them.
+The rows are, from the bottom: m1 and m2, m3, the followers, the follower sinks with the gate-side bias sink between them, the lift sinks, m3's degeneration resistors side by side, the shift resistors and the PMOS sources. The two bypass capacitors stand above them.
 
 =============== =========================================== ============ =====================================
 Group           Order                                       Unit         Legend
 =============== =========================================== ============ =====================================
 m1 and m2       ``acadcbabc-cdadcbaca``                     two fingers  a m1_p, b m2_p, c m1_n, d m2_n
 m3              ``pnnppnn-ppnnppn``                         two fingers  p m3_p, n m3_n
-PMOS sources    ``ABBCCBBDDAADDBBCCDD-DDAABBDDCCDDBBAABBC`` one finger   A source_in_p, B source_gate_p,
-                                                                         C source_in_n, D source_gate_n
+PMOS sources    see below                                   one finger   A source_in_p, B source_gate_p,
+                                                                         C source_in_n, D source_gate_n,
+                                                                         E, F the gate-side start-up units,
+                                                                         G the gate-side bias diode
 followers       ``npp-nnp``                                 two fingers  p follower_p, n follower_n
-follower sinks  ``pnnp``                                    one finger   p follower_sink_p, n follower_sink_n
+follower sinks  ``pgn``                                     one finger   p follower_sink_p, g gate_bias_sink,
+                                                                         n follower_sink_n
 =============== =========================================== ============ =====================================
 
-A dash is a dummy unit, and every row ends in a dummy finger. The follower row's dummies are on vdd like the followers' drains, the other NMOS dummies are on vss and the PMOS dummies on vdd.
+The PMOS source row is ``BBDDDDBBDABCDBBGDDBBADBGDDDBBCDDBBDBBECFBDCDADB-DBCBABDEAFDDBDDBBADDBBBGDBCDDBBGDDBADCBDDBBBBDD``: its right half mirrors the left with the halves swapped, and A, B, C, D and G each have their centroid on the middle dummy (the drawn centroids lie within 0.171 um). A dash is a dummy unit, and every row ends in a dummy finger. The follower row's dummies are on vdd like the followers' drains, the other NMOS dummies are on vss and the PMOS dummies on vdd.
 
 All four devices of the m1 and m2 group have their centroid on the middle dummy unit. The m2 to m1 ratio of each half (1:2) therefore sees no linear gradient, and the two halves share that centroid as well. m3 of the two halves shares one centroid in the same way. The PMOS sources (7:12 a half) share one vdd source diffusion across the whole row, and their four centroids lie within 0.09 um of each other, the offset being the breaks at the row's ends.
 
@@ -66,19 +69,19 @@ The trim buffers stand at the bottom. Above them are two capacitor arrays, one f
 
 The seven units of a half are spread over seven columns with the bits ``2 1 2 0 2 1 2``, so every bit is centred on the middle column. Each column holds the p and the n unit of the same bit, one above the other. The upper unit belongs to the p half in columns 0, 1, 3 and 4 and to the n half in the others, which balances the rows for bits 1 and 2. Bit 0 has one unit a half and cannot be balanced.
 
-The fixed plates of each outer column belong to one half in the upper outer row and to the other half in the lower one. C1 has 13 fixed plates a half, nine columns in each outer row and two columns at each end of the unit rows. The outer rows take the halves as ``npnpnpnpn`` above and ``pnpnpnpnp`` below, and the end columns of the unit rows hold the p half above and the n half below. C2 (4 a half) and C3 (3 a half) alternate across their outer rows. The halves' centroids, from ``make layout``:
+The fixed plates of each outer column belong to one half in the upper outer row and to the other half in the lower one. C1 and C2 have 5 fixed plates a half and C3 has 3, so each outer row holds the halves alternately (``npnpn`` above and ``pnpnp`` below for C1), and one half has one plate more in the upper row than the other. The halves' centroids, from ``make layout``:
 
 ========== ========= ========= ========= ======================================
 Capacitor  Bit 0     Bits 1, 2 Fixed     Note
 ========== ========= ========= ========= ======================================
-C1         71.3 um   0         2.7 um    13 fixed plates a half, odd
-C2         41.1 um   0         0
-C3         48.0 um   0         68.7 um   3 fixed plates a half in two rows
+C1         44.2 um   0         41.6 um   5 fixed plates a half, odd
+C2         46.0 um   0         44.0 um   5 fixed plates a half, odd
+C3         59.4 um   0         70.8 um   3 fixed plates a half in two rows
 ========== ========= ========= ========= ======================================
 
-Every distance is vertical. The halves share their centroid across the row in every group.
+Every distance is vertical. The halves share their centroid across the row in every group. An odd count of plates a half leaves its halves 40 to 70 um apart in y, so a linear gradient of the MIM's capacitance across the array reaches the halves' C1, C2 and C3 as that distance times the gradient. The bit-0 unit of each half sits alone in its column for the same reason.
 
-A ring of dummy plates, 8 um wide with both plates on vss, is closed around each array. It is made of MIM pieces within MIM.g, joined top plate to bottom plate at every gap, and it reaches the vss buses where the channels pass under its right side on Metal2. The ring is not closed around the unit rows themselves. Each unit row faces its switch channel on its outer side, and each outer row faces a channel on its inner side, so those edges of the plates see switches and buses and not a plate. The C3 plates next to C2 see C2 plates, not dummies.
+A ring of dummy MIM strips, 2 um wide with both plates on vss, is closed around each array. Each strip is the narrowest MIM that holds one row of Vmim under a TopMetal1 strap of the least width (TM1.a), made of pieces within MIM.g, joined top plate to bottom plate at every gap, and it reaches the vss buses where the channels pass under its right side on Metal2. The ring is not closed around the unit rows themselves. Each unit row faces its switch channel on its outer side, and each outer row faces a channel on its inner side, so those edges of the plates see switches and buses and not a plate. The C3 plates next to C2 see C2 plates, not dummies.
 
 The buses of a half lie together, and a bus of one half never runs beside a bus of the other. In the C2 and C3 array a static track (a supply, a bit or its complement) lies between every two signal tracks, so that the gate node and the summing node do not couple (see the design failures). Every bus runs on to the far side of the strap channel, so the buses of the two halves have one length. The strap channel stands to the right of both arrays, with a static strap between any two of the gate and summing straps.
 
@@ -89,21 +92,21 @@ Each drawn cell has its own configuration of kind analog (``signoff/CELL.toml``)
 
 ``layout/rules.py`` measures LU.b and the wide-metal spacing rules on the drawn cell. It prints ``lub_distance_um``, the largest distance from any part of an N+ area outside a well to a contacted pSD tie, found by bisection to 5 nm, and ``wide_spacing_violations``, the places where a line comes closer to a wide line on Metal1 to Metal5 or TopMetal2 than the kit's wide-metal space. The wide-line check takes the longest side of each close region as the parallel run, and notches within one shape are left to the kit's deck. A cell with N+ and no contacted tie reads 1,000,000 um. The script also holds the cell's labels to the ports of its extracted netlist, and it fails when the GDS is missing or unreadable. Each configuration runs it as a command bench with the rows ``lub_distance`` (at most 20 um) and ``wide_spacing`` (at most 0), at tt only, since no corner changes the drawn geometry. ``make rules`` runs it on all three cells with ``--check``, which exits non-zero on a broken rule.
 
-``signoff run`` on the three configurations gave:
+``signoff run`` on the three configurations, as .ci/run ran them on a clean clone of commit 73e7496, gave:
 
 =============== ====== ======================= =========================================== =================== ========= ============
 Cell            DRC    LVS                     Row on the cell alone, extracted             Value               LU.b, um  Wide metal
 =============== ====== ======================= =========================================== =================== ========= ============
-biquad          clean  match                   dc current gain, inputs to lp, -6.6 to -5.6 -6.51 to -6.23 dB   11.75     0
-summing_mirror  clean  match                   largest hp impedance, at most 200 ohm       81.6 to 186.1 ohm   15.15     0
-trim_bank       MIM.gR match                   halves' C1, C2, C3 difference, at most 1%   0.0004 to 0.011%    6.84      0
+biquad          clean  match                   dc current gain, inputs to lp, -6.6 to -5.6 -6.50 to -6.23 dB   11.75     0
+summing_mirror  clean  match                   largest hp impedance, at most 200 ohm       82.6 to 186.4 ohm   15.15     0
+trim_bank       clean  match                   halves' C1, C2, C3 difference, at most 1%   0.0007 to 0.0085%   6.45      0
 =============== ====== ======================= =========================================== =================== ========= ============
 
-The dc gain and the hp impedance rows ran at each corner and at -40, 27 and 125 C. On the schematic they give -6.51 to -6.23 dB and 75.6 to 163.2 ohm. The hp impedance of the drawn mirror is 14% higher at slow, -40 C than on the schematic, which leaves it 7% below its limit.
+The dc gain and the hp impedance rows ran at each corner and at -40, 27 and 125 C.
 
-The trim bank's only DRC finding is MIM.gR, the kit's recommended limit of 174,800 um2 of MIM on a chip. Its capacitors alone need 255,965 um2 (``design/trim_bank.py``) and the dummy ring adds 29,983 um2, so no drawing of them meets it. It is listed as open, with the attempts to shrink the capacitors in the design failures.
+The trim bank holds 163,525 um2 of MIM, within MIM.gR, the kit's recommended limit of 174,800 um2 on a chip: about 157,800 um2 of C1, C2 and C3 plates of both halves and about 5,700 um2 of dummy strips. ``layout/rules.py`` prints each layout's MIM (``mim_area_um2``), and with ``--path`` a path's total.
 
-The extraction gives every finger and dummy a device of its own (713 MOS in the three cells against 89 in their schematics). The filter's benches at tt, on the extracted cells against the schematic:
+The extraction gives every finger and dummy a device of its own (713 MOS in the three cells against 89 in their schematics). The filter's benches at tt, on the extracted cells against the schematic, as they were run on the second cut (not run again on the third):
 
 ======================== =============================== =============================== ==================
 Bench at tt              Extracted                       Schematic                       Time, extracted

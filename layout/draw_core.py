@@ -641,9 +641,9 @@ class CapArray:
             groups = {}
             for row, plates in placed.items():
                 for plate, px, py in plates:
-                    if not plate.name.startswith("x" + capacitor):
+                    if not plate.name.startswith("xc" + capacitor):
                         continue
-                    key = "fixed" if plate.switch is None else "bit %d" % UNIT_BITS[int(plate.name.split("u")[-1]) - 1]
+                    key = "fixed" if plate.switch is None else "bit %d" % UNIT_BITS[int(re.search(r"unit(\d+)", plate.name).group(1)) - 1]
                     groups.setdefault((key, plate.half), []).append((px + plate.side / 2, py + plate.side / 2))
             for key in sorted({k for k, _ in groups}):
                 p, n = groups[(key, "p")], groups[(key, "n")]
