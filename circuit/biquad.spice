@@ -16,7 +16,7 @@ XMsource_gate_start_p gate_p vbp vdd vdd sg13_lv_pmos w=18u l=1u ng=2 as=4.86p a
 XMfollower_p vdd gate_p follow_p vss sg13_lv_nmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ weak inversion for a small shift at -40 c
 XMfollower_sink_p follow_p vbn vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ one vbn unit, with the lift about 17 ua, which keeps the follower pole near 35 mhz
 XRshift_p follow_p shift_p vss rppd w=0.5u l=57.7u $ 30 kohm, so the lift that sets the gate level costs about 7 ua at tt
-XCbypass_p follow_p shift_p cap_cmim w=81.6u l=81.6u $ 10 pf, carries the signal past the shift resistor and shorts its noise above 0.55 mhz
+XCbypass_p follow_p shift_p cap_cmim w=73u l=73u $ 8 pf, carries the signal past the shift resistor and shorts its noise above 0.66 mhz
 XMlift_p shift_p vlift vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ lift current of the level servo
 
 * n half
@@ -30,7 +30,7 @@ XMsource_gate_start_n gate_n vbp vdd vdd sg13_lv_pmos w=18u l=1u ng=2 as=4.86p a
 XMfollower_n vdd gate_n follow_n vss sg13_lv_nmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ weak inversion for a small shift at -40 c
 XMfollower_sink_n follow_n vbn vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ one vbn unit, with the lift about 17 ua, which keeps the follower pole near 35 mhz
 XRshift_n follow_n shift_n vss rppd w=0.5u l=57.7u $ 30 kohm, so the lift that sets the gate level costs about 7 ua at tt
-XCbypass_n follow_n shift_n cap_cmim w=81.6u l=81.6u $ 10 pf, carries the signal past the shift resistor and shorts its noise above 0.55 mhz
+XCbypass_n follow_n shift_n cap_cmim w=73u l=73u $ 8 pf, carries the signal past the shift resistor and shorts its noise above 0.66 mhz
 XMlift_n shift_n vlift vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ lift current of the level servo
 
 .ends biquad

@@ -88,9 +88,10 @@ XMsense_n sense_drain gate_n sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=
 XMsense_cascode vlift vcg sense_drain vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=13.36u pd=6.76u $ 0.49 v or more above the highest working vlift, triode at 1 ua
 Cwire_sense_drain sense_drain vss 3f $ local wire
 XMservo_reference vlift vbn vss vss sg13_lv_nmos w=0.7u l=4u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ about 1 ua, long so it stays a weak sink
-* the servo capacitor stays mim on vss. a pmos to vdd lifts vlift and the lift sinks with the
-* supply ramp, which delays the bias start-up.
-XCservo vlift vss cap_cmim w=81.6u l=81.6u $ 10 pf, servo crossover well below the biquad and the bypass doublet
+* the servo capacitor is an nmos on vss. a pmos to vdd lifts vlift and the lift sinks with the
+* supply ramp, which delays the bias start-up, and mim would take the filter past the kit's mim area.
+XMservo_cap_a vss vlift vss vss sg13_lv_nmos w=50u l=10u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ about 5 pf where the servo works; servo crossover well below the biquad and the bypass doublet
+XMservo_cap_b vss vlift vss vss sg13_lv_nmos w=50u l=10u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ as xmservo_cap_a
 Cwire_vlift vlift vss 20f $ estimated wire load, runs to both halves
 Cwire_sense sense_source vss 5f $ estimated wire load, sense pair sources
 

@@ -28,8 +28,8 @@ XMreference_sink pref vbn vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19
 XMreference pref pref vdd vdd sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u $ 2 units of the input device
 XMsink_bias sink_gate pref vdd vdd sg13_lv_pmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ one unit, 5 ua into the sink diode
 XMsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one sink unit
-XCreference pref vdd cap_cmim w=18u l=18u $ 0.5 pf keeps the pull-up gates on vdd
-XCsink sink_gate vss cap_cmim w=18u l=18u $ 0.5 pf, the sink gate is shared by both halves
+XMreference_cap vdd pref vdd vdd sg13_lv_pmos w=12u l=5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ about 0.5 pf, keeps the pull-up gates on vdd
+XMsink_cap vss sink_gate vss vss sg13_lv_nmos w=12u l=5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ about 0.5 pf, the sink gate is shared by both halves
 
 * loop gate reference
 * the replica sets hp through the loop gate. pbias sits one vsg below vdd, as mirror does, and the
@@ -40,7 +40,7 @@ XRshift pbias replica_source vss rppd w=0.5u l=93u $ 48k, 0.27 v at slow, -40 c 
 XMsource loop_gate pbias vdd vdd sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u $ 2 units, the replica's current
 XMreplica loop_gate loop_gate replica_source vss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ half of a loop device at its density and source level
 XRreplica replica_source vss vss rppd w=0.5u l=48u $ 25k carries both replica legs; about half of rshift so hp takes the other half of vdd - vsg
-XCgate loop_gate vss cap_cmim w=26u l=26u $ 1 pf holds the common gate of both loop devices, bottom plate on vss
-XCbias pbias vdd cap_cmim w=18u l=18u $ 0.5 pf holds pbias to vdd
+XMgate_cap vss loop_gate vss vss sg13_lv_nmos w=24u l=5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ about 1 pf, holds the common gate of both loop devices
+XMbias_cap vdd pbias vdd vdd sg13_lv_pmos w=12u l=5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ about 0.5 pf, holds pbias to vdd
 
 .ends summing_mirror

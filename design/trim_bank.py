@@ -15,7 +15,7 @@ from junctions import junctions  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-NOMINAL_PF = {"c1": 36.04, "c2": 38.71, "c3": 17.94}
+NOMINAL_PF = {"c1": 35.12, "c2": 37.72, "c3": 17.48}
 FIXED_FRACTION = 0.800
 STEP_FRACTION = 0.0686
 # one unit on bit 0, two on bit 1, four on bit 2

@@ -299,3 +299,12 @@ Level servo wound up from a fast supply ramp
 --------------------------------------------
 
 From a 1 us supply ramp the bias settled 6.9 us after the ramp at fast, -40 C and the gate node 8.2 us after it at slow, -40 C (``signoff sim signoff/homodyne_pipe.toml startup_fast --corner fast,slow --at temp=-40,125 --schematic``, schematic). While the gate nodes charged, the sense pair saw them low and pumped vlift up to about 0.9 V through its 77 kOhm source resistor, ten times the 1 uA that the servo's reference sink takes back, so the lift sinks held m1 off until the reference had discharged the 10 pF. A PMOS limiter in the sense pair's source, tried first, cut the pumping but moved the servo's level by 0.07 V and slowed its settling to 18 us. The pair now reaches vlift through an NMOS with its gate on vcg, which passes nothing until vcg is up and caps vlift at vcg less a vgs, 0.49 V or more above its highest working level. The same runs settle within 1.5 us (bias) and 6 us (gate node), the operating points are unchanged, and the start-up from a 1 us ramp is held by two rows of the project's own.
+
+Whole filter over the kit's MIM area
+------------------------------------
+
+The first assembly of the drawn cells into one top cell failed the kit's MIM.gR (174,800 um2 a chip) in KLayout's DRC: 178,490 um2 with the biquad, the summing mirror and the trim bank alone, and 185,149 um2 for one path with the servo capacitor (``layout/rules.py --path signoff/homodyne_pipe.toml``, drawn cells and the bias schematic). The trim bank alone had been brought within the rule, and the other cells' MIM had not been counted against it. Three changes take one path to 170,084 um2:
+
+1. The servo capacitor is two NMOS capacitors on vss (2 x 500 um2 of gate) in place of 10 pF of MIM. A PMOS to vdd had delayed the start-up before, because it lifts vlift with the supply ramp; an NMOS on vss does not. From a 1 us ramp the bias settles within 1.54 us and the gate nodes within 5.75 us (``signoff sim signoff/homodyne_pipe.toml startup_fast --corner tt,slow,fast --at temp=-40,125``, schematic bias, 1.52 us and 5.97 us before), and the servo loop keeps 62.0 degrees (``signoff sim signoff/homodyne_pipe.toml loop --corner tt,slow,fast``).
+2. The summing mirror's four holding capacitors are MOS capacitors on their rails (1,648 um2 of MIM less).
+3. The biquad's bypass capacitors are 8 pF in place of 10 pF. The bypass sets the share of the follower's signal that reaches m1 and m2 at high frequency against their gate capacitance, and the -3 dB frequency fell by 2.6% on the schematic at tt (5.085 MHz to 4.955 MHz, ``signoff sim signoff/homodyne_pipe.toml ac --corner tt --schematic``). C1, C2 and C3 are scaled by 0.974 to 35.12, 37.72 and 17.48 pF, which restores 5.087 MHz and takes 4,100 um2 from the trim bank. The trim search stores the same codes (0, 3 and 6).

@@ -341,6 +341,8 @@ def summing_mirror():
     centroids(floor, row, "sinks", [("xmsink_p", "xmsink_n")], 0.1)
 
     floor.add(mos_row(devices, "nmos", [("vss", 1), ("xmreference_sink", 1), ("vss", 1)], "vss"))
+    order = [("vss", 1), ("xmsink_cap", 3), ("xmgate_cap", 6), ("vss", 1)]
+    floor.add(mos_row(devices, "nmos", order, "vss"))
 
     floor.add(resistor_row(devices, [("xrshift", 8), ("xrreplica", 4)]))
 
@@ -360,9 +362,8 @@ def summing_mirror():
              ("xminput_n", 7), ("xmcopy_n", 1), ("vdd", 1), ("xminput_n", 6), ("xmpullup_n", 4), ("vdd", 1)]
     row = floor.add(mos_row(devices, "pmos", order, "vdd"), gap=3.0)
     centroids(floor, row, "tap input and copy", [("xminput_p", "xmcopy_p"), ("xminput_n", "xmcopy_n")], 0.5)
-
-    width = floor.right
-    caps = cap_column(floor, devices, ["xcreference", "xcsink", "xcgate", "xcbias"], width + 4.0, 0.0)
+    order = [("vdd", 1), ("xmreference_cap", 3), ("xmbias_cap", 3), ("vdd", 1)]
+    floor.add(mos_row(devices, "pmos", order, "vdd"))
 
     # straps over the rows, the p half's on the left and the n half's on the right, so that
     # no strap of one half runs beside one of the other
@@ -370,7 +371,6 @@ def summing_mirror():
             + ["rshift_%d" % k for k in range(1, 8)] + ["rreplica_%d" % k for k in range(1, 4)]
             + ["replica_source", "pbias", "loop_gate", "vdd", "sum_n", "mirror_n", "drain_n", "hp_n"])
     floor.straps.channel(nets, floor.axis - (len(nets) - 1) * parts.STRAP_PITCH / 2)
-    wire_caps(floor, caps)
     return finish(floor, devices)
 
 
