@@ -8,9 +8,6 @@ XMmirror_diode vbp vbp vdd vdd sg13_lv_pmos w=36u l=4u ng=4 as=8.28p ad=6.84p ps
 XMcore_diode vn vn vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ four 2u fingers at l 4u, 32 um2 so the core current holds under mismatch
 XMcore_wide nd vn ns vss sg13_lv_nmos w=32u l=4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u $ sixteen fingers of xmcore_diode, ratio 4
 XRcore ns vss vss rppd w=1u l=32.5u $ 8.9 kohm for 10 ua at tt
-Cwire_vn vn vss 4f $ local wire
-Cwire_nd nd vss 2f $ local wire
-Cwire_ns ns vss 3f $ local wire
 
 * the dibl of xmcore_wide moved the current by 8% across the supply range, so its drain is cascoded.
 * nd follows an i r drop that rises with temperature, which keeps gm r of the core flat.
@@ -20,10 +17,6 @@ XMcascode_diode cascode_gate cascode_gate cascode_hold vss sg13_lv_nmos w=3u l=0
 XRcascode_a cascode_hold cascode_hold1 vss rppd w=1u l=79u $ 0.30 v at tt with the other two
 XRcascode_b cascode_hold1 cascode_hold2 vss rppd w=1u l=79u $ as xrcascode_a
 XRcascode_c cascode_hold2 vss vss rppd w=1u l=79u $ as xrcascode_a
-Cwire_cascode_gate cascode_gate vss 4f $ local wire
-Cwire_cascode_hold cascode_hold vss 4f $ local wire
-Cwire_cascode_hold1 cascode_hold1 vss 2f $ resistor link
-Cwire_cascode_hold2 cascode_hold2 vss 2f $ resistor link
 
 * vcg replica
 * the replica's source copies the summing node (a ninth of a pole diode and its degeneration),
@@ -34,10 +27,6 @@ XRreplica replica_source hold vss rppd w=0.5u l=21.7u $ 24 times the degeneratio
 XMhold_pole hold hold pole_source vdd sg13_lv_pmos w=2.1u l=1u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u $ 2.9 times the pole diode density, so in sits about 0.11 v below sum and m3 keeps its room
 XRhold_pole vdd pole_source vss rppd w=0.5u l=20.8u $ eighteen times the pole degeneration
 XMhold_sink hold vbn vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ one vbn unit, 10 ua less the 5 ua of xmvcg_replica leaves 5 ua in the pole replica
-Cwire_vcg_raw vcg_raw vss 4f $ local wire
-Cwire_hold hold vss 4f $ local wire
-Cwire_replica_source replica_source vss 2f $ resistor link
-Cwire_pole_source pole_source vss 2f $ resistor link
 
 * vcg filter
 XRvcg_a vcg_raw vcg_mid vss rppd w=0.5u l=97u $ 100 kohm with xrvcg_b, gate load only so no dc drop
@@ -47,20 +36,16 @@ XRvcg_b vcg_mid vcg vss rppd w=0.5u l=97u $ as xrvcg_a
 * pmos leaks a fifth of that, and vcg sits up to 18 mv low hot at 1.32 v.
 XMvcg_cap_a vcg vss vcg vcg sg13_lv_pmos w=40u l=11u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 5.3 pf at tt (5.0 to 5.6 pf), vcg 0.40 v or more beyond vth; with xmvcg_cap_b a 147 khz pole
 XMvcg_cap_b vcg vss vcg vcg sg13_lv_pmos w=40u l=11u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ as xmvcg_cap_a
-Cwell_vcg vcg vss 200f $ estimated well to substrate, both capacitors in one well
-Cwire_vcg_mid vcg_mid vss 3f $ resistor link
 
 * vbn leg
 XMvbn_source vbn_raw vbp vdd vdd sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ reference unit
 XMvbn_diode vbn_raw vbn_raw vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ reference unit of the sinks, 2.9 ua/um
-Cwire_vbn_raw vbn_raw vss 3f $ local wire
 
 * vbn filter
 XRvbn_a vbn_raw vbn_mid vss rppd w=0.5u l=97u $ 100 kohm with xrvbn_b, gate load only so no dc drop
 XRvbn_b vbn_mid vbn vss rppd w=0.5u l=97u $ as xrvbn_a
 XMvbn_cap_a vss vbn vss vss sg13_lv_nmos w=50u l=10u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ 5.3 pf at tt (5.15 to 5.7 pf), vbn 0.15 v or more beyond vth; with xmvbn_cap_b a 147 khz pole
 XMvbn_cap_b vss vbn vss vss sg13_lv_nmos w=50u l=10u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ as xmvbn_cap_a
-Cwire_vbn_mid vbn_mid vss 3f $ resistor link
 
 * vbp decoupling
 XMvbp_cap vdd vbp vdd vdd sg13_lv_pmos w=20u l=11u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 2.4 pf to vdd (2.3 to 2.5 pf), so supply steps keep the source-gate voltage; vbp 0.11 v or more beyond vth
@@ -71,9 +56,6 @@ XMstart_pullup_b sense vss sense1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p 
 XMstart_sense sense vn sense2 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of xmcore_diode, far stronger than the pull-up once the core runs
 XMstart_vcg sense2 vcg_raw vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, so the start-up holds until vcg is well up even at 125 c
 XMstart_kick vbp sense vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls vbp down from the zero-current state
-Cwire_start_sense sense vss 2f $ local wire
-Cwire_start_sense1 sense1 vss 1f $ local wire
-Cwire_start_sense2 sense2 vss 1f $ local wire
 
 * gate-node level servo
 * the sense pair turns on once the gate nodes average about 0.34 v below vdd, and raises the
@@ -86,12 +68,9 @@ XMsense_n sense_drain gate_n sense_source vdd sg13_lv_pmos w=72u l=0.5u ng=8 as=
 * pair would pump vlift far above its working level (up to 0.9 v), hold m1 off and wait about 5 us
 * for the 1 ua reference; the nmos blocks it until vcg is up and caps vlift at vcg less a vgs.
 XMsense_cascode vlift vcg sense_drain vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=13.36u pd=6.76u $ 0.49 v or more above the highest working vlift, triode at 1 ua
-Cwire_sense_drain sense_drain vss 3f $ local wire
 XMservo_reference vlift vbn vss vss sg13_lv_nmos w=0.7u l=4u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ about 1 ua, long so it stays a weak sink
 * the servo capacitor stays mim on vss. a pmos to vdd lifts vlift and the lift sinks with the
 * supply ramp, which delays the bias start-up.
 XCservo vlift vss cap_cmim w=81.6u l=81.6u $ 10 pf, servo crossover well below the biquad and the bypass doublet
-Cwire_vlift vlift vss 20f $ estimated wire load, runs to both halves
-Cwire_sense sense_source vss 5f $ estimated wire load, sense pair sources
 
 .ends constant_gm_bias

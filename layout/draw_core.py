@@ -110,13 +110,14 @@ class Devices:
 def chain(fingers):
     """Orients each finger to share diffusion with the one before, else with the one after."""
     result = []
-    for index, (device, gate, source, drain) in enumerate(fingers):
-        following = fingers[index + 1][2:] if index + 1 < len(fingers) else ()
+    for index, finger in enumerate(fingers):
+        device, gate, source, drain = finger[:4]
+        following = fingers[index + 1][2:4] if index + 1 < len(fingers) else ()
         best = None
         for left, right in ((source, drain), (drain, source)):
             score = (bool(result) and result[-1][3] == left, right in following)
             if best is None or score > best[0]:
-                best = (score, (device, gate, left, right))
+                best = (score, (device, gate, left, right) + tuple(finger[4:]))
         result.append(best[1])
     return result
 
@@ -139,6 +140,22 @@ def mos_row(devices, kind, order, tap_net, finger_width=None):
         else:
             fingers += [(None, name, name, name)] * count
     return parts.MosRow(kind, width, lengths.pop(), chain(fingers), tap_net)
+
+
+def mixed_row(devices, kind, order, tap_net):
+    """A row of devices each at its own finger width and length, from (name, fingers); a dummy is
+    (net, fingers, device) and takes that device's finger."""
+    fingers = []
+    for entry in order:
+        name, count = entry[:2]
+        device = devices.instances[entry[2] if len(entry) > 2 else name]
+        size = (parts.snap(device.finger_width), parts.snap(device.um("l")))
+        if name in devices.instances:
+            fingers += [finger + size for finger in devices.mos(name, count, size[0])]
+        else:
+            fingers += [(None, name, name, name) + size] * count
+    first = fingers[0]
+    return parts.MosRow(kind, first[4], first[5], chain(fingers), tap_net)
 
 
 def pattern(text, legend, fingers=2, dummy="vss"):
@@ -172,6 +189,35 @@ def resistor_row(devices, pieces):
             resistors.append(ends + (device.um("w"), length))
         devices.used[name] = 1
     return parts.ResistorRow(resistors)
+
+
+def resistor_string(devices, pieces):
+    """rppd segments side by side as resistor_row, but with the turn of each segment pair kept across
+    instances, so that a series string runs on without a gap. Heads of two neighbouring segments
+    that share a net of no other device are joined on metal1 in place of a track."""
+    terminals = {}
+    for device in devices.instances.values():
+        for net in device.nets[:3 if device.model == "rppd" else 4]:
+            terminals[net] = terminals.get(net, 0) + 1
+    resistors = []
+    turn = 0
+    for name, count in pieces:
+        device = devices.instances[name]
+        first, second, _ = device.nets
+        length = device.um("l") / count
+        nets = [first] + ["%s_%d" % (name[1:], k) for k in range(1, count)] + [second]
+        for k in range(count):
+            ends = (nets[k], nets[k + 1]) if turn % 2 == 0 else (nets[k + 1], nets[k])
+            resistors.append(ends + (device.um("w"), length))
+            turn += 1
+        devices.used[name] = 1
+    links = set()
+    for side in (0, 1):
+        for before, after in zip(resistors, resistors[1:]):
+            net = before[side]
+            if net == after[side] and terminals.get(net, 0) <= 2 and net not in devices.ports:
+                links.add(net)
+    return parts.ResistorRow(resistors, links)
 
 
 def finish(floor, devices):
@@ -688,7 +734,69 @@ def trim_bank():
     return finish(floor, devices)
 
 
-CELLS = {"biquad": biquad, "summing_mirror": summing_mirror, "trim_bank": trim_bank}
+# constant-gm bias
+
+# one finger a letter; w xmcore_wide, d xmcore_diode. The order reads the same both ways, so both
+# devices have their centroid in the middle of the row
+CORE_ORDER = "wwdwwwwdwwwwdwwwwdww"
+MIRROR_ORDER = "aabbbbaa"
+SENSE_ORDER = "pnnppnnppnnppnnp"
+
+
+def constant_gm_bias():
+    devices = Devices("constant_gm_bias")
+    floor = Floor("constant_gm_bias")
+
+    # beta multiplier pair
+    order = [("vss", 1)] + pattern(CORE_ORDER, {"w": "xmcore_wide", "d": "xmcore_diode"}, 1) + [("vss", 1)]
+    row = floor.add(mos_row(devices, "nmos", order, "vss"))
+    centroids(floor, row, "core pair", [("xmcore_diode", "xmcore_wide")], 0.01)
+
+    # cascode, replica and vbn leg
+    order = [("xmcore_cascode", 2), ("xmcascode_diode", 1), ("xmvcg_replica", 1),
+             ("vss", 1, "xmvbn_diode"), ("xmvbn_diode", 1), ("xmhold_sink", 1), ("vss", 1, "xmvbn_diode")]
+    floor.add(mixed_row(devices, "nmos", order, "vss"))
+
+    # start-up and servo
+    order = [("xmstart_sense", 1), ("xmstart_vcg", 1), ("xmstart_kick", 1), ("xmsense_cascode", 2),
+             ("xmservo_reference", 1)]
+    floor.add(mixed_row(devices, "nmos", order, "vss"))
+
+    floor.add(mos_row(devices, "nmos", [("xmvbn_cap_a", 5), ("xmvbn_cap_b", 5)], "vss"))
+
+    pieces = [("xrcore", 2), ("xrreplica", 1), ("xrhold_pole", 1), ("xrcascode_a", 4), ("xrcascode_b", 4),
+              ("xrcascode_c", 4), ("xrvcg_a", 5), ("xrvcg_b", 5), ("xrvbn_a", 5), ("xrvbn_b", 5), ("xrsense", 7)]
+    floor.add(resistor_string(devices, pieces), gap=3.0)
+
+    # reference mirror
+    legend = {"a": "xmmirror", "b": "xmmirror_diode"}
+    order = [("vdd", 1)] + pattern(MIRROR_ORDER, legend, 1, "vdd") + [("vdd", 1)]
+    row = floor.add(mos_row(devices, "pmos", order, "vdd"), gap=1.5)
+    centroids(floor, row, "reference mirror", [("xmmirror", "xmmirror_diode")], 0.01)
+
+    # vbp units, start-up pull-ups, sense pair and vbp decoupling
+    order = ([("vdd", 1, "xmcascode_source"), ("xmcascode_source", 1), ("xmvcg_source", 1),
+              ("vdd", 1, "xmcascode_source"), ("xmvbn_source", 1), ("xmhold_pole", 1),
+              ("xmstart_pullup_a", 1), ("xmstart_pullup_b", 1), ("vdd", 1, "xmsense_p")]
+             + pattern(SENSE_ORDER, {"p": "xmsense_p", "n": "xmsense_n"}, 1, "vdd")
+             + [("vdd", 1, "xmsense_p"), ("xmvbp_cap", 2)])
+    row = floor.add(mixed_row(devices, "pmos", order, "vdd"), gap=3.0)
+    centroids(floor, row, "sense pair", [("xmsense_p", "xmsense_n")], 0.01)
+
+    # the vcg capacitors' own well is on vcg
+    floor.add(mos_row(devices, "pmos", [("xmvcg_cap_a", 4), ("xmvcg_cap_b", 4)], "vcg"))
+
+    nets = ["gate_p", "sense_source", "sense_drain", "vlift", "sense", "sense2", "vcg", "vcg_raw",
+            "replica_source", "hold", "pole_source", "vss", "vdd", "vbp", "vn", "nd", "ns", "cascode_gate",
+            "cascode_hold", "vbn_raw", "vbn", "gate_n"]
+    floor.straps.local.add("sense1")
+    floor.straps.channel(nets, floor.axis - (len(nets) - 1) * parts.STRAP_PITCH / 2)
+    bypass_caps(floor, devices, ["xcservo"])
+    return finish(floor, devices)
+
+
+CELLS = {"biquad": biquad, "summing_mirror": summing_mirror, "trim_bank": trim_bank,
+         "constant_gm_bias": constant_gm_bias}
 
 
 def main():

@@ -147,6 +147,9 @@ class MosRow:
 
     END = 0.34
     INNER = 0.38
+    # narrow fingers keep their contact pads 0.07 um off the gate (Gat.d)
+    NARROW_END = 0.38
+    NARROW_INNER = 0.45
 
     def __init__(self, kind, width, length, fingers, tap_net):
         self.kind = kind
@@ -156,50 +159,57 @@ class MosRow:
         self.tap_net = tap_net
 
     def place(self, cell, x, y):
-        length = self.length
-        width = self.width
         regions = []
         gates = []
         activ = []
         self.centres = {}
         cursor = x
         previous = None
-        for device, gate, left, right in self.fingers:
-            if previous is None or previous != left:
+        for finger in self.fingers:
+            device, gate, left, right = finger[:4]
+            width, length = finger[4:] if len(finger) > 4 else (self.width, self.length)
+            end, inner = (self.END, self.INNER) if width >= 0.3 else (self.NARROW_END, self.NARROW_INNER)
+            if previous is None or previous[0] != left or previous[1] != width:
                 if previous is not None:
-                    regions.append((cursor + self.END - 0.15, previous))
-                    cursor += self.END
+                    regions.append((cursor + previous[2] - 0.15, previous[0], previous[1]))
+                    cursor += previous[2]
                     activ[-1][1] = cursor
                     cursor += 0.3
-                activ.append([cursor, None])
-                regions.append((cursor + 0.15, left))
-                cursor += self.END
+                activ.append([cursor, None, width])
+                regions.append((cursor + 0.15, left, width))
+                cursor += end
             else:
-                regions.append((cursor + self.INNER / 2, left))
-                cursor += self.INNER
-            gates.append((cursor, gate))
+                regions.append((cursor + inner / 2, left, width))
+                cursor += inner
+            gates.append((cursor, gate, length))
             if device:
                 self.centres.setdefault(device, []).append(cursor + length / 2)
             cursor += length
-            previous = right
-        regions.append((cursor + self.END - 0.15, previous))
-        cursor += self.END
+            previous = (right, width, end)
+        regions.append((cursor + previous[2] - 0.15, previous[0], previous[1]))
+        cursor += previous[2]
         activ[-1][1] = cursor
-        regions = [(snap(cx), net) for cx, net in regions]
+        regions = [(snap(cx), net, width) for cx, net, width in regions]
         self.x0 = x
         self.x1 = cursor
 
+        # a finger under 0.3 um gets a contact pad of 0.3 um at each diffusion
+        top_width = max(width for _, _, width in activ)
         y0 = y
-        y1 = y + width
-        for start, stop in activ:
-            rect(cell, "activ", start, y0, stop, y1)
+        y1 = y + top_width
+        for start, stop, width in activ:
+            rect(cell, "activ", start, y0, stop, y0 + width)
+        for cx, net, width in regions:
+            if width < 0.3:
+                rect(cell, "activ", cx - 0.15, y0, cx + 0.15, y0 + 0.3)
 
         # contacts and strips
-        count = max(1, int((width - 0.14 - 0.16) / 0.34 + 1e-9) + 1)
-        span = (count - 1) * 0.34 + 0.16
-        c0 = snap(y0 + (width - span) / 2)
         nets_below = []
-        for cx, net in regions:
+        for cx, net, width in regions:
+            pad = max(width, 0.3)
+            count = max(1, int((pad - 0.14 - 0.16) / 0.34 + 1e-9) + 1)
+            span = (count - 1) * 0.34 + 0.16
+            c0 = snap(y0 + (pad - span) / 2)
             for k in range(count):
                 square(cell, "cont", cx - 0.08, c0 + k * 0.34, 0.16)
             if net not in nets_below:
@@ -213,21 +223,21 @@ class MosRow:
             track = Track(net, y0 - 0.5 - index * TRACK_PITCH)
             below[net] = track
             self.tracks.append(track)
-        for cx, net in regions:
+        for cx, net, width in regions:
             track = below[net]
-            rect(cell, "metal1", cx - 0.08, track.y - 0.145, cx + 0.08, y1)
+            rect(cell, "metal1", cx - 0.08, track.y - 0.145, cx + 0.08, y0 + max(width, 0.3))
             track.tap(cx)
         bottom = y0 - 0.5 - (len(nets_below) - 1) * TRACK_PITCH - 0.35
 
         # gate straps, grouped by neighbouring fingers of one net
         poly_top = y1 + 0.25
         groups = []
-        for gx, net in gates:
-            if groups and groups[-1][2] == net and abs(groups[-1][1] - gx) < self.INNER + 1e-6:
+        for gx, net, length in gates:
+            if groups and groups[-1][2] == net and abs(groups[-1][1] - gx) < self.NARROW_INNER + 1e-6:
                 groups[-1][1] = gx + length
             else:
                 groups.append([gx, gx + length, net])
-        for gx, net in gates:
+        for gx, net, length in gates:
             rect(cell, "gatpoly", gx, y0 - 0.18, gx + length, poly_top)
         gate_nets = []
         for g0, g1, net in groups:
@@ -303,8 +313,9 @@ class ResistorRow:
     resistors: list of (bottom net, top net, width, length), each drawn as the kit's cell.
     """
 
-    def __init__(self, resistors):
+    def __init__(self, resistors, links=()):
         self.resistors = resistors
+        self.links = set(links)
 
     def place(self, cell, x, y):
         cursor = x
@@ -318,9 +329,9 @@ class ResistorRow:
         nets_below = []
         nets_above = []
         for _, bottom, top, _, _ in bodies:
-            if bottom not in nets_below:
+            if bottom not in nets_below and bottom not in self.links:
                 nets_below.append(bottom)
-            if top not in nets_above:
+            if top not in nets_above and top not in self.links:
                 nets_above.append(top)
         self.tracks = []
         below = {}
@@ -331,16 +342,29 @@ class ResistorRow:
         for index, net in enumerate(nets_above):
             above[net] = Track(net, y + length_max + 1.2 + index * TRACK_PITCH)
             self.tracks.append(above[net])
+        heads = {}
         for rx, bottom, top, width, length in bodies:
             draw_rppd(cell, rx, y, width, length)
             middle = rx + width / 2
             strip = min(width - 0.04, 0.3)
-            track = below[bottom]
-            rect(cell, "metal1", middle - strip / 2, track.y - 0.145, middle + strip / 2, y - 0.13)
-            track.tap(middle)
-            track = above[top]
-            rect(cell, "metal1", middle - strip / 2, y + length + 0.13, middle + strip / 2, track.y + 0.145)
-            track.tap(middle)
+            for net, head in ((bottom, y - 0.43), (top, y + length + 0.13)):
+                if net in self.links:
+                    heads.setdefault(net, []).append((rx, rx + width, head))
+            if bottom in below:
+                track = below[bottom]
+                rect(cell, "metal1", middle - strip / 2, track.y - 0.145, middle + strip / 2, y - 0.13)
+                track.tap(middle)
+            if top in above:
+                track = above[top]
+                rect(cell, "metal1", middle - strip / 2, y + length + 0.13, middle + strip / 2, track.y + 0.145)
+                track.tap(middle)
+
+        # linked heads joined on metal1
+        for net, ends in heads.items():
+            if len({head for _, _, head in ends}) != 1:
+                raise ValueError("linked heads of %s at unequal heights" % net)
+            head = ends[0][2]
+            rect(cell, "metal1", min(e[0] for e in ends) + 0.02, head, max(e[1] for e in ends) - 0.02, head + 0.3)
         self.y0 = y - 1.2 - (len(nets_below) - 1) * TRACK_PITCH - 0.4
         self.y1 = y + length_max + 1.2 + (len(nets_above) - 1) * TRACK_PITCH + 0.4
         return self
