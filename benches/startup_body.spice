@@ -10,17 +10,16 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 iin in_n in_p dc 0
 
 .control
-save all @n.xdut.xbias.xmcore_diode.nsg13_lv_nmos[ids] @n.xdut.xbias.xmstart_kick.nsg13_lv_nmos[ids]
-
 * live operating point, from a 1 us supply ramp
 * an operating-point analysis finds no solution on the extracted core at -40 c and falls back to
 * a transient one that settles in the zero-current state, so a short power-up stands in for it
 tran 5n 20u 0 5n uic
 let last = length(time) - 1
-let live = @n.xdut.xbias.xmcore_diode.nsg13_lv_nmos[ids][last]
-let live_ua = live * 1e6
+* the core current is read as its drop across xrcore (ns), since the drawn bias keeps no device names
+let live = v(xdut.xbias.ns)[last]
+let live_mv = live * 1e3
 let live_gate = v(xdut.gate_p)[last]
-print live_ua live_gate
+print live_mv live_gate
 set live_text = "$&live"
 set live_gate_text = "$&live_gate"
 
@@ -32,20 +31,18 @@ alter @vdd[pwl] = [ 0 0 $&ramp_end $&supply ]
 tran 1n $&stop 0 $&max_step uic
 let live = $live_text
 let ramp = ramp_us * 1e-6
-let core = @n.xdut.xbias.xmcore_diode.nsg13_lv_nmos[ids]
+let core = v(xdut.xbias.ns)
 let error = abs(core - live) / live
 let last = length(core) - 1
 let settled = core[last]
-let startup_leak = @n.xdut.xbias.xmstart_kick.nsg13_lv_nmos[ids][last]
 meas tran entered when error=0.02 fall=last
 let gate_error = abs(v(xdut.gate_p) - $live_gate_text)
 meas tran gate_entered when gate_error=0.01 fall=last
-let settled_ua = settled * 1e6
-let startup_leak_na = startup_leak * 1e9
-print settled_ua startup_leak_na
+let settled_mv = settled * 1e3
+print settled_mv
 
 * the figure exists only if the run ends at the live point
-if live > 1e-6 and abs(settled - live) < 0.02 * live
+if live > 0.01 and abs(settled - live) < 0.02 * live
   if entered > ramp
     let settle_us = (entered - ramp) * 1e6
   else
