@@ -764,8 +764,9 @@ def constant_gm_bias():
 
     floor.add(mos_row(devices, "nmos", [("xmvbn_cap_a", 5), ("xmvbn_cap_b", 5)], "vss"))
 
-    pieces = [("xrcore", 2), ("xrreplica", 1), ("xrhold_pole", 1), ("xrcascode_a", 4), ("xrcascode_b", 4),
-              ("xrcascode_c", 4), ("xrvcg_a", 5), ("xrvcg_b", 5), ("xrvbn_a", 5), ("xrvbn_b", 5), ("xrsense", 7)]
+    # xrcore stays one segment, because every split adds two heads to the rppd that sets the core current
+    pieces = [("xrcore", 1), ("xrreplica", 1), ("xrhold_pole", 1), ("xrcascode_a", 3), ("xrcascode_b", 3),
+              ("xrcascode_c", 3), ("xrvcg_a", 3), ("xrvcg_b", 3), ("xrvbn_a", 3), ("xrvbn_b", 3), ("xrsense", 5)]
     floor.add(resistor_string(devices, pieces), gap=3.0)
 
     # reference mirror
