@@ -299,3 +299,18 @@ Level servo wound up from a fast supply ramp
 --------------------------------------------
 
 From a 1 us supply ramp the bias settled 6.9 us after the ramp at fast, -40 C and the gate node 8.2 us after it at slow, -40 C (``signoff sim signoff/homodyne_pipe.toml startup_fast --corner fast,slow --at temp=-40,125 --schematic``, schematic). While the gate nodes charged, the sense pair saw them low and pumped vlift up to about 0.9 V through its 77 kOhm source resistor, ten times the 1 uA that the servo's reference sink takes back, so the lift sinks held m1 off until the reference had discharged the 10 pF. A PMOS limiter in the sense pair's source, tried first, cut the pumping but moved the servo's level by 0.07 V and slowed its settling to 18 us. The pair now reaches vlift through an NMOS with its gate on vcg, which passes nothing until vcg is up and caps vlift at vcg less a vgs, 0.49 V or more above its highest working level. The same runs settle within 1.5 us (bias) and 6 us (gate node), the operating points are unchanged, and the start-up from a 1 us ramp is held by two rows of the project's own.
+
+Core current low on the drawn bias
+----------------------------------
+
+The first drawing of the bias split xrcore into two segments of 16.25 um, and the current of a vbn sink unit fell by 1.3 to 1.5% against the schematic, for example 6.006 uA against 6.089 uA at slow, -40 C (``signoff run signoff/constant_gm_bias.toml``, extracted, and ``signoff sim signoff/constant_gm_bias.toml bias_current --corner slow --schematic --at temp=-40,27,125``, schematic). Each segment is an rppd of its own with two contacted heads, so the split added the resistance of two heads to the resistor that sets the core current. With the bias drawn this way the filter's -3 dB frequency at tt, 27 C fell from 4.920 MHz to 4.885 MHz (``signoff sim signoff/homodyne_pipe.toml ac --corner tt``, extracted, against the same run with the bias's schematic). xrcore is now one segment of 32.5 um and the other bias resistors are split into fewer segments. The sink current then agrees with the schematic within 0.1% at every corner and temperature, and the -3 dB frequency reads 4.922 MHz.
+
+PWell between the bias's two wells too narrow
+---------------------------------------------
+
+The kit's DRC deck reported NW.b1 (at least 1.8 um of PWell between N-wells on different nets) between the vdd well of the PMOS units row and the vcg capacitors' well, which were placed 1.5 um apart (``signoff run signoff/constant_gm_bias.toml``). The vcg well now stands 3 um above the vdd well, and DRC is clean.
+
+Start-up benches void on the drawn bias
+---------------------------------------
+
+The startup and startup_fast benches read the core current from the drain current of xmcore_diode and the start-up leak from xmstart_kick by device name. The extracted bias renumbers its devices, so every run at slow and fast, -40 C and 125 C gave no value (``signoff sim signoff/homodyne_pipe.toml startup --corner slow --at temp=-40,125``, extracted). The benches now read the core current as the drop across xrcore (the net ns), which the extracted netlist keeps. The drop follows xmcore_wide's current in place of xmcore_diode's, which agree once the core has settled. With the bias's schematic and the other cells drawn, the bias then settles 1.21 us after the ramp at slow, 125 C, against 1.30 us with the old reading. The start-up leak is no longer printed.

@@ -1,17 +1,18 @@
 Layout
 ======
 
-The biquad, the summing mirror and the trim bank are drawn by ``layout/draw_core.py``, a gdstk script that reads each cell's device sizes from its schematic in ``circuit/`` and writes ``build/gds/CELL.gds`` (``make layout``). The GDS is never committed. The pole mirror and the bias stay schematic with their estimated wire loads.
+The constant-gm bias, the biquad, the summing mirror and the trim bank are drawn by ``layout/draw_core.py``, a gdstk script that reads each cell's device sizes from its schematic in ``circuit/`` and writes ``build/gds/CELL.gds`` (``make layout``). The GDS is never committed. The pole mirror stays schematic with its estimated wire loads.
 
 Every device is drawn by the script on the kit's layers, with the geometry of the kit's own cells for rppd and cap_cmim. The drawn cells have no wire loads in their schematics, because the extracted netlist supplies them.
 
-=============== ============== ========== ========= =========================================
-Cell            Size, um       Area, um2  MIM, um2  Matched groups
-=============== ============== ========== ========= =========================================
-biquad          151.8 x 311.6  47,301     13,317    m1 and m2, m3, PMOS sources, followers
-summing_mirror  107.8 x 90.8   9,789      1,648     tap input and copy, sinks, loop devices
-trim_bank       597.3 x 610.3  364,484    163,525   unit and fixed plates of C1, C2 and C3
-=============== ============== ========== ========= =========================================
+================ ============== ========== ========= =========================================
+Cell             Size, um       Area, um2  MIM, um2  Matched groups
+================ ============== ========== ========= =========================================
+constant_gm_bias 104.4 x 244.5  25,521     6,659     core pair, reference mirror, sense pair
+biquad           151.8 x 311.6  47,301     13,317    m1 and m2, m3, PMOS sources, followers
+summing_mirror   107.8 x 90.8   9,789      1,648     tap input and copy, sinks, loop devices
+trim_bank        597.3 x 610.3  364,484    163,525   unit and fixed plates of C1, C2 and C3
+================ ============== ========== ========= =========================================
 
 Construction
 ------------
@@ -85,12 +86,31 @@ A ring of dummy MIM strips, 2 um wide with both plates on vss, is closed around 
 
 The buses of a half lie together, and a bus of one half never runs beside a bus of the other. In the C2 and C3 array a static track (a supply, a bit or its complement) lies between every two signal tracks, so that the gate node and the summing node do not couple (see the design failures). Every bus runs on to the far side of the strap channel, so the buses of the two halves have one length. The strap channel stands to the right of both arrays, with a static strap between any two of the gate and summing straps.
 
+Constant-gm bias
+----------------
+
+The rows are, from the bottom: the core pair, the cascode and replica row with the vbn leg, the start-up and servo NMOS, the vbn capacitors, the resistors, the reference mirror, the PMOS units row and the vcg capacitors. The servo capacitor (10 pF) stands above them as two plates of 81.6 x 40.8 um, drawn and wired as the biquad's bypass capacitors.
+
+================== ======================================= ============ ===========
+Group              Order                                   Unit         Centroids
+================== ======================================= ============ ===========
+core pair          ``wwdwwwwdwwwwdwwwwdww``, vss dummies   one finger   equal
+reference mirror   ``aabbbbaa``, vdd dummies               one finger   equal
+sense pair         ``pnnppnnppnnppnnp``                    one finger   equal
+================== ======================================= ============ ===========
+
+In the core pair w is xmcore_wide and d xmcore_diode (1:4, both 2 um fingers at 4 um). The order reads the same from both ends, so both devices have their centroid in the middle of the row. In the reference mirror a is xmmirror and b xmmirror_diode, and all eight fingers share vdd source diffusions. In the sense pair p is xmsense_p and n xmsense_n.
+
+Devices of other lengths or finger widths share rows in which each device keeps its own finger (``mixed_row``), with a diffusion break between devices of unequal width. A finger under 0.3 um, such as the start-up pull-ups (0.15 um by 10 um), gets a 0.3 um contact pad at each diffusion, placed 0.07 um from the gate (Gat.d). The PMOS units row holds, from the left: a dummy, xmcascode_source, xmvcg_source, a dummy, xmvbn_source, xmhold_pole, the two pull-ups, the sense pair between two dummies, and xmvbp_cap. The vcg capacitors are PMOS whose well is the vcg node, so they have a well of their own, 3 um from the vdd well (NW.b1). Another row of small devices can be added by ``mixed_row`` above the start-up and servo row without moving the matched rows.
+
+The rppd resistors stand in one row as a serpentine. xrcore is one segment of 32.5 um, because every split adds two heads to the resistor that sets the core current. The cascode string, the vcg and vbn filters and the sense resistor are split into 3 or 5 equal segments. Heads of neighbouring segments that share a net of no other device are joined on Metal1 in place of a track, so the segments need no straps.
+
 Checks
 ------
 
 Each drawn cell has its own configuration of kind analog (``signoff/CELL.toml``) with the specification's three corners. It runs the kit's DRC deck, LVS, extraction, one row on the cell alone and two rows on the kit's rules. The filter's own configuration lists the three layouts, so its rows simulate their extracted netlists.
 
-``layout/rules.py`` measures LU.b and the wide-metal spacing rules on the drawn cell. It prints ``lub_distance_um``, the largest distance from any part of an N+ area outside a well to a contacted pSD tie, found by bisection to 5 nm, and ``wide_spacing_violations``, the places where a line comes closer to a wide line on Metal1 to Metal5 or TopMetal2 than the kit's wide-metal space. The wide-line check takes the longest side of each close region as the parallel run, and notches within one shape are left to the kit's deck. A cell with N+ and no contacted tie reads 1,000,000 um. The script also holds the cell's labels to the ports of its extracted netlist, and it fails when the GDS is missing or unreadable. Each configuration runs it as a command bench with the rows ``lub_distance`` (at most 20 um) and ``wide_spacing`` (at most 0), at tt only, since no corner changes the drawn geometry. ``make rules`` runs it on all three cells with ``--check``, which exits non-zero on a broken rule.
+``layout/rules.py`` measures LU.b and the wide-metal spacing rules on the drawn cell. It prints ``lub_distance_um``, the largest distance from any part of an N+ area outside a well to a contacted pSD tie, found by bisection to 5 nm, and ``wide_spacing_violations``, the places where a line comes closer to a wide line on Metal1 to Metal5 or TopMetal2 than the kit's wide-metal space. The wide-line check takes the longest side of each close region as the parallel run, and notches within one shape are left to the kit's deck. A cell with N+ and no contacted tie reads 1,000,000 um. The script also holds the cell's labels to the ports of its extracted netlist, and it fails when the GDS is missing or unreadable. Each configuration runs it as a command bench with the rows ``lub_distance`` (at most 20 um) and ``wide_spacing`` (at most 0), at tt only, since no corner changes the drawn geometry. ``make rules`` runs it on all four cells with ``--check``, which exits non-zero on a broken rule.
 
 ``signoff run`` on the three configurations, as .ci/run ran them on a clean clone of commit 73e7496, gave:
 
@@ -103,6 +123,18 @@ trim_bank       clean  match                   halves' C1, C2, C3 difference, at
 =============== ====== ======================= =========================================== =================== ========= ============
 
 The dc gain and the hp impedance rows ran at each corner and at -40, 27 and 125 C.
+
+``signoff run signoff/constant_gm_bias.toml`` on the bias, outside .ci/run, ends SIGNOFF PASS with DRC clean, LVS matched, LU.b at 11.35 um and no wide-metal violation. Its row on the cell alone is the current of one vbn sink unit (3.5 um by 2 um at 0.6 V) from ``benches/bias_current.sp``, which must lie between 5 and 23 uA at every corner and at -40, 27 and 125 C:
+
+====== ======================== ========================
+Corner Extracted, uA            Schematic, uA
+====== ======================== ========================
+tt     7.361, 10.568, 16.786    7.359, 10.563, 16.779
+slow   6.089, 8.837, 14.070     6.089, 8.835, 14.070
+fast   8.942, 12.718, 20.073    8.937, 12.709, 20.062
+====== ======================== ========================
+
+The schematic figures come from ``signoff sim signoff/constant_gm_bias.toml bias_current --corner tt --schematic --at temp=-40,27,125`` and its slow and fast twins. The limits leave about 15% beyond the schematic's spread on each side, and a bias that fails to start reads far outside them.
 
 The trim bank holds 163,525 um2 of MIM, within MIM.gR, the kit's recommended limit of 174,800 um2 on a chip: about 157,800 um2 of C1, C2 and C3 plates of both halves and about 5,700 um2 of dummy strips. ``layout/rules.py`` prints each layout's MIM (``mim_area_um2``), and with ``--path`` a path's total.
 
@@ -120,5 +152,28 @@ thd                      -53.5 dBc                       -53.9 dBc              
 ======================== =============================== =============================== ==================
 
 The times are those of ``signoff sim`` with one thread, the schematic's in brackets, and include about 4 s of extraction. The wiring of the drawn cells lowers the -3 dB frequency by 2.9 to 3.1% at tt. The trim codes were then searched again on the extracted core (3, 0 and 6 at tt, slow and fast), and the README gives the filter's rows at every corner on these drawings.
+
+The filter was run on the drawn bias with the other three drawn cells extracted as well, against the same runs with the bias's schematic (``signoff sim signoff/homodyne_pipe.toml BENCH --corner CORNER``, once with and once without the bias's layout key):
+
+========================================== ============================== ==============================
+Bench, corner                              Drawn bias                     Bias schematic
+========================================== ============================== ==============================
+ac, tt, f3db at -40, 27, 125 C             4.911, 4.922, 4.838 MHz        4.909, 4.920, 4.836 MHz
+ac, slow, f3db                             5.147, 5.177, 5.047 MHz        5.146, 5.175, 5.046 MHz
+ac, fast, f3db                             5.053, 5.043, 4.930 MHz        5.050, 5.041, 4.927 MHz
+ac, worst passband deviation               0.692 dB (fast, 125 C)         0.695 dB (fast, 125 C)
+ac, least rejection                        30.68 dB (slow, -40 C)         30.68 dB (slow, -40 C)
+startup, slow, -40 and 125 C               0 and 0 us                     0 and 1.21 us
+startup, fast, -40 and 125 C               0 and 0 us                     0 and 0 us
+servo_startup, slow and fast, worst        2.88 us (slow, 125 C)          6.21 us (slow, 125 C)
+startup_fast, slow, -40 and 125 C          1.51 and 0.54 us               1.44 and 0.36 us
+startup_fast, fast, -40 and 125 C          1.80 and 0.23 us               0.04 and 0.28 us
+servo_startup_fast_ramp, worst             6.10 us (slow, 125 C)          5.94 us (slow, 125 C)
+loop, tt                                   biquad 49.24 deg, tap gain     biquad 49.26 deg, tap gain
+                                           margin 18.87 dB, servo         margin 18.88 dB, servo
+                                           58.31 deg                      57.92 deg
+========================================== ============================== ==============================
+
+The start-up benches ran with ``--at temp=-40,125``. Every row meets its limit in both columns. The operating bench probes devices by name, so it runs on the schematic alone, where only the bias's wire loads changed (``signoff sim signoff/homodyne_pipe.toml operating --corner tt,slow,fast --at temp=-40,125 --schematic``). startup_slow, the crossings and the other benches were not run on the drawn bias.
 
 The layout fault ``tie_without_psd`` removes the pSD implant of the NMOS rows' ties. It is caught by LVS of the trim bank (34 NMOS bodies on an untied substrate) and by the ``lub_distance`` row, which reads 1,000,000 um.
