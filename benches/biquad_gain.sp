@@ -6,8 +6,8 @@ biquad low-pass dc current gain, block alone with its capacitors at the stored c
 .include ../trim/codes.spice
 
 vsupply vdd 0 {vdd}
-xbias vbp vbn vcg vlift gate_p gate_n vdd 0 constant_gm_bias
-xdut in_p in_n gate_p gate_n lp_p lp_n vbp vbn vcg vlift vdd 0 biquad
+xbias vbp vbn vcg vlift gate_p gate_n vdd enable_bar vdd 0 constant_gm_bias
+xdut in_p in_n gate_p gate_n lp_p lp_n vbp vbn vcg vlift enable_bar vdd 0 biquad
 
 * c1, c2 and c3 from the trim bank at the stored code, hp on ground as through an ideal tap
 vtrim0 trim0 0 {vdd * trim_b0}
@@ -22,7 +22,7 @@ isig in_n in_p dc 0 ac 1
 * low-pass currents sensed into the pole mirror, which drives the 2 kohm loads
 vlp_p sum_p lp_p 0
 vlp_n sum_n lp_n 0
-xpole sum_p sum_n out_p out_n vdd 0 pole_mirror
+xpole sum_p sum_n out_p out_n vdd vdd 0 pole_mirror
 XRLP out_p 0 0 rppd w=2u l=15.4u
 XRLN out_n 0 0 rppd w=2u l=15.4u
 

@@ -1,5 +1,5 @@
 * current biquad, both halves
-.subckt biquad in_p in_n gate_p gate_n lp_p lp_n vbp vbn vcg vlift vdd vss
+.subckt biquad in_p in_n gate_p gate_n lp_p lp_n vbp vbn vcg vlift enable_bar vdd vss
 
 * gate-side source bias
 XMgate_bias vbp_gate vbp_gate vdd vdd sg13_lv_pmos w=36u l=1u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u $ four unit fingers on one vbn unit, a quarter of the unit density
@@ -18,6 +18,9 @@ XMfollower_sink_p follow_p vbn vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad
 XRshift_p follow_p shift_p vss rppd w=0.5u l=57.7u $ 30 kohm, so the lift that sets the gate level costs about 7 ua at tt
 XCbypass_p follow_p shift_p cap_cmim w=81.6u l=81.6u $ 10 pf, carries the signal past the shift resistor and shorts its noise above 0.55 mhz
 XMlift_p shift_p vlift vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ lift current of the level servo
+* the bypass capacitor holds m1's and m2's gates at their working level once the follower is off,
+* so enable_bar pulls them down
+XMoff_shift_p shift_p enable_bar vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small beside the 290 um2 of m1 and m2 gate; empties the 10 pf in a few us
 
 * n half
 XM1_n in_n shift_n vss vss sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ 190 ua at gm/id 11, l 2u and 192 um2 for the m2 ratio and a low vdsat hot
@@ -32,5 +35,6 @@ XMfollower_sink_n follow_n vbn vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad
 XRshift_n follow_n shift_n vss rppd w=0.5u l=57.7u $ 30 kohm, so the lift that sets the gate level costs about 7 ua at tt
 XCbypass_n follow_n shift_n cap_cmim w=81.6u l=81.6u $ 10 pf, carries the signal past the shift resistor and shorts its noise above 0.55 mhz
 XMlift_n shift_n vlift vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ lift current of the level servo
+XMoff_shift_n shift_n enable_bar vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmoff_shift_p
 
 .ends biquad

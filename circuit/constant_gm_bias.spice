@@ -1,4 +1,4 @@
-.subckt constant_gm_bias vbp vbn vcg vlift gate_p gate_n vdd vss
+.subckt constant_gm_bias vbp vbn vcg vlift gate_p gate_n enable enable_bar vdd vss
 
 * core mirror
 XMmirror vn vbp vdd vdd sg13_lv_pmos w=36u l=4u ng=4 as=8.28p ad=6.84p ps=48.4u pd=37.52u $ reference unit, so vbp copies the core current
@@ -66,7 +66,7 @@ Cwire_vbn_mid vbn_mid vss 3f $ resistor link
 XMvbp_cap vdd vbp vdd vdd sg13_lv_pmos w=20u l=11u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 2.4 pf to vdd (2.3 to 2.5 pf), so supply steps keep the source-gate voltage; vbp 0.11 v or more beyond vth
 
 * start-up
-XMstart_pullup_a sense1 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, two in series for about 0.3 ua
+XMstart_pullup_a sense1 enable_bar vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, two in series for about 0.3 ua, opened by enable_bar
 XMstart_pullup_b sense vss sense1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xmstart_pullup_a
 XMstart_sense sense vn sense2 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of xmcore_diode, far stronger than the pull-up once the core runs
 XMstart_vcg sense2 vcg_raw vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, so the start-up holds until vcg is well up even at 125 c
@@ -93,5 +93,17 @@ XMservo_reference vlift vbn vss vss sg13_lv_nmos w=0.7u l=4u ng=1 as=0.238p ad=0
 XCservo vlift vss cap_cmim w=81.6u l=81.6u $ 10 pf, servo crossover well below the biquad and the bypass doublet
 Cwire_vlift vlift vss 20f $ estimated wire load, runs to both halves
 Cwire_sense sense_source vss 5f $ estimated wire load, sense pair sources
+
+* power-down
+XMenable_pmos enable_bar enable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos, drives seven small gates
+XMenable_nmos enable_bar enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum-length inverter, static while the pin is at a rail
+XMoff_vbp vbp enable vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties the 2.4 pf on vbp in about 0.1 us; l 0.5u keeps its leakage well below the 10 ua diode current
+XMoff_vbn vbn enable_bar vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xmoff_vbp, on the 10.6 pf after the filter
+XMoff_vcg vcg enable_bar vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xmoff_vbn; m3 off and the servo's cascode blocked
+XMoff_vlift vlift enable_bar vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties the servo capacitor so that every wake-up starts from the same vlift
+XMoff_gate_p gate_p enable_bar vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small on the 40 pf gate node; holds the follower off
+XMoff_gate_n gate_n enable_bar vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xmoff_gate_p
+XMoff_sense sense enable_bar vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the kick off against the vbp pull-up
+Cwire_enable_bar enable_bar vss 10f $ estimated wire load, the pull-downs and the start-up
 
 .ends constant_gm_bias

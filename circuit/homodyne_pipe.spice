@@ -5,14 +5,16 @@
 .include pole_mirror.spice
 .include trim_bank.spice
 
-.subckt homodyne_pipe in_p in_n out_p out_n trim0 trim1 trim2 vdd vss
-xbias vbp vbn vcg vlift gate_p gate_n vdd vss constant_gm_bias
-xbiquad in_p in_n gate_p gate_n sum_p sum_n vbp vbn vcg vlift vdd vss biquad
-xsumming hp_p hp_n sum_p sum_n vbn vdd vss summing_mirror
-xpole sum_p sum_n out_p out_n vdd vss pole_mirror
+.subckt homodyne_pipe in_p in_n out_p out_n trim0 trim1 trim2 enable vdd vss
+xbias vbp vbn vcg vlift gate_p gate_n enable enable_bar vdd vss constant_gm_bias
+xbiquad in_p in_n gate_p gate_n sum_p sum_n vbp vbn vcg vlift enable_bar vdd vss biquad
+xsumming hp_p hp_n sum_p sum_n vbn enable vdd vss summing_mirror
+xpole sum_p sum_n out_p out_n enable vdd vss pole_mirror
 xtrim in_p in_n hp_p hp_n gate_p gate_n sum_p sum_n trim0 trim1 trim2 vdd vss trim_bank
 CWBP vbp vss 100f $ estimated wire load, bias line across both halves
 CWBN vbn vss 60f $ estimated wire load, bias line to the summing mirror
 CWCG vcg vss 60f $ estimated wire load, bias line to both m3
 CWLIFT vlift vss 60f $ estimated wire load, servo line to both lift sinks
+CWEN enable vss 40f $ estimated wire load, enable to the bias and both mirrors
+CWENB enable_bar vss 30f $ estimated wire load, enable_bar to the biquad
 .ends homodyne_pipe

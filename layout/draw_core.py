@@ -300,6 +300,9 @@ def biquad():
     order = [("vss", 1), ("xmlift_p", 1), ("xmlift_n", 1), ("vss", 1)]
     floor.add(mos_row(devices, "nmos", order, "vss"))
 
+    order = [("vss", 1), ("xmoff_shift_p", 1), ("xmoff_shift_n", 1), ("vss", 1)]
+    floor.add(mos_row(devices, "nmos", order, "vss"))
+
     floor.add(resistor_row(devices, [("xrshift_p", 2), ("xrshift_n", 2)]))
     floor.add(resistor_row(devices, [("xrdegeneration3_p", 1), ("xrdegeneration3_n", 1)]))
 
@@ -315,7 +318,7 @@ def biquad():
     # straps over the rows, the p half's on the left and the n half's on the right; the bypass
     # capacitors' straps run on up under the plates
     nets = ["follow_p", "shift_p", "in_p", "source3_p", "gate_p", "lp_p", "rshift_p_1", "vbp", "vbp_gate", "vss", "vcg",
-            "vbn", "vlift", "vdd", "rshift_n_1", "lp_n", "gate_n", "source3_n", "in_n", "shift_n", "follow_n"]
+            "vbn", "vlift", "enable_bar", "vdd", "rshift_n_1", "lp_n", "gate_n", "source3_n", "in_n", "shift_n", "follow_n"]
     floor.straps.channel(nets, floor.axis - (len(nets) - 1) * parts.STRAP_PITCH / 2)
     bypass_caps(floor, devices, ["xcbypass_n", "xcbypass_p"])
     return finish(floor, devices)
@@ -344,6 +347,8 @@ def summing_mirror():
 
     floor.add(resistor_row(devices, [("xrshift", 8), ("xrreplica", 4)]))
 
+    floor.add(mos_row(devices, "nmos", [("vss", 1), ("xmreplica_switch", 3), ("vss", 1)], "vss"))
+
     order = [("vss", 1)] + pattern(DRAIN_ORDER, {"p": "xmdrain_p", "n": "xmdrain_n"}) + [("vss", 1)]
     row = floor.add(mos_row(devices, "nmos", order, "vss"))
     centroids(floor, row, "drain diodes", [("xmdrain_p", "xmdrain_n")], 0.01)
@@ -361,6 +366,8 @@ def summing_mirror():
     row = floor.add(mos_row(devices, "pmos", order, "vdd"), gap=3.0)
     centroids(floor, row, "tap input and copy", [("xminput_p", "xmcopy_p"), ("xminput_n", "xmcopy_n")], 0.5)
 
+    floor.add(mos_row(devices, "pmos", [("vdd", 1), ("xmoff_mirror_p", 1), ("xmoff_mirror_n", 1), ("vdd", 1)], "vdd"), gap=3.0)
+
     width = floor.right
     caps = cap_column(floor, devices, ["xcreference", "xcsink", "xcgate", "xcbias"], width + 4.0, 0.0)
 
@@ -368,7 +375,7 @@ def summing_mirror():
     # no strap of one half runs beside one of the other
     nets = (["hp_p", "drain_p", "mirror_p", "sum_p", "vss", "vbn", "pref", "sink_gate"]
             + ["rshift_%d" % k for k in range(1, 8)] + ["rreplica_%d" % k for k in range(1, 4)]
-            + ["replica_source", "pbias", "loop_gate", "vdd", "sum_n", "mirror_n", "drain_n", "hp_n"])
+            + ["replica_source", "replica_foot", "enable", "pbias", "loop_gate", "vdd", "sum_n", "mirror_n", "drain_n", "hp_n"])
     floor.straps.channel(nets, floor.axis - (len(nets) - 1) * parts.STRAP_PITCH / 2)
     wire_caps(floor, caps)
     return finish(floor, devices)

@@ -207,9 +207,9 @@ def block_body(levels, operating):
     # loop, and under mismatch its sense pair turns the differential drive into a lift current
     # that grows as 1/f. In the filter the servo's own loop holds that common mode down.
     for tag, driven in (("a", "in"), ("b", "gate")):
-        lines.append(f"xbias_{tag} vbp_{tag} vbn_{tag} vcg_{tag} vlift_{tag} gate_p_{tag} gate_n_{tag} vdd 0 constant_gm_bias")
+        lines.append(f"xbias_{tag} vbp_{tag} vbn_{tag} vcg_{tag} vlift_{tag} gate_p_{tag} gate_n_{tag} vdd enable_bar_{tag} vdd 0 constant_gm_bias")
         lines.append(f"xbiquad_{tag} in_p_{tag} in_n_{tag} gate_p_{tag} gate_n_{tag} lp_p_{tag} lp_n_{tag} "
-                     f"vbp_{tag} vbn_{tag} vcg_{tag} vlift_{tag} vdd 0 biquad")
+                     f"vbp_{tag} vbn_{tag} vcg_{tag} vlift_{tag} enable_bar_{tag} vdd 0 biquad")
         lines.append(f"cvlift_{tag} vlift_{tag} 0 1")
         for half in HALVES:
             for node in ("in", "gate"):
@@ -220,8 +220,8 @@ def block_body(levels, operating):
         lines.append("")
 
     # tap: a current into hp, the summing node held
-    lines.append("xbias_c vbp_c vbn_c vcg_c vlift_c gate_p_c gate_n_c vdd 0 constant_gm_bias")
-    lines.append("xsumming_c hp_p_c hp_n_c sum_p_c sum_n_c vbn_c vdd 0 summing_mirror")
+    lines.append("xbias_c vbp_c vbn_c vcg_c vlift_c gate_p_c gate_n_c vdd enable_bar_c vdd 0 constant_gm_bias")
+    lines.append("xsumming_c hp_p_c hp_n_c sum_p_c sum_n_c vbn_c vdd vdd 0 summing_mirror")
     for half in HALVES:
         lines.append(f"vgate_{half}_c gate_{half}_c 0 dc {level('gate', half)}")
         lines.append(f"ihp_{half}_c 0 hp_{half}_c dc 0 ac {SENSE[half]}")
@@ -229,7 +229,7 @@ def block_body(levels, operating):
     lines.append("")
 
     # pole mirror: its rest current and a unit current drawn from the summing node
-    lines.append("xpole_d sum_p_d sum_n_d out_p_d out_n_d vdd 0 pole_mirror")
+    lines.append("xpole_d sum_p_d sum_n_d out_p_d out_n_d vdd vdd 0 pole_mirror")
     for half in HALVES:
         current = abs(operating[("pole_diode", half)]["ids"])
         lines.append(f"isum_{half}_d sum_{half}_d 0 dc {current:.6g} ac {SENSE[half]}")
