@@ -15,6 +15,7 @@ in_p, in_n    current input   signal current from the mixer, 40 uA peak full sca
 out_p, out_n  current output  filtered current, DC current gain 0.5 (-6.34 dB typical), plus about 92 uA
                               DC each at tt, into the next stage (2 kOhm to vss in every testbench)
 trim0..trim2  digital input   capacitor code, static, from the trim register
+enable        digital input   high for operation, low powers the filter down (trim code kept)
 vdd, vss      supply          1.08 V to 1.32 V
 ============  ==============  ==========================================================================
 
@@ -187,6 +188,43 @@ settling to 0.1% of the final, ns      421      737     899     436
 =====================================  =======  ======  ======  ======
 
 The shift resistor and its bypass capacitor form a doublet near 0.6 MHz inside the biquad loop, and its slow residue holds the 0.1% settling at tt and slow longer than the ideal's. Moving it above the band needs a larger bypass (more MIM) or a smaller shift resistor (more lift current), so it stays (doc/design_review.rst, L2).
+
+Power-down
+----------
+
+A low level on enable switches off every branch of the filter. The trim pins and the trim bank's buffers are not affected, so the code is kept. The bias block derives enable_bar with a small CMOS inverter. Each switch holds a bias line or a floating node at the rail that turns its devices off, and only the tap's replica legs, which are self-biased from vdd, carry a switch in series.
+
+===================  ===============  ===================================  ==========================================
+Device               Cell             Node                                 Purpose with enable low
+===================  ===============  ===================================  ==========================================
+xmoff_vbp            constant_gm_bias vbp to vdd                           every PMOS source off
+xmoff_vbn            constant_gm_bias vbn to vss                           every NMOS sink off
+xmoff_vcg            constant_gm_bias vcg to vss                           m3 off, servo cascode blocked
+xmoff_vlift          constant_gm_bias vlift to vss                         servo capacitor emptied, lift sinks off
+xmoff_gate_p, _n     constant_gm_bias gate_p, gate_n to vss                followers off
+xmoff_sense          constant_gm_bias start-up sense node to vss           no kick while off
+xmstart_pullup_a     constant_gm_bias gate on enable_bar                   start-up pull-up opened
+xmoff_shift_p, _n    biquad           shift_p, shift_n to vss              m1 and m2 off
+xmreplica_switch     summing_mirror   in series with the replica resistor  replica legs cut
+xmoff_mirror_p, _n   summing_mirror   mirror_p, mirror_n to vdd            tap input pair and copy off
+xmoff_sum_p, _n      pole_mirror      sum_p, sum_n to vdd                  pole pair at zero vsg
+===================  ===============  ===================================  ==========================================
+
+Note that the gates of m1 and m2 need their own pull-downs, because the 10 pF bypass capacitor holds them at the working level long after the follower has turned off.
+
+When enable rises with vdd up, the start-up kicks the core as at power-up. vbn and vcg recharge through their 100 kOhm filters (about 1.1 us), the gate nodes charge from vbp, and the level servo pumps vlift up from zero once vcg opens its cascode. vlift is emptied while off so that every wake-up starts from the same state. A floating vlift would hold for a short power-down but drift to vss through junction leakage over a long one.
+
+The off_current bench powers the filter up with enable high, pulls the enable rail low at 12 us and averages the supply and output currents from 38 us to 40 us. The wake_up bench powers up with enable low, applies a 10 uA peak 1 MHz tone throughout and raises the enable rail at 4 us with a 1 ns edge through the 1 kOhm pin resistor. Its figure is the time from that edge until the amplitude over every one-period window stays within 0.1 dB of the amplitude 14 us after the edge. Both benches run on the extracted core (``signoff sim signoff/homodyne_pipe.toml off_current --corner C --at temp=T`` and the same for wake_up).
+
+=============================  ========  ========  ========  ========  ========  ========  ========
+Figure                         tt -40 C  tt 27 C   tt 125 C  slow -40  slow 125  fast -40  fast 125
+=============================  ========  ========  ========  ========  ========  ========  ========
+supply current off, uA         0.31      0.75      12.4      0.25      5.5       0.45      29.1
+larger output current off, uA  0.0001    0.0003    0.037     0.00001   0.018     0.0003    0.099
+wake-up, us                    3.85                3.80      3.85      4.35      3.45      3.30
+=============================  ========  ========  ========  ========  ========  ========  ========
+
+The off current is held to 1 uA at tt, 27 C and at slow, -40 C. Above about 60 C it is set by the subthreshold leakage of the wide devices and exceeds 1 uA at every corner, so no row holds it there. The figures include the 10 GOhm that the simulator options place from every node to ground, which adds 0.18 uA at tt, 27 C and 0.12 uA at slow, -40 C (the same decks without rshunt). The output current is held to 0.1 uA and the wake-up to 5 us at every corner at -40 C and 125 C. The output current at fast, 125 C is the leakage of the 108 um output PMOS at zero vsg and leaves about 1% of margin. With enable high the ac rows move by at most 0.022 MHz and 0.04 dB, and the supply current, noise and start-up figures are unchanged (ac at tt, slow and fast, supply, noise, startup and startup_fast at tt, extracted core).
 
 Behavioural model
 -----------------

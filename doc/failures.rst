@@ -299,3 +299,13 @@ Level servo wound up from a fast supply ramp
 --------------------------------------------
 
 From a 1 us supply ramp the bias settled 6.9 us after the ramp at fast, -40 C and the gate node 8.2 us after it at slow, -40 C (``signoff sim signoff/homodyne_pipe.toml startup_fast --corner fast,slow --at temp=-40,125 --schematic``, schematic). While the gate nodes charged, the sense pair saw them low and pumped vlift up to about 0.9 V through its 77 kOhm source resistor, ten times the 1 uA that the servo's reference sink takes back, so the lift sinks held m1 off until the reference had discharged the 10 pF. A PMOS limiter in the sense pair's source, tried first, cut the pumping but moved the servo's level by 0.07 V and slowed its settling to 18 us. The pair now reaches vlift through an NMOS with its gate on vcg, which passes nothing until vcg is up and caps vlift at vcg less a vgs, 0.49 V or more above its highest working level. The same runs settle within 1.5 us (bias) and 6 us (gate node), the operating points are unchanged, and the start-up from a 1 us ramp is held by two rows of the project's own.
+
+m1 and m2 left on by the bypass capacitor in power-down
+-------------------------------------------------------
+
+The first power-down scheme pulled the bias lines, vlift and the gate nodes to their off rails and left the biquad alone. With enable low the supply still drew 434 uA at tt and each output carried 83 uA (``signoff sim signoff/homodyne_pipe.toml off_current --corner tt``, extracted core). The follower had turned off, but the 10 pF bypass capacitor and the shift resistor left the gates of m1 and m2 floating at 0.37 V, their working level, with nothing to discharge them but leakage, so m2 kept drawing the pole mirror's current. A small NMOS on each shift node, gated by enable_bar, now pulls those gates to vss, and the off current fell to 0.77 uA.
+
+Tap input pair leaking in power-down
+------------------------------------
+
+With the gates of m1 and m2 pulled down the off current at tt was 0.77 uA on the extracted core, of which the summing mirror took 0.46 uA (``signoff sim signoff/homodyne_pipe.toml off_current --corner tt``, and a copy of its deck with a 0 V source in each cell's supply). The tap's loop node floated at 0.95 V, so the input pair passed about 0.2 uA a half into the leakage of the hp sinks (168 um each). A small PMOS on each loop node, gated by enable, now holds the pair's gates at vdd. The off current only fell to 0.75 uA, because the same 0.2 uA a half now flows through the loop devices, whose common gate floats at 0.86 V once the replica legs are cut (schematic, the same deck with device currents saved). A pull-down on the loop gate would remove it but needs enable_bar in the summing mirror, and it is not built. Without the simulator's rshunt the off current at tt is 0.56 uA.
