@@ -31,6 +31,7 @@ ROLES = {
         "follower": ("gate_{h}", {"vdd", "follow_{h}"}),
         "follower_sink": ("vbn", {"follow_{h}", "vss"}),
         "lift": ("vlift", {"shift_{h}", "vss"}),
+        "shift_pulldown": ("enable_bar", {"shift_{h}", "vss"}),
     },
     "summing_mirror": {
         "tap_input": ("mirror_{h}", {"drain_{h}", "vdd"}),
