@@ -10,7 +10,7 @@ vblock vdd vdd_block 0
 * the level servo's sense gates sit on vdd, so it rests; it drives only vlift, which has no load here
 xbias vbp vbn vcg vlift vdd vdd vdd enable_bar vdd 0 constant_gm_bias
 
-xdut hp_p hp_n sum_p sum_n vbn vdd vdd_block 0 summing_mirror
+xdut hp_p hp_n sum_p sum_n vbn vdd enable_bar vdd_block 0 summing_mirror
 
 * hp load, c1 in series with the biquad's input above band, plus plate and wire
 vhp_p load_p hp_p 0

@@ -8,7 +8,7 @@
 .subckt homodyne_pipe in_p in_n out_p out_n trim0 trim1 trim2 enable vdd vss
 xbias vbp vbn vcg vlift gate_p gate_n enable enable_bar vdd vss constant_gm_bias
 xbiquad in_p in_n gate_p gate_n sum_p sum_n vbp vbn vcg vlift enable_bar vdd vss biquad
-xsumming hp_p hp_n sum_p sum_n vbn enable vdd vss summing_mirror
+xsumming hp_p hp_n sum_p sum_n vbn enable enable_bar vdd vss summing_mirror
 xpole sum_p sum_n out_p out_n enable vdd vss pole_mirror
 xtrim in_p in_n hp_p hp_n gate_p gate_n sum_p sum_n trim0 trim1 trim2 vdd vss trim_bank
 CWBP vbp vss 100f $ estimated wire load, bias line across both halves
@@ -16,5 +16,5 @@ CWBN vbn vss 60f $ estimated wire load, bias line to the summing mirror
 CWCG vcg vss 60f $ estimated wire load, bias line to both m3
 CWLIFT vlift vss 60f $ estimated wire load, servo line to both lift sinks
 CWEN enable vss 40f $ estimated wire load, enable to the bias and both mirrors
-CWENB enable_bar vss 30f $ estimated wire load, enable_bar to the biquad
+CWENB enable_bar vss 30f $ estimated wire load, enable_bar to the biquad and the tap
 .ends homodyne_pipe

@@ -1,4 +1,4 @@
-.subckt summing_mirror hp_p hp_n sum_p sum_n vbn enable vdd vss
+.subckt summing_mirror hp_p hp_n sum_p sum_n vbn enable enable_bar vdd vss
 
 * a common-gate nmos senses hp and drives the gates of the input pmos and its copy.
 * hp stays class a with no class ab path. the input device carries 62 ua at tt (30 ua at slow, -40 c).
@@ -45,6 +45,8 @@ XMreplica loop_gate loop_gate replica_source vss sg13_lv_nmos w=32u l=1u ng=8 as
 XRreplica replica_source replica_foot vss rppd w=0.5u l=48u $ 25k carries both replica legs; about half of rshift so hp takes the other half of vdd - vsg
 * the replica legs are the only current fed from neither vbp nor vbn, so enable cuts them at the foot
 XMreplica_switch replica_foot enable vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ about 150 ohm on, 2 mv against the 0.35 v replica drop
+* with the legs cut the loop gate floats near 0.86 v, and the loop devices would pass the input pull-ups' current into the sinks' leakage
+XMoff_loop_gate loop_gate enable_bar vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small beside the 1 pf on the loop gate
 XCgate loop_gate vss cap_cmim w=26u l=26u $ 1 pf holds the common gate of both loop devices, bottom plate on vss
 XCbias pbias vdd cap_cmim w=18u l=18u $ 0.5 pf holds pbias to vdd
 

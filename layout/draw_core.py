@@ -348,6 +348,7 @@ def summing_mirror():
     floor.add(resistor_row(devices, [("xrshift", 8), ("xrreplica", 4)]))
 
     floor.add(mos_row(devices, "nmos", [("vss", 1), ("xmreplica_switch", 3), ("vss", 1)], "vss"))
+    floor.add(mos_row(devices, "nmos", [("vss", 1), ("xmoff_loop_gate", 1), ("vss", 1)], "vss"))
 
     order = [("vss", 1)] + pattern(DRAIN_ORDER, {"p": "xmdrain_p", "n": "xmdrain_n"}) + [("vss", 1)]
     row = floor.add(mos_row(devices, "nmos", order, "vss"))
@@ -375,7 +376,7 @@ def summing_mirror():
     # no strap of one half runs beside one of the other
     nets = (["hp_p", "drain_p", "mirror_p", "sum_p", "vss", "vbn", "pref", "sink_gate"]
             + ["rshift_%d" % k for k in range(1, 8)] + ["rreplica_%d" % k for k in range(1, 4)]
-            + ["replica_source", "replica_foot", "enable", "pbias", "loop_gate", "vdd", "sum_n", "mirror_n", "drain_n", "hp_n"])
+            + ["replica_source", "replica_foot", "enable", "enable_bar", "pbias", "loop_gate", "vdd", "sum_n", "mirror_n", "drain_n", "hp_n"])
     floor.straps.channel(nets, floor.axis - (len(nets) - 1) * parts.STRAP_PITCH / 2)
     wire_caps(floor, caps)
     return finish(floor, devices)

@@ -222,7 +222,7 @@ def block_body(levels, operating):
 
     # tap: a current into hp, the summing node held
     lines.append("xbias_c vbp_c vbn_c vcg_c vlift_c gate_p_c gate_n_c vdd enable_bar_c vdd 0 constant_gm_bias")
-    lines.append("xsumming_c hp_p_c hp_n_c sum_p_c sum_n_c vbn_c vdd vdd 0 summing_mirror")
+    lines.append("xsumming_c hp_p_c hp_n_c sum_p_c sum_n_c vbn_c vdd enable_bar_c vdd 0 summing_mirror")
     for half in HALVES:
         lines.append(f"vgate_{half}_c gate_{half}_c 0 dc {level('gate', half)}")
         lines.append(f"ihp_{half}_c 0 hp_{half}_c dc 0 ac {SENSE[half]}")
