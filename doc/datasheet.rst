@@ -206,6 +206,7 @@ xmoff_sense          constant_gm_bias start-up sense node to vss           no ki
 xmstart_pullup_a     constant_gm_bias gate on enable_bar                   start-up pull-up opened
 xmoff_shift_p, _n    biquad           shift_p, shift_n to vss              m1 and m2 off
 xmreplica_switch     summing_mirror   in series with the replica resistor  replica legs cut
+xmoff_loop_gate      summing_mirror   loop_gate to vss                     loop devices off
 xmoff_mirror_p, _n   summing_mirror   mirror_p, mirror_n to vdd            tap input pair and copy off
 xmoff_sum_p, _n      pole_mirror      sum_p, sum_n to vdd                  pole pair at zero vsg
 ===================  ===============  ===================================  ==========================================
@@ -219,12 +220,12 @@ The off_current bench powers the filter up with enable high, pulls the enable ra
 =============================  ========  ========  ========  ========  ========  ========  ========
 Figure                         tt -40 C  tt 27 C   tt 125 C  slow -40  slow 125  fast -40  fast 125
 =============================  ========  ========  ========  ========  ========  ========  ========
-supply current off, uA         0.31      0.75      12.4      0.25      5.5       0.45      29.1
+supply current off, uA         0.20      0.42      7.0       0.16      2.5       0.33      18.7
 larger output current off, uA  0.0001    0.0003    0.037     0.00001   0.018     0.0003    0.099
 wake-up, us                    3.85                3.80      3.85      4.35      3.45      3.30
 =============================  ========  ========  ========  ========  ========  ========  ========
 
-The off current is held to 1 uA at tt, 27 C and at slow, -40 C. Above about 60 C it is set by the subthreshold leakage of the wide devices and exceeds 1 uA at every corner, so no row holds it there. The figures include the 10 GOhm that the simulator options place from every node to ground, which adds 0.18 uA at tt, 27 C and 0.12 uA at slow, -40 C (the same decks without rshunt). The output current is held to 0.1 uA and the wake-up to 5 us at every corner at -40 C and 125 C. The output current at fast, 125 C is the leakage of the 108 um output PMOS at zero vsg and leaves about 1% of margin. With enable high the ac rows move by at most 0.022 MHz and 0.04 dB, and the supply current, noise and start-up figures are unchanged (ac at tt, slow and fast, supply, noise, startup and startup_fast at tt, extracted core).
+The off current is held to 1 uA at tt, 27 C and at slow, -40 C. At 125 C it is set by the subthreshold leakage of the wide devices and exceeds 1 uA at every corner, and at fast it reads 1.14 uA already at 27 C, so no row holds it there. The figures include the 10 GOhm that the simulator options place from every node to ground, which adds 0.17 uA at tt, 27 C (0.25 uA in the same deck without rshunt). The output current is held to 0.1 uA and the wake-up to 5 us at every corner at -40 C and 125 C. The output current at fast, 125 C is the leakage of the 108 um output PMOS at zero vsg and leaves about 1% of margin. With enable high the ac rows move by at most 0.022 MHz and 0.04 dB, and the supply current, noise and start-up figures are unchanged (ac at tt, slow and fast, supply, noise, startup and startup_fast at tt, extracted core).
 
 Behavioural model
 -----------------
@@ -254,7 +255,7 @@ Layout
 .. image:: plots/layout_trim_bank.png
    :width: 38%
 
-The biquad (47,301 um2), the summing mirror (9,789 um2) and the trim bank (364,484 um2) are drawn by ``layout/draw_core.py`` (``doc/layout.rst``). All three are DRC clean and match LVS. The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR). ``python3 layout/rules.py --path signoff/homodyne_pipe.toml`` counts it from the layouts and, for the pole mirror and the bias, from their schematics:
+The biquad (48,257 um2), the summing mirror (11,814 um2) and the trim bank (364,484 um2) are drawn by ``layout/draw_core.py`` (``doc/layout.rst``). All three are DRC clean and match LVS. The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR). ``python3 layout/rules.py --path signoff/homodyne_pipe.toml`` counts it from the layouts and, for the pole mirror and the bias, from their schematics:
 
 =====================  ==========
 Cell                   MIM, um2

@@ -308,4 +308,4 @@ The first power-down scheme pulled the bias lines, vlift and the gate nodes to t
 Tap input pair leaking in power-down
 ------------------------------------
 
-With the gates of m1 and m2 pulled down the off current at tt was 0.77 uA on the extracted core, of which the summing mirror took 0.46 uA (``signoff sim signoff/homodyne_pipe.toml off_current --corner tt``, and a copy of its deck with a 0 V source in each cell's supply). The tap's loop node floated at 0.95 V, so the input pair passed about 0.2 uA a half into the leakage of the hp sinks (168 um each). A small PMOS on each loop node, gated by enable, now holds the pair's gates at vdd. The off current only fell to 0.75 uA, because the same 0.2 uA a half now flows through the loop devices, whose common gate floats at 0.86 V once the replica legs are cut (schematic, the same deck with device currents saved). A pull-down on the loop gate would remove it but needs enable_bar in the summing mirror, and it is not built. Without the simulator's rshunt the off current at tt is 0.56 uA.
+With the gates of m1 and m2 pulled down the off current at tt was 0.77 uA on the extracted core, of which the summing mirror took 0.46 uA (``signoff sim signoff/homodyne_pipe.toml off_current --corner tt``, and a copy of its deck with a 0 V source in each cell's supply). The tap's loop node floated at 0.95 V, so the input pair passed about 0.2 uA a half into the leakage of the hp sinks (168 um each). A small PMOS on each loop node, gated by enable, now holds the pair's gates at vdd. The off current only fell to 0.75 uA, because the same 0.2 uA a half then flowed through the loop devices, whose common gate floats at 0.86 V once the replica legs are cut (schematic, the same deck with device currents saved). A small NMOS on the loop gate, gated by enable_bar, now holds the loop devices off as well, and the off current at tt reads 0.42 uA on the extracted core (0.25 uA without the simulator's rshunt).

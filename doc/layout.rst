@@ -8,8 +8,8 @@ Every device is drawn by the script on the kit's layers, with the geometry of th
 =============== ============== ========== ========= =========================================
 Cell            Size, um       Area, um2  MIM, um2  Matched groups
 =============== ============== ========== ========= =========================================
-biquad          151.8 x 311.6  47,301     13,317    m1 and m2, m3, PMOS sources, followers
-summing_mirror  107.8 x 90.8   9,789      1,648     tap input and copy, sinks, loop devices
+biquad          151.8 x 317.9  48,257     13,317    m1 and m2, m3, PMOS sources, followers
+summing_mirror  107.8 x 109.6  11,814     1,648     tap input and copy, sinks, loop devices
 trim_bank       597.3 x 610.3  364,484    163,525   unit and fixed plates of C1, C2 and C3
 =============== ============== ========== ========= =========================================
 
@@ -25,7 +25,7 @@ A matched group is written in the script as a string of one letter a unit, and `
 Biquad
 ------
 
-The rows are, from the bottom: m1 and m2, m3, the followers, the follower sinks with the gate-side bias sink between them, the lift sinks, m3's degeneration resistors side by side, the shift resistors and the PMOS sources. The two bypass capacitors stand above them.
+The rows are, from the bottom: m1 and m2, m3, the followers, the follower sinks with the gate-side bias sink between them, the lift sinks, the power-down pull-downs of the shift nodes, m3's degeneration resistors side by side, the shift resistors and the PMOS sources. The two bypass capacitors stand above them.
 
 =============== =========================================== ============ =====================================
 Group           Order                                       Unit         Legend
@@ -50,7 +50,7 @@ Each bypass capacitor (10 pF) is drawn as two plates of 81.6 x 40.8 um, one abov
 Summing mirror
 --------------
 
-The rows are, from the bottom: the sinks, the reference sink, the replica resistors, the drain diodes, the loop devices with the replica and the PMOS row. The four capacitors stand in a column to the right of the rows.
+The rows are, from the bottom: the sinks, the reference sink, the replica resistors, the replica's power-down switch, the loop gate's pull-down, the drain diodes, the loop devices with the replica, the PMOS row and a short PMOS row with the power-down pull-ups of the loop nodes. The four capacitors stand in a column to the right of the rows.
 
 ================ ============================================ ============ =================================
 Group            Order                                        Unit         Centroids

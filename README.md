@@ -72,11 +72,11 @@ Rows of the project's own, from the same runs:
 | typical DC gain of the reference run against -6.34 dB, dB | +-0.1 | | -0.007 | |
 | stored trim code against a fresh search | 0 | 0 | 0 | 0 |
 
-With enable low every branch is off. The off supply current is 0.75 uA at tt and 0.25 uA at slow (held to 1 uA there), rises to 29 uA at fast with leakage, each output carries at most 0.1 uA, and a 1 MHz tone is back within 0.1 dB 3.3 to 4.35 us after enable rises, at every corner at -40 C and 125 C (rows off_current, off_output_current and wake_up, from `signoff sim` on the extracted core; the datasheet's section on power-down gives the figures and the switches).
+With enable low every branch is off. The off supply current is 0.42 uA at tt and 0.16 uA at slow (held to 1 uA there), rises to 18.7 uA at fast with leakage, each output carries at most 0.1 uA, and a 1 MHz tone is back within 0.1 dB 3.3 to 4.35 us after enable rises, at every corner at -40 C and 125 C (rows off_current, off_output_current and wake_up, from `signoff sim` on the extracted core; the datasheet's section on power-down gives the figures and the switches).
 
 signoff/crossings.toml runs the ac rows and the trim search at the crossings with the least headroom or the lowest -3 dB frequency (ss MOS with bcs passives and ff MOS with wcs passives, at 1.08 V and 1.32 V, and ff MOS with bcs passives at 1.08 V, 125 C), each with the code that the search finds there, on the extracted core. Its rows hold the -3 dB frequency to 4.75 MHz or more and the DC gain to within 0.3 dB of typical. Two are missed and listed: the -3 dB frequency reads 4.62 MHz at ss MOS with bcs passives, 1.08 V, 125 C (m1 keeps about 0.04 V of vds - vdsat there) and 4.64 MHz at ff MOS with wcs passives, 1.08 V, 125 C, and the DC gain reads -6.68 dB at ff MOS with bcs passives, 1.08 V, 125 C. No row of the specification is missed at any crossing (doc/crossings.rst).
 
-The drawn cells' own configurations give DRC clean and LVS matched for the biquad (47,301 um2), the summing mirror (9,789 um2) and the trim bank (364,484 um2). LU.b (largest distance of N+ outside a well to a tie) measures 11.8, 15.2 and 6.8 um and the wide-metal spacing rules find no violation on the three cells. `python3 layout/rules.py --path signoff/homodyne_pipe.toml` prints the MIM of each cell and of a path:
+The drawn cells' own configurations give DRC clean and LVS matched for the biquad (48,257 um2), the summing mirror (11,814 um2) and the trim bank (364,484 um2). LU.b (largest distance of N+ outside a well to a tie) measures 11.8, 15.2 and 6.8 um and the wide-metal spacing rules find no violation on the three cells. `python3 layout/rules.py --path signoff/homodyne_pipe.toml` prints the MIM of each cell and of a path:
 
 | Cell | MIM, um2 | From |
 |---|---|---|
