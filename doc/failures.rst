@@ -323,3 +323,13 @@ The first assembly of the drawn cells into one top cell failed the kit's MIM.gR 
 1. The servo capacitor is two NMOS capacitors on vss (2 x 500 um2 of gate) in place of 10 pF of MIM. A PMOS to vdd had delayed the start-up before, because it lifts vlift with the supply ramp; an NMOS on vss does not. From a 1 us ramp the bias settles within 1.54 us and the gate nodes within 5.75 us (``signoff sim signoff/homodyne_pipe.toml startup_fast --corner tt,slow,fast --at temp=-40,125``, schematic bias, 1.52 us and 5.97 us before), and the servo loop keeps 62.0 degrees (``signoff sim signoff/homodyne_pipe.toml loop --corner tt,slow,fast``).
 2. The summing mirror's four holding capacitors are MOS capacitors on their rails (1,648 um2 of MIM less).
 3. The biquad's bypass capacitors are 8 pF in place of 10 pF. The bypass sets the share of the follower's signal that reaches m1 and m2 at high frequency against their gate capacitance, and the -3 dB frequency fell by 2.6% on the schematic at tt (5.085 MHz to 4.955 MHz, ``signoff sim signoff/homodyne_pipe.toml ac --corner tt --schematic``). C1, C2 and C3 are scaled by 0.974 to 35.12, 37.72 and 17.48 pF, which restores 5.087 MHz and takes 4,100 um2 from the trim bank. The trim search stores the same codes (0, 3 and 6).
+
+m1 and m2 left on by the bypass capacitor in power-down
+-------------------------------------------------------
+
+The first power-down scheme pulled the bias lines, vlift and the gate nodes to their off rails and left the biquad alone. With enable low the supply still drew 434 uA at tt and each output carried 83 uA (``signoff sim signoff/homodyne_pipe.toml off_current --corner tt``, extracted core). The follower had turned off, but the 10 pF bypass capacitor and the shift resistor left the gates of m1 and m2 floating at 0.37 V, their working level, with nothing to discharge them but leakage, so m2 kept drawing the pole mirror's current. A small NMOS on each shift node, gated by enable_bar, now pulls those gates to vss, and the off current fell to 0.77 uA.
+
+Tap input pair leaking in power-down
+------------------------------------
+
+With the gates of m1 and m2 pulled down the off current at tt was 0.77 uA on the extracted core, of which the summing mirror took 0.46 uA (``signoff sim signoff/homodyne_pipe.toml off_current --corner tt``, and a copy of its deck with a 0 V source in each cell's supply). The tap's loop node floated at 0.95 V, so the input pair passed about 0.2 uA a half into the leakage of the hp sinks (168 um each). A small PMOS on each loop node, gated by enable, now holds the pair's gates at vdd. The off current only fell to 0.75 uA, because the same 0.2 uA a half then flowed through the loop devices, whose common gate floats at 0.86 V once the replica legs are cut (schematic, the same deck with device currents saved). A small NMOS on the loop gate, gated by enable_bar, now holds the loop devices off as well, and the off current at tt reads 0.42 uA on the extracted core (0.25 uA without the simulator's rshunt).

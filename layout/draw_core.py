@@ -313,6 +313,9 @@ def biquad():
     order = [("vss", 1), ("xmlift_p", 1), ("xmlift_n", 1), ("vss", 1)]
     floor.add(mos_row(devices, "nmos", order, "vss"))
 
+    order = [("vss", 1), ("xmoff_shift_p", 1), ("xmoff_shift_n", 1), ("vss", 1)]
+    floor.add(mos_row(devices, "nmos", order, "vss"))
+
     floor.add(resistor_row(devices, [("xrshift_p", 2), ("xrshift_n", 2)]))
     floor.add(resistor_row(devices, [("xrdegeneration3_p", 1), ("xrdegeneration3_n", 1)]))
 
@@ -328,7 +331,7 @@ def biquad():
     # straps over the rows, the p half's on the left and the n half's on the right; the bypass
     # capacitors' straps run on up under the plates
     nets = ["follow_p", "shift_p", "in_p", "source3_p", "gate_p", "lp_p", "rshift_p_1", "vbp", "vbp_gate", "vss", "vcg",
-            "vbn", "vlift", "vdd", "rshift_n_1", "lp_n", "gate_n", "source3_n", "in_n", "shift_n", "follow_n"]
+            "vbn", "vlift", "enable_bar", "vdd", "rshift_n_1", "lp_n", "gate_n", "source3_n", "in_n", "shift_n", "follow_n"]
     floor.straps.channel(nets, floor.axis - (len(nets) - 1) * parts.STRAP_PITCH / 2)
     bypass_caps(floor, devices, ["xcbypass_n", "xcbypass_p"])
     return finish(floor, devices)
@@ -359,6 +362,9 @@ def summing_mirror():
 
     floor.add(resistor_row(devices, [("xrshift", 8), ("xrreplica", 4)]))
 
+    floor.add(mos_row(devices, "nmos", [("vss", 1), ("xmreplica_switch", 3), ("vss", 1)], "vss"))
+    floor.add(mos_row(devices, "nmos", [("vss", 1), ("xmoff_loop_gate", 1), ("vss", 1)], "vss"))
+
     order = [("vss", 1)] + pattern(DRAIN_ORDER, {"p": "xmdrain_p", "n": "xmdrain_n"}) + [("vss", 1)]
     row = floor.add(mos_row(devices, "nmos", order, "vss"))
     centroids(floor, row, "drain diodes", [("xmdrain_p", "xmdrain_n")], 0.01)
@@ -377,12 +383,13 @@ def summing_mirror():
     centroids(floor, row, "tap input and copy", [("xminput_p", "xmcopy_p"), ("xminput_n", "xmcopy_n")], 0.5)
     order = [("vdd", 1), ("xmreference_cap", 3), ("xmbias_cap", 3), ("vdd", 1)]
     floor.add(mos_row(devices, "pmos", order, "vdd"))
+    floor.add(mos_row(devices, "pmos", [("vdd", 1), ("xmoff_mirror_p", 1), ("xmoff_mirror_n", 1), ("vdd", 1)], "vdd"), gap=3.0)
 
     # straps over the rows, the p half's on the left and the n half's on the right, so that
     # no strap of one half runs beside one of the other
     nets = (["hp_p", "drain_p", "mirror_p", "sum_p", "vss", "vbn", "pref", "sink_gate"]
             + ["rshift_%d" % k for k in range(1, 8)] + ["rreplica_%d" % k for k in range(1, 4)]
-            + ["replica_source", "pbias", "loop_gate", "vdd", "sum_n", "mirror_n", "drain_n", "hp_n"])
+            + ["replica_source", "replica_foot", "enable", "enable_bar", "pbias", "loop_gate", "vdd", "sum_n", "mirror_n", "drain_n", "hp_n"])
     floor.straps.channel(nets, floor.axis - (len(nets) - 1) * parts.STRAP_PITCH / 2)
     return finish(floor, devices)
 
@@ -729,6 +736,11 @@ def constant_gm_bias():
              ("xmservo_reference", 1)]
     floor.add(mixed_row(devices, "nmos", order, "vss"))
 
+    # enable inverter and power-down pull-downs
+    order = [("xmenable_nmos", 1), ("xmoff_vbn", 1), ("xmoff_vcg", 1), ("xmoff_vlift", 1), ("xmoff_gate_p", 1),
+             ("xmoff_gate_n", 1), ("xmoff_sense", 1)]
+    floor.add(mixed_row(devices, "nmos", order, "vss"))
+
     floor.add(mos_row(devices, "nmos", [("xmvbn_cap_a", 5), ("xmvbn_cap_b", 5)], "vss"))
     floor.add(mos_row(devices, "nmos", [("xmservo_cap_a", 5), ("xmservo_cap_b", 5)], "vss"))
 
@@ -751,13 +763,14 @@ def constant_gm_bias():
              + [("vdd", 1, "xmsense_p"), ("xmvbp_cap", 2)])
     row = floor.add(mixed_row(devices, "pmos", order, "vdd"), gap=3.0)
     centroids(floor, row, "sense pair", [("xmsense_p", "xmsense_n")], 0.01)
+    floor.add(mixed_row(devices, "pmos", [("xmenable_pmos", 1), ("xmoff_vbp", 1)], "vdd"), gap=1.5)
 
     # the vcg capacitors' own well is on vcg
     floor.add(mos_row(devices, "pmos", [("xmvcg_cap_a", 4), ("xmvcg_cap_b", 4)], "vcg"))
 
     nets = ["gate_p", "sense_source", "sense_drain", "vlift", "sense", "sense2", "vcg", "vcg_raw",
             "replica_source", "hold", "pole_source", "vss", "vdd", "vbp", "vn", "nd", "ns", "cascode_gate",
-            "cascode_hold", "vbn_raw", "vbn", "gate_n"]
+            "cascode_hold", "vbn_raw", "vbn", "enable", "enable_bar", "gate_n"]
     floor.straps.local.add("sense1")
     floor.straps.channel(nets, floor.axis - (len(nets) - 1) * parts.STRAP_PITCH / 2)
     return finish(floor, devices)
