@@ -4,8 +4,8 @@ constant-gm bias alone, the current of one vbn sink unit and one vbp source unit
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 pwl(0 0 1u {vdd})
-* the sense gates sit on vdd, so the level servo rests
-xbias vbp vbn vcg vlift vdd vdd vdd 0 constant_gm_bias
+* the sense gates and enable sit on vdd, so the level servo rests and the bias runs
+xbias vbp vbn vcg vlift vdd vdd vdd enable_bar vdd 0 constant_gm_bias
 
 * copies of the sink and source units at mid supply
 vsink sink_drain 0 0.6
