@@ -5,23 +5,15 @@
 .subckt pole_mirror sum_p sum_n out_p out_n vdd vss
 
 * p half
-XMdiode_p sum_p sum_p source_diode_p vdd sg13_lv_pmos w=108u l=1u ng=9 as=22.32p ad=22.32p ps=123.7u pd=123.7u $ 90 ua at gm/id 12, nine fingers of the bias replica
-XMoutput_p out_p sum_p source_output_p vdd sg13_lv_pmos w=108u l=1u ng=9 as=22.32p ad=22.32p ps=123.7u pd=123.7u $ unity copy of the diode
+XMdiode_p sum_p sum_p source_diode_p vdd sg13_lv_pmos w=108u l=1u ng=8 as=24.57p ad=20.52p ps=138.6u pd=111u $ 90 ua at gm/id 12, four two-finger units of the common-centroid group
+XMoutput_p out_p sum_p source_output_p vdd sg13_lv_pmos w=108u l=1u ng=8 as=24.57p ad=20.52p ps=138.6u pd=111u $ unity copy of the diode
 XRdiode_p vdd source_diode_p vss rppd w=2u l=4.6u $ 0.6 kohm, gm r about 0.65 at 90 ua
 XRoutput_p vdd source_output_p vss rppd w=2u l=4.6u $ equal to the diode's degeneration
-Cwire_sum_p sum_p vss 30f $ estimated wire load, summing node
-Cwire_source_diode_p source_diode_p vss 10f $ estimated wire load, diode source
-Cwire_source_output_p source_output_p vss 10f $ estimated wire load, copy source
-Cwire_out_p out_p vss 60f $ estimated wire load, output route
 
 * n half
-XMdiode_n sum_n sum_n source_diode_n vdd sg13_lv_pmos w=108u l=1u ng=9 as=22.32p ad=22.32p ps=123.7u pd=123.7u $ 90 ua at gm/id 12, nine fingers of the bias replica
-XMoutput_n out_n sum_n source_output_n vdd sg13_lv_pmos w=108u l=1u ng=9 as=22.32p ad=22.32p ps=123.7u pd=123.7u $ unity copy of the diode
+XMdiode_n sum_n sum_n source_diode_n vdd sg13_lv_pmos w=108u l=1u ng=8 as=24.57p ad=20.52p ps=138.6u pd=111u $ 90 ua at gm/id 12, four two-finger units of the common-centroid group
+XMoutput_n out_n sum_n source_output_n vdd sg13_lv_pmos w=108u l=1u ng=8 as=24.57p ad=20.52p ps=138.6u pd=111u $ unity copy of the diode
 XRdiode_n vdd source_diode_n vss rppd w=2u l=4.6u $ 0.6 kohm, gm r about 0.65 at 90 ua
 XRoutput_n vdd source_output_n vss rppd w=2u l=4.6u $ equal to the diode's degeneration
-Cwire_sum_n sum_n vss 30f $ estimated wire load, summing node
-Cwire_source_diode_n source_diode_n vss 10f $ estimated wire load, diode source
-Cwire_source_output_n source_output_n vss 10f $ estimated wire load, copy source
-Cwire_out_n out_n vss 60f $ estimated wire load, output route
 
 .ends pole_mirror

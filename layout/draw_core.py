@@ -374,6 +374,88 @@ def summing_mirror():
     return finish(floor, devices)
 
 
+# pole mirror
+
+# two-finger units; a diode_p, b output_p, c diode_n, d output_n. The lower row is the upper
+# one reversed, so every device has its centroid in the middle of the group in x and in y
+POLE_ORDER = "abcddcba"
+# resistor pieces, two of each resistor, symmetric about the middle of the row
+POLE_RESISTOR_ORDER = "abcddcba"
+# the power-down pmos of each half will go in this gap above the resistor row
+POWER_DOWN_ROOM = 6.0
+
+
+def pole_rows(devices):
+    legend = {"a": "xmdiode_p", "b": "xmoutput_p", "c": "xmdiode_n", "d": "xmoutput_n"}
+    units = {name: devices.instances[name].fingers // 2 for name in legend.values()}
+    counts = {name: POLE_ORDER.count(letter) * 2 for letter, name in legend.items()}
+    if units != counts:
+        raise ValueError("pole mirror: the order holds %s units, the schematic %s" % (counts, units))
+    upper = [("vdd", 1)] + pattern(POLE_ORDER, legend, dummy="vdd") + [("vdd", 1)]
+    return upper, upper[::-1], legend
+
+
+def pole_resistors(devices):
+    """The four degeneration resistors in two pieces each, interleaved, and a dummy piece on vdd at
+    each end. Both pieces of a resistor meet on a track above the row."""
+    legend = {"a": "xrdiode_p", "b": "xroutput_p", "c": "xrdiode_n", "d": "xroutput_n"}
+    pieces = []
+    for letter in POLE_RESISTOR_ORDER:
+        name = legend[letter]
+        device = devices.instances[name]
+        first, second, _ = device.nets
+        end = second if name in devices.used else first
+        devices.used[name] = 1
+        pieces.append((end, name[1:] + "_1", device.um("w"), device.um("l") / 2))
+    dummy = ("vdd", "vdd") + pieces[0][2:]
+    return parts.ResistorRow([dummy] + pieces + [dummy]), [name[1:] + "_1" for name in legend.values()]
+
+
+class SubstrateTie:
+    """A contacted p+ strip on one net, as wide as width."""
+
+    def __init__(self, net, width):
+        self.net = net
+        self.width = width
+
+    def place(self, cell, x, y):
+        self.tracks = [parts.tap_strip(cell, self.net, x, x + self.width, y + 0.3)]
+        parts.rect(cell, "psd", x - 0.03, y + 0.27, x + self.width + 0.03, y + 0.93)
+        self.x0 = x
+        self.x1 = x + self.width
+        self.y0 = y
+        self.y1 = y + 1.2
+        return self
+
+
+def pole_mirror():
+    devices = Devices("pole_mirror")
+    floor = Floor("pole_mirror")
+
+    # the resistors' substrate to vss
+    resistors, middles = pole_resistors(devices)
+    trial = resistors.place(gdstk.Cell("probe"), 0.0, 0.0)
+    floor.add(SubstrateTie("vss", trial.x1 - trial.x0))
+    floor.add(resistors, gap=POWER_DOWN_ROOM)
+    floor.straps.local.update(middles)
+
+    upper, lower, legend = pole_rows(devices)
+    first = floor.add(mos_row(devices, "pmos", lower, "vdd"), gap=2.0)
+    second = floor.add(mos_row(devices, "pmos", upper, "vdd"))
+    worst = 0.0
+    for name in legend.values():
+        centres = first.centres[name] + second.centres[name]
+        worst = max(worst, abs(sum(centres) / len(centres) - (first.x0 + first.x1) / 2))
+    if worst > 0.01:
+        raise ValueError("pole pair: a centroid %.3f um off the middle" % worst)
+    floor.notes.append("pole pair: centroids within %.3f um of the middle" % worst)
+
+    nets = ["out_p", "source_output_p", "sum_p", "source_diode_p", "vdd", "vss",
+            "source_diode_n", "sum_n", "source_output_n", "out_n"]
+    floor.straps.channel(nets, floor.axis - (len(nets) - 1) * parts.STRAP_PITCH / 2)
+    return finish(floor, devices)
+
+
 # trim bank
 
 # bit of each unit u1 to u7 of a half, as the trim bank's generator numbers them
@@ -688,7 +770,7 @@ def trim_bank():
     return finish(floor, devices)
 
 
-CELLS = {"biquad": biquad, "summing_mirror": summing_mirror, "trim_bank": trim_bank}
+CELLS = {"biquad": biquad, "summing_mirror": summing_mirror, "pole_mirror": pole_mirror, "trim_bank": trim_bank}
 
 
 def main():

@@ -1,0 +1,70 @@
+homodyne-pipe output compliance against a held output voltage
+.include ../circuit/homodyne_pipe.spice
+.include ../trim/codes.spice
+
+vdd vdd 0 {vdd}
+
+* fixture as in the other benches, trim pins and source resistance
+erail0 rail0 0 vdd 0 {trim_b0}
+erail1 rail1 0 vdd 0 {trim_b1}
+erail2 rail2 0 vdd 0 {trim_b2}
+rtrim0 rail0 trim0 1k
+rtrim1 rail1 trim1 1k
+rtrim2 rail2 trim2 1k
+XRS in_p in_n 0 rppd w=0.5u l=77u
+
+* each output into its 2 kohm rppd load and, once rhold is made small, onto the hold source
+vsensep out_p load_p 0
+vsensen out_n load_n 0
+XRLP load_p 0 0 rppd w=2u l=15.4u
+XRLN load_n 0 0 rppd w=2u l=15.4u
+rholdp load_p hold_p 1e12
+rholdn load_n hold_n 1e12
+vholdp hold_p 0 0
+vholdn hold_n 0 0
+
+xdut in_p in_n out_p out_n trim0 trim1 trim2 vdd 0 homodyne_pipe
+
+* norton source
+iin in_n in_p dc 0 ac 1
+
+.option method=gear reltol=1e-4
+
+* The gain is small-signal at 10 kHz, inside the passband and far below any pole. The held
+* voltage steps by 10 mV from 0.2 V, and the crossing of the 0.1 dB bound is interpolated
+* between the last step inside it and the first outside. Each ac run starts a new plot, so
+* the loop keeps its state in shell variables.
+.control
+ac lin 1 10k 10k
+let loaded = db((i(vsensep) - i(vsensen)) / 2)
+set reference = "$&loaded"
+echo "loaded_gain_db = $reference"
+
+alter rholdp = 1m
+alter rholdn = 1m
+set hold = 0.2
+set previous = 0
+set compliance = 0
+set done = 0
+repeat 81
+  if $done = 0
+    alter vholdp dc = $hold
+    alter vholdn dc = $hold
+    ac lin 1 10k 10k
+    let error = abs(db((i(vsensep) - i(vsensen)) / 2) - $reference)
+    if error > 0.1
+      let crossing = $hold - 0.01 + 0.01 * (0.1 - $previous) / (error - $previous)
+      set compliance = "$&crossing"
+      set done = 1
+    else
+      set previous = "$&error"
+      set compliance = $hold
+    end
+    let next = $hold + 0.01
+    set hold = "$&next"
+    destroy
+  end
+end
+echo "compliance_v = $compliance"
+.endc
+.end
