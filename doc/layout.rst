@@ -1,7 +1,7 @@
 Layout
 ======
 
-The biquad, the summing mirror and the trim bank are drawn by ``layout/draw_core.py``, a gdstk script that reads each cell's device sizes from its schematic in ``circuit/`` and writes ``build/gds/CELL.gds`` (``make layout``). The GDS is never committed. The pole mirror and the bias stay schematic with their estimated wire loads.
+The biquad, the summing mirror, the pole mirror and the trim bank are drawn by ``layout/draw_core.py``, a gdstk script that reads each cell's device sizes from its schematic in ``circuit/`` and writes ``build/gds/CELL.gds`` (``make layout``). The GDS is never committed. The bias stays schematic with its estimated wire loads.
 
 Every device is drawn by the script on the kit's layers, with the geometry of the kit's own cells for rppd and cap_cmim. The drawn cells have no wire loads in their schematics, because the extracted netlist supplies them.
 
@@ -10,6 +10,7 @@ Cell            Size, um       Area, um2  MIM, um2  Matched groups
 =============== ============== ========== ========= =========================================
 biquad          151.8 x 311.6  47,301     13,317    m1 and m2, m3, PMOS sources, followers
 summing_mirror  107.8 x 90.8   9,789      1,648     tap input and copy, sinks, loop devices
+pole_mirror     31.2 x 65.5    2,044      0         pole pair, degeneration resistors
 trim_bank       597.3 x 610.3  364,484    163,525   unit and fixed plates of C1, C2 and C3
 =============== ============== ========== ========= =========================================
 
@@ -62,6 +63,15 @@ loop devices     ``pnnprrpnnppnnprrpnnp`` (r the replica)     two fingers  equal
 
 The PMOS row holds, from the left: the p half's pull-ups (4), its input device (6 fingers), a dummy, its copy, its input device (7 fingers), the reference (2), the replica diode (2) and source (2), the sink bias (1), and the n half in mirror order. The input device and its 1/13 copy are thus interdigitated with a dummy beside the copy. Thirteen input fingers cannot be centred on one copy finger, and with the break at the copy's drain the input's centroid lies 0.39 um from its copy's.
 
+Pole mirror
+-----------
+
+The rows are, from the bottom: a pSD substrate tie on vss, the four degeneration resistors and the two rows of the pole pair. The diodes and copies of both halves form one group of two-finger units over the two PMOS rows. The upper row is ``abcddcba`` (a diode_p, b output_p, c diode_n, d output_n) and the lower row is the same order reversed, so each device has its centroid in the middle of the group in x and in y. Each row ends in a dummy finger on vdd.
+
+Each resistor is drawn as two pieces of 2.3 um in series, and the eight pieces stand in the order ``abcddcba`` (a diode_p, b output_p, c diode_n, d output_n) with a dummy piece on vdd at each end. Both pieces of a resistor meet on a Metal2 track above the row, and LVS drops the shorted dummies. The resistors' substrate is tied to vss by the strip below them.
+
+A gap of 6 um is left between the resistor row and the PMOS rows for a row of small devices on the summing nodes.
+
 Trim bank
 ---------
 
@@ -100,6 +110,7 @@ Cell            DRC    LVS                     Row on the cell alone, extracted 
 biquad          clean  match                   dc current gain, inputs to lp, -6.6 to -5.6 -6.50 to -6.23 dB   11.75     0
 summing_mirror  clean  match                   largest hp impedance, at most 200 ohm       82.6 to 186.4 ohm   15.15     0
 trim_bank       clean  match                   halves' C1, C2, C3 difference, at most 1%   0.0007 to 0.0085%   6.45      0
+pole_mirror     clean  match                   dc current ratio of each half, 0.98 to 1.04 RATIO_RANGE         0         0
 =============== ====== ======================= =========================================== =================== ========= ============
 
 The dc gain and the hp impedance rows ran at each corner and at -40, 27 and 125 C.
