@@ -17,7 +17,7 @@ from model import blocks  # noqa: E402
 PART = re.compile(r"_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|rgate|rjund|rjuns|rsource|rwell"
                   r"|1overf|thermal|body|end)$")
 CELLS = {"xbiquad": "biquad_other", "xsumming": "tap_other", "xbias": "bias", "xtrim": "trim_bank"}
-RESISTORS = {"xbiquad": "shift_resistor", "xsumming": "tap_replica"}
+RESISTORS = {"xbiquad": "shift_resistor", "xsumming": "tap_replica", "xpole": "pole_resistors"}
 POLE_RESISTORS = {"xrdiode_p": "pole_resistors", "xrdiode_n": "pole_resistors",
                   "xroutput_p": "pole_resistors", "xroutput_n": "pole_resistors"}
 

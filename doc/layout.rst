@@ -98,11 +98,11 @@ The buses of a half lie together, and a bus of one half never runs beside a bus 
 Checks
 ------
 
-Each drawn cell has its own configuration of kind analog (``signoff/CELL.toml``) with the specification's three corners. It runs the kit's DRC deck, LVS, extraction, one row on the cell alone and two rows on the kit's rules. The filter's own configuration lists the three layouts, so its rows simulate their extracted netlists.
+Each drawn cell has its own configuration of kind analog (``signoff/CELL.toml``) with the specification's three corners. It runs the kit's DRC deck, LVS, extraction, one row on the cell alone and two rows on the kit's rules. The filter's own configuration lists the four layouts, so its rows simulate their extracted netlists.
 
-``layout/rules.py`` measures LU.b and the wide-metal spacing rules on the drawn cell. It prints ``lub_distance_um``, the largest distance from any part of an N+ area outside a well to a contacted pSD tie, found by bisection to 5 nm, and ``wide_spacing_violations``, the places where a line comes closer to a wide line on Metal1 to Metal5 or TopMetal2 than the kit's wide-metal space. The wide-line check takes the longest side of each close region as the parallel run, and notches within one shape are left to the kit's deck. A cell with N+ and no contacted tie reads 1,000,000 um. The script also holds the cell's labels to the ports of its extracted netlist, and it fails when the GDS is missing or unreadable. Each configuration runs it as a command bench with the rows ``lub_distance`` (at most 20 um) and ``wide_spacing`` (at most 0), at tt only, since no corner changes the drawn geometry. ``make rules`` runs it on all three cells with ``--check``, which exits non-zero on a broken rule.
+``layout/rules.py`` measures LU.b and the wide-metal spacing rules on the drawn cell. It prints ``lub_distance_um``, the largest distance from any part of an N+ area outside a well to a contacted pSD tie, found by bisection to 5 nm, and ``wide_spacing_violations``, the places where a line comes closer to a wide line on Metal1 to Metal5 or TopMetal2 than the kit's wide-metal space. The wide-line check takes the longest side of each close region as the parallel run, and notches within one shape are left to the kit's deck. A cell with N+ and no contacted tie reads 1,000,000 um. The script also holds the cell's labels to the ports of its extracted netlist, and it fails when the GDS is missing or unreadable. Each configuration runs it as a command bench with the rows ``lub_distance`` (at most 20 um) and ``wide_spacing`` (at most 0), at tt only, since no corner changes the drawn geometry. ``make rules`` runs it on all four cells with ``--check``, which exits non-zero on a broken rule.
 
-``signoff run`` on the three configurations, as .ci/run ran them on a clean clone of commit 73e7496, gave:
+``signoff run`` on the configurations gave the figures below. The first three rows are from .ci/run on a clean clone of commit 73e7496, and the pole mirror's from ``signoff run signoff/pole_mirror.toml`` after it was drawn:
 
 =============== ====== ======================= =========================================== =================== ========= ============
 Cell            DRC    LVS                     Row on the cell alone, extracted             Value               LU.b, um  Wide metal
@@ -110,10 +110,10 @@ Cell            DRC    LVS                     Row on the cell alone, extracted 
 biquad          clean  match                   dc current gain, inputs to lp, -6.6 to -5.6 -6.50 to -6.23 dB   11.75     0
 summing_mirror  clean  match                   largest hp impedance, at most 200 ohm       82.6 to 186.4 ohm   15.15     0
 trim_bank       clean  match                   halves' C1, C2, C3 difference, at most 1%   0.0007 to 0.0085%   6.45      0
-pole_mirror     clean  match                   dc current ratio of each half, 0.98 to 1.04 RATIO_RANGE         0         0
+pole_mirror     clean  match                   dc current ratio of each half, 0.98 to 1.04 1.0095 to 1.0248    0         0
 =============== ====== ======================= =========================================== =================== ========= ============
 
-The dc gain and the hp impedance rows ran at each corner and at -40, 27 and 125 C.
+The dc gain, hp impedance and current ratio rows ran at each corner and at -40, 27 and 125 C. The pole mirror has no N+ outside a well, so its LU.b distance reads 0.
 
 The trim bank holds 163,525 um2 of MIM, within MIM.gR, the kit's recommended limit of 174,800 um2 on a chip: about 157,800 um2 of C1, C2 and C3 plates of both halves and about 5,700 um2 of dummy strips. ``layout/rules.py`` prints each layout's MIM (``mim_area_um2``), and with ``--path`` a path's total.
 
@@ -133,3 +133,5 @@ thd                      -53.5 dBc                       -53.9 dBc              
 The times are those of ``signoff sim`` with one thread, the schematic's in brackets, and include about 4 s of extraction. The wiring of the drawn cells lowers the -3 dB frequency by 2.9 to 3.1% at tt. The trim codes were then searched again on the extracted core (3, 0 and 6 at tt, slow and fast), and the README gives the filter's rows at every corner on these drawings.
 
 The layout fault ``tie_without_psd`` removes the pSD implant of the NMOS rows' ties. It is caught by LVS of the trim bank (34 NMOS bodies on an untied substrate) and by the ``lub_distance`` row, which reads 1,000,000 um.
+
+The layout fault ``pole_resistor_short`` draws the second piece of the p half's copy resistor at half its length. LVS does not compare resistor bodies and still matches, and the ``ratio_p`` row of the pole mirror's configuration reads 1.125 to 1.147.
