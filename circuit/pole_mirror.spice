@@ -7,13 +7,17 @@
 * p half
 XMdiode_p sum_p sum_p source_diode_p vdd sg13_lv_pmos w=108u l=1u ng=8 as=24.57p ad=20.52p ps=138.6u pd=111u $ 90 ua at gm/id 12, four two-finger units of the common-centroid group
 XMoutput_p out_p sum_p source_output_p vdd sg13_lv_pmos w=108u l=1u ng=8 as=24.57p ad=20.52p ps=138.6u pd=111u $ unity copy of the diode
-XRdiode_p vdd source_diode_p vss rppd w=2u l=4.6u $ 0.6 kohm, gm r about 0.65 at 90 ua
-XRoutput_p vdd source_output_p vss rppd w=2u l=4.6u $ equal to the diode's degeneration
+XRdiode_first_p vdd diode_joint_p vss rppd w=2u l=2.165u $ 0.63 kohm with its second piece, gm r about 0.65 at 90 ua
+XRdiode_second_p diode_joint_p source_diode_p vss rppd w=2u l=2.165u $ each piece brings its own contacts, so two of 2.165 um match one body of 4.6 um
+XRoutput_first_p vdd output_joint_p vss rppd w=2u l=2.165u $ equal to the diode's degeneration
+XRoutput_second_p output_joint_p source_output_p vss rppd w=2u l=2.165u $ equal to the diode's degeneration
 
 * n half
 XMdiode_n sum_n sum_n source_diode_n vdd sg13_lv_pmos w=108u l=1u ng=8 as=24.57p ad=20.52p ps=138.6u pd=111u $ 90 ua at gm/id 12, four two-finger units of the common-centroid group
 XMoutput_n out_n sum_n source_output_n vdd sg13_lv_pmos w=108u l=1u ng=8 as=24.57p ad=20.52p ps=138.6u pd=111u $ unity copy of the diode
-XRdiode_n vdd source_diode_n vss rppd w=2u l=4.6u $ 0.6 kohm, gm r about 0.65 at 90 ua
-XRoutput_n vdd source_output_n vss rppd w=2u l=4.6u $ equal to the diode's degeneration
+XRdiode_first_n vdd diode_joint_n vss rppd w=2u l=2.165u $ 0.63 kohm with its second piece, gm r about 0.65 at 90 ua
+XRdiode_second_n diode_joint_n source_diode_n vss rppd w=2u l=2.165u $ each piece brings its own contacts, so two of 2.165 um match one body of 4.6 um
+XRoutput_first_n vdd output_joint_n vss rppd w=2u l=2.165u $ equal to the diode's degeneration
+XRoutput_second_n output_joint_n source_output_n vss rppd w=2u l=2.165u $ equal to the diode's degeneration
 
 .ends pole_mirror

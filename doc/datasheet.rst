@@ -225,7 +225,7 @@ Layout
 .. image:: plots/layout_trim_bank.png
    :width: 38%
 
-The biquad (47,301 um2), the summing mirror (9,789 um2), the pole mirror (2,044 um2) and the trim bank (364,484 um2) are drawn by ``layout/draw_core.py`` (``doc/layout.rst``). All four are DRC clean and match LVS. The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR). ``python3 layout/rules.py --path signoff/homodyne_pipe.toml`` counts it from the layouts and, for the bias, from its schematic:
+The biquad (47,301 um2), the summing mirror (9,789 um2), the pole mirror (2,040 um2) and the trim bank (364,484 um2) are drawn by ``layout/draw_core.py`` (``doc/layout.rst``). All four are DRC clean and match LVS. The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR). ``python3 layout/rules.py --path signoff/homodyne_pipe.toml`` counts it from the layouts and, for the bias, from its schematic:
 
 =====================  ==========
 Cell                   MIM, um2

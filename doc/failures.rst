@@ -308,3 +308,10 @@ To raise the output compliance, the pole pair was lengthened to l=2u at w=216u (
 The 1 um pair gives at least 0.561 V against the row's 0.40 V and the 0.45 V design target, so it was kept. A longer pair needs C3 lowered in the trim bank's generator, the bank redrawn and the codes searched again.
 
 Runs, on a copy of the project with the longer pair in the schematic and the drawing: ``signoff sim signoff/homodyne_pipe.toml compliance ac --corner slow --at temp=-40`` and ``signoff sim signoff/homodyne_pipe.toml ac --corner tt,fast`` (extracted), and ``signoff sim crossings/crossings.toml operating --corner ss_bcs_hot,ff_wcs_hot --at temp=125 --schematic`` (schematic).
+
+Pole resistors split into pieces
+--------------------------------
+
+The pole mirror was first drawn with each 4.6 um degeneration resistor split into two pieces of 2.3 um, so that the four resistors could be interleaved about one centre. Each piece brings its own pair of contacts, and the two pieces read 664 ohm against 629 ohm for one body at tt (5.6% more, the same at slow and fast). The higher gm r lowered the real pole. With the stored codes the -3 dB frequency fell by about 0.8% at every corner (4.88 MHz at tt, 27 C against 4.92 MHz), the passband deviation at ff MOS with wcs passives, 1.08 V, 125 C rose to 1.009 dB, over the 1.0 dB limit, and the -3 dB frequency at ss MOS with bcs passives, 1.08 V, 125 C fell to 4.588 MHz, below 4.6 MHz. Runs: ``signoff sim signoff/homodyne_pipe.toml ac --corner tt,slow,fast --at temp=-40,27,125`` and ``signoff sim crossings/crossings.toml ac --corner ss_bcs_hot --at temp=125 --at trim_code=6`` (and ``ff_wcs_hot`` with ``trim_code=1``), extracted. The resistance was compared by an operating point of one 4.6 um body against two 2.3 um pieces in series, in a scratch deck outside the configurations.
+
+The schematic now lists each resistor as two pieces of 2.165 um, which together read 629.6 ohm at tt. The same runs give 4.92 MHz at tt, 27 C, 0.937 dB and 4.65 MHz at the ff crossing, and 4.619 MHz at the ss crossing, within 0.01 MHz of the figures with the schematic pole mirror.

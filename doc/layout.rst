@@ -10,7 +10,7 @@ Cell            Size, um       Area, um2  MIM, um2  Matched groups
 =============== ============== ========== ========= =========================================
 biquad          151.8 x 311.6  47,301     13,317    m1 and m2, m3, PMOS sources, followers
 summing_mirror  107.8 x 90.8   9,789      1,648     tap input and copy, sinks, loop devices
-pole_mirror     31.2 x 65.5    2,044      0         pole pair, degeneration resistors
+pole_mirror     31.2 x 65.4    2,040      0         pole pair, degeneration resistors
 trim_bank       597.3 x 610.3  364,484    163,525   unit and fixed plates of C1, C2 and C3
 =============== ============== ========== ========= =========================================
 
@@ -68,7 +68,7 @@ Pole mirror
 
 The rows are, from the bottom: a pSD substrate tie on vss, the four degeneration resistors and the two rows of the pole pair. The diodes and copies of both halves form one group of two-finger units over the two PMOS rows. The upper row is ``abcddcba`` (a diode_p, b output_p, c diode_n, d output_n) and the lower row is the same order reversed, so each device has its centroid in the middle of the group in x and in y. Each row ends in a dummy finger on vdd.
 
-Each resistor is drawn as two pieces of 2.3 um in series, and the eight pieces stand in the order ``abcddcba`` (a diode_p, b output_p, c diode_n, d output_n) with a dummy piece on vdd at each end. Both pieces of a resistor meet on a Metal2 track above the row, and LVS drops the shorted dummies. The resistors' substrate is tied to vss by the strip below them.
+Each degeneration resistor is two rppd pieces of 2.165 um in series, in the schematic as in the drawing. The eight pieces stand in the order ``abcddcba`` (a diode_p, b output_p, c diode_n, d output_n) with a dummy piece on vdd at each end. Both pieces of a resistor meet on a Metal2 track above the row, and LVS drops the shorted dummies. The resistors' substrate is tied to vss by the strip below them.
 
 A gap of 6 um is left between the resistor row and the PMOS rows for a row of small devices on the summing nodes.
 
@@ -110,7 +110,7 @@ Cell            DRC    LVS                     Row on the cell alone, extracted 
 biquad          clean  match                   dc current gain, inputs to lp, -6.6 to -5.6 -6.50 to -6.23 dB   11.75     0
 summing_mirror  clean  match                   largest hp impedance, at most 200 ohm       82.6 to 186.4 ohm   15.15     0
 trim_bank       clean  match                   halves' C1, C2, C3 difference, at most 1%   0.0007 to 0.0085%   6.45      0
-pole_mirror     clean  match                   dc current ratio of each half, 0.98 to 1.04 1.0095 to 1.0248    0         0
+pole_mirror     clean  match                   dc current ratio of each half, 0.98 to 1.04 1.0099 to 1.0255    0         0
 =============== ====== ======================= =========================================== =================== ========= ============
 
 The dc gain, hp impedance and current ratio rows ran at each corner and at -40, 27 and 125 C. The pole mirror has no N+ outside a well, so its LU.b distance reads 0.
@@ -134,4 +134,4 @@ The times are those of ``signoff sim`` with one thread, the schematic's in brack
 
 The layout fault ``tie_without_psd`` removes the pSD implant of the NMOS rows' ties. It is caught by LVS of the trim bank (34 NMOS bodies on an untied substrate) and by the ``lub_distance`` row, which reads 1,000,000 um.
 
-The layout fault ``pole_resistor_short`` draws the second piece of the p half's copy resistor at half its length. LVS does not compare resistor bodies and still matches, and the ``ratio_p`` row of the pole mirror's configuration reads 1.125 to 1.147.
+The layout fault ``pole_resistor_short`` draws the second piece of the p half's copy resistor at half its length. LVS does not compare resistor bodies and still matches, and the ``ratio_p`` row of the pole mirror's configuration reads 1.122 to 1.143.

@@ -379,7 +379,7 @@ def summing_mirror():
 # two-finger units; a diode_p, b output_p, c diode_n, d output_n. The lower row is the upper
 # one reversed, so every device has its centroid in the middle of the group in x and in y
 POLE_ORDER = "abcddcba"
-# resistor pieces, two of each resistor, symmetric about the middle of the row
+# resistor pieces, the two of each resistor symmetric about the middle of the row
 POLE_RESISTOR_ORDER = "abcddcba"
 # the power-down pmos of each half will go in this gap above the resistor row
 POWER_DOWN_ROOM = 6.0
@@ -396,19 +396,23 @@ def pole_rows(devices):
 
 
 def pole_resistors(devices):
-    """The four degeneration resistors in two pieces each, interleaved, and a dummy piece on vdd at
-    each end. Both pieces of a resistor meet on a track above the row."""
-    legend = {"a": "xrdiode_p", "b": "xroutput_p", "c": "xrdiode_n", "d": "xroutput_n"}
+    """The two pieces of each degeneration resistor interleaved, and a dummy piece on vdd at each end.
+    Both pieces of a resistor meet on a track above the row."""
+    legend = {"a": "diode_%s_p", "b": "output_%s_p", "c": "diode_%s_n", "d": "output_%s_n"}
     pieces = []
+    joints = set()
     for letter in POLE_RESISTOR_ORDER:
-        name = legend[letter]
+        piece = "second" if "xr" + legend[letter] % "first" in devices.used else "first"
+        name = "xr" + legend[letter] % piece
         device = devices.instances[name]
         first, second, _ = device.nets
-        end = second if name in devices.used else first
+        joint = second if piece == "first" else first
+        end = first if piece == "first" else second
+        joints.add(joint)
         devices.used[name] = 1
-        pieces.append((end, name[1:] + "_1", device.um("w"), device.um("l") / 2))
+        pieces.append((end, joint, device.um("w"), device.um("l")))
     dummy = ("vdd", "vdd") + pieces[0][2:]
-    return parts.ResistorRow([dummy] + pieces + [dummy]), [name[1:] + "_1" for name in legend.values()]
+    return parts.ResistorRow([dummy] + pieces + [dummy]), joints
 
 
 class SubstrateTie:
@@ -433,11 +437,11 @@ def pole_mirror():
     floor = Floor("pole_mirror")
 
     # the resistors' substrate to vss
-    resistors, middles = pole_resistors(devices)
+    resistors, joints = pole_resistors(devices)
     trial = resistors.place(gdstk.Cell("probe"), 0.0, 0.0)
     floor.add(SubstrateTie("vss", trial.x1 - trial.x0))
     floor.add(resistors, gap=POWER_DOWN_ROOM)
-    floor.straps.local.update(middles)
+    floor.straps.local.update(joints)
 
     upper, lower, legend = pole_rows(devices)
     first = floor.add(mos_row(devices, "pmos", lower, "vdd"), gap=2.0)

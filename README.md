@@ -73,7 +73,7 @@ Rows of the project's own, from the same runs:
 
 signoff/crossings.toml runs the ac rows and the trim search at the crossings with the least headroom or the lowest -3 dB frequency (ss MOS with bcs passives and ff MOS with wcs passives, at 1.08 V and 1.32 V, and ff MOS with bcs passives at 1.08 V, 125 C), each with the code that the search finds there, on the extracted core. Its rows hold the -3 dB frequency to 4.75 MHz or more and the DC gain to within 0.3 dB of typical. Two are missed and listed: the -3 dB frequency reads 4.62 MHz at ss MOS with bcs passives, 1.08 V, 125 C (m1 keeps about 0.04 V of vds - vdsat there) and 4.64 MHz at ff MOS with wcs passives, 1.08 V, 125 C, and the DC gain reads -6.68 dB at ff MOS with bcs passives, 1.08 V, 125 C. No row of the specification is missed at any crossing (doc/crossings.rst).
 
-The drawn cells' own configurations give DRC clean and LVS matched for the biquad (47,301 um2), the summing mirror (9,789 um2) and the trim bank (364,484 um2). LU.b (largest distance of N+ outside a well to a tie) measures 11.8, 15.2 and 6.8 um and the wide-metal spacing rules find no violation on the three cells. The pole mirror (2,044 um2), drawn after that run, is DRC clean and matches LVS in its own configuration, has no N+ outside a well and no wide-metal violation. `python3 layout/rules.py --path signoff/homodyne_pipe.toml` prints the MIM of each cell and of a path:
+The drawn cells' own configurations give DRC clean and LVS matched for the biquad (47,301 um2), the summing mirror (9,789 um2) and the trim bank (364,484 um2). LU.b (largest distance of N+ outside a well to a tie) measures 11.8, 15.2 and 6.8 um and the wide-metal spacing rules find no violation on the three cells. The pole mirror (2,040 um2), drawn after that run, is DRC clean and matches LVS in its own configuration, has no N+ outside a well and no wide-metal violation. `python3 layout/rules.py --path signoff/homodyne_pipe.toml` prints the MIM of each cell and of a path:
 
 | Cell | MIM, um2 | From |
 |---|---|---|
