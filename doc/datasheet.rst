@@ -165,9 +165,9 @@ Every testbench loads each output with 2 kOhm to vss, where an output rests near
 =======  ===========  ===========  ===========
 Corner   -40 C, V     27 C, V      125 C, V
 =======  ===========  ===========  ===========
-tt       0.649        0.731        0.752
-slow     0.561        0.644        0.666
-fast     0.740        0.821        0.838
+tt       0.643        0.728        0.755
+slow     0.556        0.641        0.669
+fast     0.733        0.818        0.841
 =======  ===========  ===========  ===========
 
 

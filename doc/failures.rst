@@ -303,9 +303,9 @@ From a 1 us supply ramp the bias settled 6.9 us after the ramp at fast, -40 C an
 Longer pole pair not adopted
 ----------------------------
 
-To raise the output compliance, the pole pair was lengthened to l=2u at w=216u (sixteen fingers of 13.5 um), which keeps W/L and so the vsg and gm/id, with the degeneration left at 0.6 kOhm. On the extracted core with the pair drawn, the compliance at slow, -40 C rose from 0.561 V to 0.670 V. m2 kept 0.141 V and 0.321 V of vds - vdsat at ss MOS with bcs passives and ff MOS with wcs passives, 125 C, against 0.136 V and 0.315 V with the 1 um pair. The gate area on each summing node grew fourfold, however, and that capacitance lies beside C3 and outside the trim, so the real pole fell. With the stored codes the passband deviation read 0.98 to 1.10 dB at tt and fast (five of six points over the 1.0 dB limit) and the -3 dB frequency 4.60 MHz at tt, 125 C. At slow, -40 C the -3 dB frequency fell from 5.12 MHz to 4.94 MHz.
+To raise the output compliance, the pole pair was lengthened to l=2u at w=216u (sixteen fingers of 13.5 um), which keeps W/L and so the vsg and gm/id, with the degeneration left at 0.6 kOhm. On the extracted core with the pair drawn, the compliance at slow, -40 C rose from 0.561 V to 0.670 V (0.556 V with the resistors as they now stand). m2 kept 0.141 V and 0.321 V of vds - vdsat at ss MOS with bcs passives and ff MOS with wcs passives, 125 C, against 0.136 V and 0.315 V with the 1 um pair. The gate area on each summing node grew fourfold, however, and that capacitance lies beside C3 and outside the trim, so the real pole fell. With the stored codes the passband deviation read 0.98 to 1.10 dB at tt and fast (five of six points over the 1.0 dB limit) and the -3 dB frequency 4.60 MHz at tt, 125 C. At slow, -40 C the -3 dB frequency fell from 5.12 MHz to 4.94 MHz. Both pairs were simulated with the resistors still in 2.3 um pieces (see Pole resistors split into pieces). The longer pair alone added about 0.37 dB of passband deviation at tt, 125 C, which on the corrected resistors would still read about 1.03 dB.
 
-The 1 um pair gives at least 0.561 V against the row's 0.40 V and the 0.45 V design target, so it was kept. A longer pair needs C3 lowered in the trim bank's generator, the bank redrawn and the codes searched again.
+The 1 um pair gives at least 0.556 V against the row's 0.40 V and the 0.45 V design target, so it was kept. A longer pair needs C3 lowered in the trim bank's generator, the bank redrawn and the codes searched again.
 
 Runs, on a copy of the project with the longer pair in the schematic and the drawing: ``signoff sim signoff/homodyne_pipe.toml compliance ac --corner slow --at temp=-40`` and ``signoff sim signoff/homodyne_pipe.toml ac --corner tt,fast`` (extracted), and ``signoff sim crossings/crossings.toml operating --corner ss_bcs_hot,ff_wcs_hot --at temp=125 --schematic`` (schematic).
 
