@@ -32,7 +32,7 @@ circuit/homodyne_pipe.spice joins the five cells. The testbenches include it, an
 | Pin | Direction | Description |
 |---|---|---|
 | in_p, in_n | current input | signal current from the mixer, 40 uA peak full scale |
-| out_p, out_n | current output | filtered current (DC current gain 0.5) plus about 90 uA DC each at tt, into a 2 kOhm load |
+| out_p, out_n | current output | filtered current (DC current gain 0.5) plus about 90 uA DC each at tt, into a 2 kOhm load. The gain holds within 0.1 dB up to 0.556 V or more on the outputs (compliance row, doc/datasheet.rst) |
 | trim0, trim1, trim2 | digital input | capacitor code, a high pin adds units, held static |
 | vdd, vss | supply | 1.08 V to 1.32 V |
 
