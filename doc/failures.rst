@@ -333,3 +333,19 @@ Tap input pair leaking in power-down
 ------------------------------------
 
 With the gates of m1 and m2 pulled down the off current at tt was 0.77 uA on the extracted core, of which the summing mirror took 0.46 uA (``signoff sim signoff/homodyne_pipe.toml off_current --corner tt``, and a copy of its deck with a 0 V source in each cell's supply). The tap's loop node floated at 0.95 V, so the input pair passed about 0.2 uA a half into the leakage of the hp sinks (168 um each). A small PMOS on each loop node, gated by enable, now holds the pair's gates at vdd. The off current only fell to 0.75 uA, because the same 0.2 uA a half then flowed through the loop devices, whose common gate floats at 0.86 V once the replica legs are cut (schematic, the same deck with device currents saved). A small NMOS on the loop gate, gated by enable_bar, now holds the loop devices off as well, and the off current at tt reads 0.42 uA on the extracted core (0.25 uA without the simulator's rshunt).
+
+Longer pole pair not adopted
+----------------------------
+
+To raise the output compliance, the pole pair was lengthened to l=2u at w=216u (sixteen fingers of 13.5 um), which keeps W/L and so the vsg and gm/id, with the degeneration left at 0.6 kOhm. On the extracted core with the pair drawn, the compliance at slow, -40 C rose from 0.561 V to 0.670 V (0.556 V with the resistors as they now stand). m2 kept 0.141 V and 0.321 V of vds - vdsat at ss MOS with bcs passives and ff MOS with wcs passives, 125 C, against 0.136 V and 0.315 V with the 1 um pair. The gate area on each summing node grew fourfold, however, and that capacitance lies beside C3 and outside the trim, so the real pole fell. With the stored codes the passband deviation read 0.98 to 1.10 dB at tt and fast (five of six points over the 1.0 dB limit) and the -3 dB frequency 4.60 MHz at tt, 125 C. At slow, -40 C the -3 dB frequency fell from 5.12 MHz to 4.94 MHz. Both pairs were simulated with the resistors still in 2.3 um pieces (see Pole resistors split into pieces). The longer pair alone added about 0.37 dB of passband deviation at tt, 125 C, which on the corrected resistors would still read about 1.03 dB.
+
+The 1 um pair gives at least 0.556 V against the row's 0.40 V and the 0.45 V design target, so it was kept. A longer pair needs C3 lowered in the trim bank's generator, the bank redrawn and the codes searched again.
+
+Runs, on a copy of the project with the longer pair in the schematic and the drawing: ``signoff sim signoff/homodyne_pipe.toml compliance ac --corner slow --at temp=-40`` and ``signoff sim signoff/homodyne_pipe.toml ac --corner tt,fast`` (extracted), and ``signoff sim crossings/crossings.toml operating --corner ss_bcs_hot,ff_wcs_hot --at temp=125 --schematic`` (schematic).
+
+Pole resistors split into pieces
+--------------------------------
+
+The pole mirror was first drawn with each 4.6 um degeneration resistor split into two pieces of 2.3 um, so that the four resistors could be interleaved about one centre. Each piece brings its own pair of contacts, and the two pieces read 664 ohm against 629 ohm for one body at tt (5.6% more, the same at slow and fast). The higher gm r lowered the real pole. With the stored codes the -3 dB frequency fell by about 0.8% at every corner (4.88 MHz at tt, 27 C against 4.92 MHz), the passband deviation at ff MOS with wcs passives, 1.08 V, 125 C rose to 1.009 dB, over the 1.0 dB limit, and the -3 dB frequency at ss MOS with bcs passives, 1.08 V, 125 C fell to 4.588 MHz, below 4.6 MHz. Runs: ``signoff sim signoff/homodyne_pipe.toml ac --corner tt,slow,fast --at temp=-40,27,125`` and ``signoff sim crossings/crossings.toml ac --corner ss_bcs_hot --at temp=125 --at trim_code=6`` (and ``ff_wcs_hot`` with ``trim_code=1``), extracted. The resistance was compared by an operating point of one 4.6 um body against two 2.3 um pieces in series, in a scratch deck outside the configurations.
+
+The schematic now lists each resistor as two pieces of 2.165 um, which together read 629.6 ohm at tt. The same runs give 4.92 MHz at tt, 27 C, 0.937 dB and 4.65 MHz at the ff crossing, and 4.619 MHz at the ss crossing, within 0.01 MHz of the figures with the schematic pole mirror.

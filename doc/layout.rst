@@ -5,8 +5,7 @@ The constant-gm bias, the biquad, the summing mirror and the trim bank are drawn
 
 Every device is drawn by the script on the kit's layers, with the geometry of the kit's own cells for rppd and cap_cmim. The drawn cells have no wire loads in their schematics, because the extracted netlist supplies them.
 
-================ ============== ========== ========= ==================================
-Construction
+================ ============== ========== ========= ===========================Construction
 ------------
 
 Transistors stand in rows of equal fingers. Neighbouring fingers share a diffusion where their facing nets agree, and a row is broken elsewhere. Source and drain strips run down on Metal1 to one Metal2 track a net below the row, and the gates are strapped on poly above it to the gate tracks. The tracks of the p half lie nearest the row, those of the n half farthest, and the shared nets between them. An NMOS row has a contacted pSD substrate tie along its lower edge, and a PMOS row an N-well tie along its upper edge. rppd resistors stand side by side in rows of their own, split into equal series segments. Every row is centred on the first.
@@ -55,6 +54,15 @@ loop devices     ``pnnprrpnnppnnprrpnnp`` (r the replica)     two fingers  equal
 
 The PMOS row holds, from the left: the p half's pull-ups (4), its input device (6 fingers), a dummy, its copy, its input device (7 fingers), the reference (2), the replica diode (2) and source (2), the sink bias (1), and the n half in mirror order. The input device and its 1/13 copy are thus interdigitated with a dummy beside the copy. Thirteen input fingers cannot be centred on one copy finger, and with the break at the copy's drain the input's centroid lies 0.39 um from its copy's.
 
+Pole mirror
+-----------
+
+The rows are, from the bottom: a pSD substrate tie on vss, the four degeneration resistors and the two rows of the pole pair. The diodes and copies of both halves form one group of two-finger units over the two PMOS rows. The upper row is ``abcddcba`` (a diode_p, b output_p, c diode_n, d output_n) and the lower row is the same order reversed, so each device has its centroid in the middle of the group in x and in y. Each row ends in a dummy finger on vdd.
+
+Each degeneration resistor is two rppd pieces of 2.165 um in series, in the schematic as in the drawing. The eight pieces stand in the order ``abcddcba`` (a diode_p, b output_p, c diode_n, d output_n) with a dummy piece on vdd at each end. Both pieces of a resistor meet on a Metal2 track above the row, and LVS drops the shorted dummies. The resistors' substrate is tied to vss by the strip below them.
+
+A gap of 6 um is left between the resistor row and the PMOS rows for a row of small devices on the summing nodes.
+
 Trim bank
 ---------
 
@@ -100,11 +108,11 @@ The rppd resistors stand in one row as a serpentine. xrcore is one segment of 32
 Checks
 ------
 
-Each drawn cell has its own configuration of kind analog (``signoff/CELL.toml``) with the specification's three corners. It runs the kit's DRC deck, LVS, extraction, one row on the cell alone and two rows on the kit's rules. The filter's own configuration lists the three layouts, so its rows simulate their extracted netlists.
+Each drawn cell has its own configuration of kind analog (``signoff/CELL.toml``) with the specification's three corners. It runs the kit's DRC deck, LVS, extraction, one row on the cell alone and two rows on the kit's rules. The filter's own configuration lists the four layouts, so its rows simulate their extracted netlists.
 
 ``layout/rules.py`` measures LU.b and the wide-metal spacing rules on the drawn cell. It prints ``lub_distance_um``, the largest distance from any part of an N+ area outside a well to a contacted pSD tie, found by bisection to 5 nm, and ``wide_spacing_violations``, the places where a line comes closer to a wide line on Metal1 to Metal5 or TopMetal2 than the kit's wide-metal space. The wide-line check takes the longest side of each close region as the parallel run, and notches within one shape are left to the kit's deck. A cell with N+ and no contacted tie reads 1,000,000 um. The script also holds the cell's labels to the ports of its extracted netlist, and it fails when the GDS is missing or unreadable. Each configuration runs it as a command bench with the rows ``lub_distance`` (at most 20 um) and ``wide_spacing`` (at most 0), at tt only, since no corner changes the drawn geometry. ``make rules`` runs it on all four cells with ``--check``, which exits non-zero on a broken rule.
 
-``signoff run`` on the three configurations, as .ci/run ran them on a clean clone of commit 73e7496, gave:
+``signoff run`` on the configurations gave the figures below. The first three rows are from .ci/run on a clean clone of commit 73e7496, and the pole mirror's from ``signoff run signoff/pole_mirror.toml`` after it was drawn:
 
 =============== ====== ======================= =========================================== =================== ========= ============
 Cell            DRC    LVS                     Row on the cell alone, extracted             Value               LU.b, um  Wide metal
@@ -112,9 +120,10 @@ Cell            DRC    LVS                     Row on the cell alone, extracted 
 biquad          clean  match                   dc current gain, inputs to lp, -6.6 to -5.6 -6.50 to -6.23 dB   11.75     0
 summing_mirror  clean  match                   largest hp impedance, at most 200 ohm       82.6 to 186.4 ohm   15.15     0
 trim_bank       clean  match                   halves' C1, C2, C3 difference, at most 1%   0.0007 to 0.0085%   6.45      0
+pole_mirror     clean  match                   dc current ratio of each half, 0.98 to 1.04 1.0099 to 1.0255    0         0
 =============== ====== ======================= =========================================== =================== ========= ============
 
-The dc gain and the hp impedance rows ran at each corner and at -40, 27 and 125 C.
+The dc gain, hp impedance and current ratio rows ran at each corner and at -40, 27 and 125 C. The pole mirror has no N+ outside a well, so its LU.b distance reads 0.
 
 ``signoff run signoff/constant_gm_bias.toml`` on the bias, outside .ci/run, ends SIGNOFF PASS with DRC clean, LVS matched, LU.b at 11.35 um and no wide-metal violation. Its row on the cell alone is the current of one vbn sink unit (3.5 um by 2 um at 0.6 V) from ``benches/bias_current.sp``, which must lie between 5 and 23 uA at every corner and at -40, 27 and 125 C:
 
@@ -169,3 +178,5 @@ loop, tt                                   biquad 49.24 deg, tap gain     biquad
 The start-up benches ran with ``--at temp=-40,125``. Every row meets its limit in both columns. The operating bench probes devices by name, so it runs on the schematic alone, where only the bias's wire loads changed (``signoff sim signoff/homodyne_pipe.toml operating --corner tt,slow,fast --at temp=-40,125 --schematic``). startup_slow, the crossings and the other benches were not run on the drawn bias.
 
 The layout fault ``tie_without_psd`` removes the pSD implant of the NMOS rows' ties. It is caught by LVS of the trim bank (34 NMOS bodies on an untied substrate) and by the ``lub_distance`` row, which reads 1,000,000 um.
+
+The layout fault ``pole_resistor_short`` draws the second piece of the p half's copy resistor at half its length. LVS does not compare resistor bodies and still matches, and the ``ratio_p`` row of the pole mirror's configuration reads 1.122 to 1.143.

@@ -394,6 +394,94 @@ def summing_mirror():
     return finish(floor, devices)
 
 
+# pole mirror
+
+# two-finger units; a diode_p, b output_p, c diode_n, d output_n. The lower row is the upper
+# one reversed, so every device has its centroid in the middle of the group in x and in y
+POLE_ORDER = "abcddcba"
+# resistor pieces, the two of each resistor symmetric about the middle of the row
+POLE_RESISTOR_ORDER = "abcddcba"
+
+
+def pole_rows(devices):
+    legend = {"a": "xmdiode_p", "b": "xmoutput_p", "c": "xmdiode_n", "d": "xmoutput_n"}
+    units = {name: devices.instances[name].fingers // 2 for name in legend.values()}
+    counts = {name: POLE_ORDER.count(letter) * 2 for letter, name in legend.items()}
+    if units != counts:
+        raise ValueError("pole mirror: the order holds %s units, the schematic %s" % (counts, units))
+    upper = [("vdd", 1)] + pattern(POLE_ORDER, legend, dummy="vdd") + [("vdd", 1)]
+    return upper, upper[::-1], legend
+
+
+def pole_resistors(devices):
+    """The two pieces of each degeneration resistor interleaved, and a dummy piece on vdd at each end.
+    Both pieces of a resistor meet on a track above the row."""
+    legend = {"a": "diode_%s_p", "b": "output_%s_p", "c": "diode_%s_n", "d": "output_%s_n"}
+    pieces = []
+    joints = set()
+    for letter in POLE_RESISTOR_ORDER:
+        piece = "second" if "xr" + legend[letter] % "first" in devices.used else "first"
+        name = "xr" + legend[letter] % piece
+        device = devices.instances[name]
+        first, second, _ = device.nets
+        joint = second if piece == "first" else first
+        end = first if piece == "first" else second
+        joints.add(joint)
+        devices.used[name] = 1
+        pieces.append((end, joint, device.um("w"), device.um("l")))
+    dummy = ("vdd", "vdd") + pieces[0][2:]
+    return parts.ResistorRow([dummy] + pieces + [dummy]), joints
+
+
+class SubstrateTie:
+    """A contacted p+ strip on one net, as wide as width."""
+
+    def __init__(self, net, width):
+        self.net = net
+        self.width = width
+
+    def place(self, cell, x, y):
+        self.tracks = [parts.tap_strip(cell, self.net, x, x + self.width, y + 0.3)]
+        parts.rect(cell, "psd", x - 0.03, y + 0.27, x + self.width + 0.03, y + 0.93)
+        self.x0 = x
+        self.x1 = x + self.width
+        self.y0 = y
+        self.y1 = y + 1.2
+        return self
+
+
+def pole_mirror():
+    devices = Devices("pole_mirror")
+    floor = Floor("pole_mirror")
+
+    # the resistors' substrate to vss
+    resistors, joints = pole_resistors(devices)
+    trial = resistors.place(gdstk.Cell("probe"), 0.0, 0.0)
+    floor.add(SubstrateTie("vss", trial.x1 - trial.x0))
+    floor.add(resistors, gap=2.0)
+    floor.straps.local.update(joints)
+
+    # power-down pull-ups on the summing nodes
+    order = [("vdd", 1), ("xmoff_sum_p", 1), ("xmoff_sum_n", 1), ("vdd", 1)]
+    floor.add(mos_row(devices, "pmos", order, "vdd"), gap=2.0)
+
+    upper, lower, legend = pole_rows(devices)
+    first = floor.add(mos_row(devices, "pmos", lower, "vdd"), gap=2.0)
+    second = floor.add(mos_row(devices, "pmos", upper, "vdd"))
+    worst = 0.0
+    for name in legend.values():
+        centres = first.centres[name] + second.centres[name]
+        worst = max(worst, abs(sum(centres) / len(centres) - (first.x0 + first.x1) / 2))
+    if worst > 0.01:
+        raise ValueError("pole pair: a centroid %.3f um off the middle" % worst)
+    floor.notes.append("pole pair: centroids within %.3f um of the middle" % worst)
+
+    nets = ["out_p", "source_output_p", "sum_p", "source_diode_p", "vdd", "enable", "vss",
+            "source_diode_n", "sum_n", "source_output_n", "out_n"]
+    floor.straps.channel(nets, floor.axis - (len(nets) - 1) * parts.STRAP_PITCH / 2)
+    return finish(floor, devices)
+
+
 # trim bank
 
 # bit of each unit u1 to u7 of a half, as the trim bank's generator numbers them
@@ -776,7 +864,7 @@ def constant_gm_bias():
     return finish(floor, devices)
 
 
-CELLS = {"biquad": biquad, "summing_mirror": summing_mirror, "trim_bank": trim_bank,
+CELLS = {"biquad": biquad, "summing_mirror": summing_mirror, "pole_mirror": pole_mirror, "trim_bank": trim_bank,
          "constant_gm_bias": constant_gm_bias}
 
 
