@@ -22,6 +22,7 @@ trim:
 
 layout:
 	$(PYTHON) layout/draw_core.py
+	$(PYTHON) layout/draw_top.py
 
 # LU.b and the wide-metal spacing rules on all drawn cells at once; each analog configuration has them as rows
 rules: layout

@@ -12,3 +12,4 @@ xsumming hp_p hp_n sum_p sum_n vbn enable enable_bar vdd vss summing_mirror
 xpole sum_p sum_n out_p out_n enable vdd vss pole_mirror
 xtrim in_p in_n hp_p hp_n gate_p gate_n sum_p sum_n trim0 trim1 trim2 vdd vss trim_bank
 .ends homodyne_pipe
+

@@ -147,10 +147,16 @@ class Top:
 
     def draw(self):
         self.floorplan()
+
+        # short straps first, since they have the fewest heights to choose from
+        links = []
         for instance in self.instances.values():
             ports = read_subckt(os.path.join(ROOT, "circuit", instance.model + ".spice"), instance.model)[0]
             for port, net in zip(ports, instance.nets):
-                self.link(instance.model, port, net)
+                strap = self.drawn[instance.model].straps[port]
+                links.append((strap[3] - strap[1], instance.model, port, net))
+        for _, name, port, net in sorted(links):
+            self.link(name, port, net)
 
         # trunks; the filter's own pins run down to its bottom edge
         for net, x in self.trunk_x.items():
