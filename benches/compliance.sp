@@ -4,13 +4,15 @@ homodyne-pipe output compliance against a held output voltage
 
 vdd vdd 0 {vdd}
 
-* fixture as in the other benches, trim pins and source resistance
+* fixture as in the other benches, trim and enable pins and source resistance
 erail0 rail0 0 vdd 0 {trim_b0}
 erail1 rail1 0 vdd 0 {trim_b1}
 erail2 rail2 0 vdd 0 {trim_b2}
 rtrim0 rail0 trim0 1k
 rtrim1 rail1 trim1 1k
 rtrim2 rail2 trim2 1k
+erail_enable rail_enable 0 vdd 0 1
+renable rail_enable enable 1k
 XRS in_p in_n 0 rppd w=0.5u l=77u
 
 * each output into its 2 kohm rppd load and, once rhold is made small, onto the hold source
@@ -23,7 +25,7 @@ rholdn load_n hold_n 1e12
 vholdp hold_p 0 0
 vholdn hold_n 0 0
 
-xdut in_p in_n out_p out_n trim0 trim1 trim2 vdd 0 homodyne_pipe
+xdut in_p in_n out_p out_n trim0 trim1 trim2 enable vdd 0 homodyne_pipe
 
 * norton source
 iin in_n in_p dc 0 ac 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was reviewed before any circuit existed, by readers who had only the requirements and the plan. The findings R1 to R13 are theirs, in the project's terms, and a second reading of the plan added the cases P1 to P4. The first cut was then read by one reviewer (D1 to D5), and the second cut, which changed the biquad's level shift, the DC current gain and the bias, was given with its netlists to one more reviewer who had no part in it (V1 to V10). The tables up to the review of the second cut give what the second cut did about each case, with its figures, and the run that covers it. The landed second cut was then read again (S1 to S4, L1 to L6), its revision was reviewed as a plan (B1 to B5), and the third cut, which degenerates m3 and refits the capacitors, by one more reviewer (T1 to T5); those tables give the third cut's answer. A figure marked extracted comes from the three drawn cells' extracted netlists with the pole mirror and the bias as schematics; one marked schematic comes from the schematics alone. No figure here comes from a model.
+The plan of the filter was reviewed before any circuit existed, by readers who had only the requirements and the plan. The findings R1 to R13 are theirs, in the project's terms, and a second reading of the plan added the cases P1 to P4. The first cut was then read by one reviewer (D1 to D5), and the second cut, which changed the biquad's level shift, the DC current gain and the bias, was given with its netlists to one more reviewer who had no part in it (V1 to V10). The tables up to the review of the second cut give what the second cut did about each case, with its figures, and the run that covers it. The landed second cut was then read again (S1 to S4, L1 to L6), its revision was reviewed as a plan (B1 to B5), and the third cut, which degenerates m3 and refits the capacitors, by one more reviewer (T1 to T5); those tables give the third cut's answer. The power-down mode and the move within the kit's MIM area were reviewed as a plan (W1 to W6). A figure marked extracted comes from the drawn cells' extracted netlists, which up to the third cut left the pole mirror and the bias as schematics; one marked schematic comes from the schematics alone. No figure here comes from a model.
 
 Runs named below: ``signoff sim signoff/homodyne_pipe.toml BENCH --corner tt,slow,fast`` on the extracted core (ac, thd, thd_edge, loop, noise, supply, tran, startup, startup_slow, hp_impedance, im3, and mismatch at slow), ``make review-runs`` for the operating bench on the schematic, and ``make crossings`` (schematic) for the crossings.
 
@@ -364,6 +364,53 @@ The third cut (m3 degenerated, the gate-side source on its own leg, the refitted
      - Not mended. They pull the gate nodes up while the gate-side bias leg, whose sink follows the filtered vbn, is still low. No row moves (passband 0.81 dB and THD -56 dBc at ff MOS with wcs passives, 125 C). A bias leg on the unfiltered vbn, whose noise the halves share, would let them go.
      - operating bench (least margin names them at tt and fast, 125 C).
 
+
+Review of the power-down mode
+-----------------------------
+
+The plan for a power-down mode, the move of one path within the kit's MIM area (the servo and the summing mirror's holding capacitors on MOS, 8 pF bypass capacitors and the filter capacitors scaled by 0.974) and a longer pole pair was given to one more reviewer who had no part in it, with only the specification and the plan. The plan named the pull-downs of the bias lines but no sizes, so the cases were worked on the schematic with switch sizes of the reviewer's choosing and decks of the reviewer's own. The built mode was then checked against each case on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - W1
+     - The plan left the shift nodes to discharge through leakage. They stayed near their working level, m2 kept 26 uA to 34 uA a half, and the filter drew 60.5 uA at slow, -40 C and 77.3 uA at tt, 27 C with enable low. At DC the floating loop gate (0.69 V) kept the tap's loop devices on, and the filter drew 0.75 uA at tt and 7.6 uA at ss, 1.08 V, 125 C.
+     - blocks the plan
+     - The shift nodes and the loop gate are pulled to vss by enable_bar, the input mirror gates are pulled to vdd and the replica legs are cut at their foot. The extracted filter draws 0.42 uA at tt, 27 C and 0.16 uA at slow, -40 C. At 125 C the leakage of the sg13_lv NMOS at zero gate voltage sets the floor (2.5 uA at slow, 7.0 uA at tt, 18.6 uA at fast), so the 1 uA row holds tt and slow at their own temperatures and the datasheet states the rest.
+     - off_current row (tt and slow); the off_current bench prints fast, 125 C.
+   * - W2
+     - A minimum pull-up on each summing node could not hold it against m2's leakage at ff, 1.32 V, 125 C. The summing node sat 91 mV below vdd and each output carried 0.54 uA.
+     - must fix
+     - The pull-ups are 2 um wide (3 fF on the 18 pF of C3). Each output carries 0.084 uA at fast, 125 C.
+     - off_output_current row, every corner at -40 C and 125 C.
+   * - W3
+     - With hp left floating while off, C1 holds it about 1 V above the input node. When enable rose the input node went to its level within 100 ns and kicked hp to 2.1 V to 2.2 V, above the supply, for about 300 ns.
+     - must fix
+     - The shift and loop-gate pull-downs of W1 hold hp near vss while off. From enable rising, hp_p reaches 1.259 V at fast, 125 C (1.32 V supply) and 1.158 V at tt, 125 C, on the extracted cells (the wake_up deck with hp saved, run through signoff sim outside the configuration). The tone source keeps driving through power-down, as a mixer left running would, and the input nodes then sit within 20 mV of vss.
+     - wake_up row; the run named here.
+   * - W4
+     - The pole pair at 2 um length adds about 1.6 pF a half on the summing node outside the trim. The -3 dB frequency falls by 4% to 4.5% and the passband deviation at fast, 125 C rises to 0.90 dB.
+     - must fix
+     - The longer pair was not adopted. The compliance of the 1 um pair is 0.556 V or more at every corner (0.40 V needed), and the 2 um pair drawn on a copy read 0.98 dB to 1.10 dB of passband deviation at tt and fast (doc/failures.rst).
+     - compliance row, every corner at -40, 27 and 125 C.
+   * - W5
+     - The planned fault (the vbn pull-down left out) is not caught, because vbn discharges through its own diode (0.35 uA against 0.26 uA at tt).
+     - must fix
+     - The planted fault ties the replica switch's gate to vdd, a branch that enable leaves on. It reads 20.0 uA at tt and 14.0 uA at slow.
+     - replica_switch_on_vdd fault, caught by the off_current row.
+   * - W6
+     - The configuration's rshunt of 1e10 ohm from every node adds 27 nA to the off current.
+     - minor
+     - Stated with the figure in the datasheet (0.17 uA of the 0.42 uA at tt, 27 C).
+     - off_current bench.
+
+The reviewer also found the servo stable with its MOS capacitor (62.8 degrees at tt, 84.6 degrees at slow, 27 C), the new pull-downs leaking at most 5.9 nA when on (0.6 mV across the vcg filter at fast, 125 C), the output noise with 8 pF bypass capacitors at 15.0, 11.8 and 19.6 nA at tt, slow and fast, and a wake-up within 5 us at every corner. Mismatch, distortion, the start-up benches with the enable pin and slow enable edges were not worked in that review.
 
 Changes from the plan
 ---------------------
