@@ -32,10 +32,10 @@ iin in_n in_p dc 0 ac 1
 
 .option method=gear reltol=1e-4
 
-* The gain is small-signal at 10 kHz, inside the passband and far below any pole. The held
-* voltage steps by 10 mV from 0.2 V, and the crossing of the 0.1 dB bound is interpolated
-* between the last step inside it and the first outside. Each ac run starts a new plot, so
-* the loop keeps its state in shell variables.
+* The gain is small-signal at 10 kHz, inside the passband and far below any pole. The highest held
+* voltage within the 0.1 dB bound is found by bisection between 0.2 V and 1.0 V to under 1 mV, since
+* the error only grows as the copy nears its knee. Each ac run starts a new plot, so the loop keeps
+* its state in shell variables.
 .control
 ac lin 1 10k 10k
 let loaded = db((i(vsensep) - i(vsensen)) / 2)
@@ -44,29 +44,23 @@ echo "loaded_gain_db = $reference"
 
 alter rholdp = 1m
 alter rholdn = 1m
-set hold = 0.2
-set previous = 0
-set compliance = 0
-set done = 0
-repeat 81
-  if $done = 0
-    alter vholdp dc = $hold
-    alter vholdn dc = $hold
-    ac lin 1 10k 10k
-    let error = abs(db((i(vsensep) - i(vsensen)) / 2) - $reference)
-    if error > 0.1
-      let crossing = $hold - 0.01 + 0.01 * (0.1 - $previous) / (error - $previous)
-      set compliance = "$&crossing"
-      set done = 1
-    else
-      set previous = "$&error"
-      set compliance = $hold
-    end
-    let next = $hold + 0.01
-    set hold = "$&next"
-    destroy
+set low = 0.2
+set high = 1.0
+repeat 10
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter vholdp dc = $middle
+  alter vholdn dc = $middle
+  ac lin 1 10k 10k
+  let error = abs(db((i(vsensep) - i(vsensen)) / 2) - $reference)
+  if error > 0.1
+    set high = $middle
+  else
+    set low = $middle
   end
+  destroy
 end
-echo "compliance_v = $compliance"
+let compliance = ($low + $high) / 2
+echo "compliance_v = $&compliance"
 .endc
 .end

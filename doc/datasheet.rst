@@ -161,7 +161,7 @@ slow     52           76           123
 fast     77           111          177
 =======  ===========  ===========  ===========
 
-Every testbench loads each output with 2 kOhm to vss, where an output rests near 0.18 V at tt. The compliance bench holds both outputs at one voltage in place of the loads, steps it up by 10 mV from 0.2 V and reports the highest voltage at which the differential current gain at 10 kHz stays within 0.1 dB of its value into the loads (row compliance, at least 0.40 V). The copy's channel-length modulation sets the limit well before it leaves saturation. On the extracted core with the drawn pole mirror (``signoff sim signoff/homodyne_pipe.toml compliance --corner tt,slow,fast --at temp=-40,27,125``):
+The next stage must therefore sink up to 177 uA of standing current and 20 uA of signal peak (the 40 uA input at a gain of 0.5) at fast, 125 C, 52 uA at slow, -40 C, and hold each output below the compliance voltage in the table below. Every testbench loads each output with 2 kOhm to vss, where an output rests near 0.18 V at tt. The compliance bench holds both outputs at one voltage in place of the loads, steps it up by 10 mV from 0.2 V and reports the highest voltage at which the differential current gain at 10 kHz stays within 0.1 dB of its value into the loads (row compliance, at least 0.40 V). The copy's channel-length modulation sets the limit well before it leaves saturation. On the extracted core with the drawn pole mirror (``signoff sim signoff/homodyne_pipe.toml compliance --corner tt,slow,fast --at temp=-40,27,125``):
 
 =======  ===========  ===========  ===========
 Corner   -40 C, V     27 C, V      125 C, V
@@ -220,7 +220,7 @@ xmoff_mirror_p, _n   summing_mirror   mirror_p, mirror_n to vdd            tap i
 xmoff_sum_p, _n      pole_mirror      sum_p, sum_n to vdd                  pole pair at zero vsg
 ===================  ===============  ===================================  ==========================================
 
-Note that the gates of m1 and m2 need their own pull-downs, because the 10 pF bypass capacitor holds them at the working level long after the follower has turned off.
+Note that the gates of m1 and m2 need their own pull-downs, because the 8 pF bypass capacitor holds them at the working level long after the follower has turned off.
 
 When enable rises with vdd up, the start-up kicks the core as at power-up. vbn and vcg recharge through their 100 kOhm filters (about 1.1 us), the gate nodes charge from vbp, and the level servo pumps vlift up from zero once vcg opens its cascode. vlift is emptied while off so that every wake-up starts from the same state. A floating vlift would hold for a short power-down but drift to vss through junction leakage over a long one.
 
@@ -257,28 +257,23 @@ The yield draws each half's parameters from relative spreads that 16 fixed-seed 
 Layout
 ------
 
-.. image:: plots/layout_biquad.png
-   :width: 30%
-.. image:: plots/layout_summing_mirror.png
-   :width: 30%
-.. image:: plots/layout_trim_bank.png
-   :width: 38%
+.. image:: plots/layout_homodyne_pipe.png
+   :width: 60%
 
-The biquad (48,257 um2), the summing mirror (11,814 um2) and the trim bank (364,484 um2) are drawn by ``layout/draw_core.py`` (``doc/layout.rst``). All three are DRC clean and match LVS. The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR). ``python3 layout/rules.py --path signoff/homodyne_pipe.toml`` counts it from the layouts and, for the pole mirror and the bias, from their schematics:
+The whole filter is one drawn cell of 790.7 x 702.8 um (555,679 um2). ``layout/draw_core.py`` draws the five blocks, each DRC clean and LVS matched in its own configuration, and ``layout/draw_top.py`` places them, the trim bank on the left and the bias, the biquad, the summing mirror and the pole mirror in a column on the right, and joins their Metal3 pin straps by Metal4 links to one Metal3 trunk a net in the channel between them. Every pin of the filter is on its trunk at the bottom edge. The top cell is DRC clean, matches LVS (242 devices, 10 pins) and is extracted whole with the wires between the blocks (11.9 pF of wiring in all), in ``signoff/whole_filter.toml``.
 
-=====================  ==========
-Cell                   MIM, um2
-=====================  ==========
-trim_bank              163,525
-biquad                 13,317
-constant_gm_bias       6,659
-summing_mirror         1,648
-pole_mirror            0
-one path (I or Q)      185,149
-I and Q pair           370,297
-=====================  ==========
+==================  ===============  ==========  ==========
+Cell                Size, um         Area, um2   MIM, um2
+==================  ===============  ==========  ==========
+constant_gm_bias    104.4 x 179.9    18,781      0
+biquad              151.8 x 300.7    45,646      10,658
+summing_mirror      77.4 x 127.9     9,890       0
+pole_mirror         31.2 x 70.3      2,194       0
+trim_bank           590.9 x 605.5    357,790     159,426
+homodyne_pipe       790.7 x 702.8    555,679     170,084
+==================  ===============  ==========  ==========
 
-The trim bank alone keeps within the recommendation, while an I and Q pair holds 2.1 times it.
+The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR), and the top cell's DRC holds one path to it. An I and Q pair holds 340,168 um2, 1.95 times the recommendation. The bias filters, the servo capacitor and the tap's holding capacitors are MOS capacitors for that reason, and only the filter capacitors and the bypass capacitors are MIM.
 
 Changes from the 1.8 V original
 -------------------------------

@@ -349,3 +349,16 @@ Pole resistors split into pieces
 The pole mirror was first drawn with each 4.6 um degeneration resistor split into two pieces of 2.3 um, so that the four resistors could be interleaved about one centre. Each piece brings its own pair of contacts, and the two pieces read 664 ohm against 629 ohm for one body at tt (5.6% more, the same at slow and fast). The higher gm r lowered the real pole. With the stored codes the -3 dB frequency fell by about 0.8% at every corner (4.88 MHz at tt, 27 C against 4.92 MHz), the passband deviation at ff MOS with wcs passives, 1.08 V, 125 C rose to 1.009 dB, over the 1.0 dB limit, and the -3 dB frequency at ss MOS with bcs passives, 1.08 V, 125 C fell to 4.588 MHz, below 4.6 MHz. Runs: ``signoff sim signoff/homodyne_pipe.toml ac --corner tt,slow,fast --at temp=-40,27,125`` and ``signoff sim crossings/crossings.toml ac --corner ss_bcs_hot --at temp=125 --at trim_code=6`` (and ``ff_wcs_hot`` with ``trim_code=1``), extracted. The resistance was compared by an operating point of one 4.6 um body against two 2.3 um pieces in series, in a scratch deck outside the configurations.
 
 The schematic now lists each resistor as two pieces of 2.165 um, which together read 629.6 ohm at tt. The same runs give 4.92 MHz at tt, 27 C, 0.937 dB and 4.65 MHz at the ff crossing, and 4.619 MHz at the ss crossing, within 0.01 MHz of the figures with the schematic pole mirror.
+
+Hot -3 dB frequency after the MIM move and power-down
+-----------------------------------------------------
+
+With the 8 pF bypass capacitors, the scaled filter capacitors, the power-down switches and every cell drawn, the -3 dB frequency at fast, 125 C read 4.883 MHz against 4.93 MHz before, and the crossings' hot corners lost as much: 4.596 MHz at ss MOS with bcs passives, 1.08 V, 125 C, 0.004 MHz below the specification's 4.6 MHz at that crossing, and 4.610 MHz at ff MOS with wcs passives, 1.08 V, 125 C (.ci/run at commit 99ecace, extracted). The cold corners did not move. On the schematic at fast, 125 C, the pole mirror's branch read 5.083 MHz, the MIM move alone 5.066 MHz, the power-down alone 5.061 MHz and both 5.048 MHz (``signoff sim signoff/homodyne_pipe.toml ac --corner fast,tt --at temp=125 --schematic`` in each branch's work tree). The bypass doublet's loss grows with m1's and m2's gate capacitance when hot, and the power-down switches add their junctions and off-state leakage to the shift, mirror and summing nodes. Larger MOS holding capacitors in the tap moved nothing (5.048 MHz).
+
+Two scalings of the filter capacitors were tried on the extracted cells (``make trim-bank layout trim`` and ``signoff sim signoff/crossings.toml ac trim``):
+
+1. 0.969 of the original in place of 0.974: 4.623 MHz and 4.638 MHz at the two crossings, but the search at the slow corner then stores code 1 (4.802 MHz at 27 C) in place of code 0 (5.224 MHz), and the slow corner would run 0.08 MHz from the specification's lower limit at 125 C.
+2. 0.9715: 4.611 MHz and 4.625 MHz, with code 0 kept at slow, but 5.2099 MHz there lies 0.6 kHz from the point at which code 1 becomes the nearer.
+
+The scaling stays at 0.974, which keeps every corner of the specification 0.22 MHz or more inside its limits, and the crossing_f3db row stays listed with the figures above.
+

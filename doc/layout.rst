@@ -1,11 +1,22 @@
 Layout
 ======
 
-The constant-gm bias, the biquad, the summing mirror and the trim bank are drawn by ``layout/draw_core.py``, a gdstk script that reads each cell's device sizes from its schematic in ``circuit/`` and writes ``build/gds/CELL.gds`` (``make layout``). The GDS is never committed. The pole mirror stays schematic with its estimated wire loads.
+All five blocks are drawn by ``layout/draw_core.py``, a gdstk script that reads each cell's device sizes from its schematic in ``circuit/`` and writes ``build/gds/CELL.gds``, and ``layout/draw_top.py`` places them in one top cell, ``build/gds/homodyne_pipe.gds`` (``make layout``). The GDS is never committed.
 
-Every device is drawn by the script on the kit's layers, with the geometry of the kit's own cells for rppd and cap_cmim. The drawn cells have no wire loads in their schematics, because the extracted netlist supplies them.
+Every device is drawn by the script on the kit's layers, with the geometry of the kit's own cells for rppd and cap_cmim. The drawn cells have no wire loads in their schematics, because the extracted netlist supplies them, and the top level has none either.
 
-================ ============== ========== ========= ===========================Construction
+================== ============== ========== ========= =========================================
+Cell               Size, um       Area, um2  MIM, um2  Matched groups
+================== ============== ========== ========= =========================================
+constant_gm_bias   104.4 x 179.9  18,781     0         core pair, reference mirror, sense pair
+biquad             151.8 x 300.7  45,646     10,658    m1 and m2, m3, PMOS sources, followers
+summing_mirror     77.4 x 127.9   9,890      0         tap input and copy, sinks, loop devices
+pole_mirror        31.2 x 70.3    2,194      0         pole pair, degeneration resistors
+trim_bank          590.9 x 605.5  357,790    159,426   unit and fixed plates of C1, C2 and C3
+homodyne_pipe      790.7 x 702.8  555,679    170,084   the five cells, joined by straps
+================== ============== ========== ========= =========================================
+
+Construction
 ------------
 
 Transistors stand in rows of equal fingers. Neighbouring fingers share a diffusion where their facing nets agree, and a row is broken elsewhere. Source and drain strips run down on Metal1 to one Metal2 track a net below the row, and the gates are strapped on poly above it to the gate tracks. The tracks of the p half lie nearest the row, those of the n half farthest, and the shared nets between them. An NMOS row has a contacted pSD substrate tie along its lower edge, and a PMOS row an N-well tie along its upper edge. rppd resistors stand side by side in rows of their own, split into equal series segments. Every row is centred on the first.
@@ -61,7 +72,7 @@ The rows are, from the bottom: a pSD substrate tie on vss, the four degeneration
 
 Each degeneration resistor is two rppd pieces of 2.165 um in series, in the schematic as in the drawing. The eight pieces stand in the order ``abcddcba`` (a diode_p, b output_p, c diode_n, d output_n) with a dummy piece on vdd at each end. Both pieces of a resistor meet on a Metal2 track above the row, and LVS drops the shorted dummies. The resistors' substrate is tied to vss by the strip below them.
 
-A gap of 6 um is left between the resistor row and the PMOS rows for a row of small devices on the summing nodes.
+The power-down pull-ups of the summing nodes (2 um by 0.13 um PMOS) stand in a row of their own between the resistor row and the pole pair, with a vdd dummy at each end.
 
 Trim bank
 ---------
@@ -89,7 +100,7 @@ The buses of a half lie together, and a bus of one half never runs beside a bus 
 Constant-gm bias
 ----------------
 
-The rows are, from the bottom: the core pair, the cascode and replica row with the vbn leg, the start-up and servo NMOS, the vbn capacitors, the resistors, the reference mirror, the PMOS units row and the vcg capacitors. The servo capacitor (10 pF) stands above them as two plates of 81.6 x 40.8 um, drawn and wired as the biquad's bypass capacitors.
+The rows are, from the bottom: the core pair, the cascode and replica row with the vbn leg, the start-up and servo NMOS, the enable inverter's NMOS with the power-down pull-downs, the vbn capacitors, the servo capacitors, the resistors, the reference mirror, the PMOS units row, the enable inverter's PMOS with the vbp pull-up, and the vcg capacitors. Every capacitor of the bias is a MOS capacitor, so the cell has no MIM.
 
 ================== ======================================= ============ ===========
 Group              Order                                   Unit         Centroids
@@ -101,16 +112,23 @@ sense pair         ``pnnppnnppnnppnnp``                    one finger   equal
 
 In the core pair w is xmcore_wide and d xmcore_diode (1:4, both 2 um fingers at 4 um). The order reads the same from both ends, so both devices have their centroid in the middle of the row. In the reference mirror a is xmmirror and b xmmirror_diode, and all eight fingers share vdd source diffusions. In the sense pair p is xmsense_p and n xmsense_n.
 
-Devices of other lengths or finger widths share rows in which each device keeps its own finger (``mixed_row``), with a diffusion break between devices of unequal width. A finger under 0.3 um, such as the start-up pull-ups (0.15 um by 10 um), gets a 0.3 um contact pad at each diffusion, placed 0.07 um from the gate (Gat.d). The PMOS units row holds, from the left: a dummy, xmcascode_source, xmvcg_source, a dummy, xmvbn_source, xmhold_pole, the two pull-ups, the sense pair between two dummies, and xmvbp_cap. The vcg capacitors are PMOS whose well is the vcg node, so they have a well of their own, 3 um from the vdd well (NW.b1). Another row of small devices can be added by ``mixed_row`` above the start-up and servo row without moving the matched rows.
+Devices of other lengths or finger widths share rows in which each device keeps its own finger (``mixed_row``), with a diffusion break between devices of unequal width. A finger under 0.3 um, such as the start-up pull-ups (0.15 um by 10 um), gets a 0.3 um contact pad at each diffusion, placed 0.07 um from the gate (Gat.d). The PMOS units row holds, from the left: a dummy, xmcascode_source, xmvcg_source, a dummy, xmvbn_source, xmhold_pole, the two pull-ups, the sense pair between two dummies, and xmvbp_cap. The vcg capacitors are PMOS whose well is the vcg node, so they have a well of their own, 3 um from the vdd well (NW.b1).
 
 The rppd resistors stand in one row as a serpentine. xrcore is one segment of 32.5 um, because every split adds two heads to the resistor that sets the core current. The cascode string, the vcg and vbn filters and the sense resistor are split into 3 or 5 equal segments. Heads of neighbouring segments that share a net of no other device are joined on Metal1 in place of a track, so the segments need no straps.
+
+Top cell
+--------
+
+``layout/draw_top.py`` reads the five GDS files back, with each pin's Metal3 strap and each shape on Metal4 and Via3. The trim bank stands on the left, and the bias, the biquad, the summing mirror and the pole mirror stand in a column on the right, bottom up, 8 um apart. The channel between them holds one vertical Metal3 trunk a net, 1.6 um apart, in the order of the cells' own straps: the p half's nets on the left and the n half's on the right, with a static net (a supply, a bias line, a trim bit or enable) between any two signal nets. vdd and vss are 2 um wide.
+
+Each pin of a cell reaches its trunk by a horizontal Metal4 link with a Via3 at each end. The link takes the height nearest its strap's middle at which no Metal4 or Via3 of the cell or of another link lies within 0.6 um, and short straps are linked first. The cells keep Metal4 free but for via-stack pads, so a link crosses a cell's straps without touching them. The filter's own pins are labelled on their trunks at the bottom edge. Nothing is routed by a general router.
 
 Checks
 ------
 
-Each drawn cell has its own configuration of kind analog (``signoff/CELL.toml``) with the specification's three corners. It runs the kit's DRC deck, LVS, extraction, one row on the cell alone and two rows on the kit's rules. The filter's own configuration lists the four layouts, so its rows simulate their extracted netlists.
+Each drawn cell has its own configuration of kind analog (``signoff/CELL.toml``) with the specification's three corners. It runs the kit's DRC deck, LVS, extraction, one row on the cell alone and two rows on the kit's rules. The filter's own configuration lists the five layouts, so its rows simulate their extracted netlists, and signoff/whole_filter.toml checks the top cell the same way.
 
-``layout/rules.py`` measures LU.b and the wide-metal spacing rules on the drawn cell. It prints ``lub_distance_um``, the largest distance from any part of an N+ area outside a well to a contacted pSD tie, found by bisection to 5 nm, and ``wide_spacing_violations``, the places where a line comes closer to a wide line on Metal1 to Metal5 or TopMetal2 than the kit's wide-metal space. The wide-line check takes the longest side of each close region as the parallel run, and notches within one shape are left to the kit's deck. A cell with N+ and no contacted tie reads 1,000,000 um. The script also holds the cell's labels to the ports of its extracted netlist, and it fails when the GDS is missing or unreadable. Each configuration runs it as a command bench with the rows ``lub_distance`` (at most 20 um) and ``wide_spacing`` (at most 0), at tt only, since no corner changes the drawn geometry. ``make rules`` runs it on all four cells with ``--check``, which exits non-zero on a broken rule.
+``layout/rules.py`` measures LU.b and the wide-metal spacing rules on the drawn cell. It prints ``lub_distance_um``, the largest distance from any part of an N+ area outside a well to a contacted pSD tie, found by bisection to 5 nm, and ``wide_spacing_violations``, the places where a line comes closer to a wide line on Metal1 to Metal5 or TopMetal2 than the kit's wide-metal space. The wide-line check takes the longest side of each close region as the parallel run, and notches within one shape are left to the kit's deck. A cell with N+ and no contacted tie reads 1,000,000 um. The script also holds the cell's labels to the ports of its extracted netlist, and it fails when the GDS is missing or unreadable. Each configuration runs it as a command bench with the rows ``lub_distance`` (at most 20 um) and ``wide_spacing`` (at most 0), at tt only, since no corner changes the drawn geometry. ``make rules`` runs it on the five cells with ``--check``, which exits non-zero on a broken rule.
 
 ``signoff run`` on the configurations gave the figures below. The first three rows are from .ci/run on a clean clone of commit 73e7496, and the pole mirror's from ``signoff run signoff/pole_mirror.toml`` after it was drawn:
 
@@ -154,7 +172,7 @@ thd                      -53.5 dBc                       -53.9 dBc              
 
 The times are those of ``signoff sim`` with one thread, the schematic's in brackets, and include about 4 s of extraction. The wiring of the drawn cells lowers the -3 dB frequency by 2.9 to 3.1% at tt. The trim codes were then searched again on the extracted core (3, 0 and 6 at tt, slow and fast), and the README gives the filter's rows at every corner on these drawings.
 
-The filter was run on the drawn bias with the other three drawn cells extracted as well, against the same runs with the bias's schematic (``signoff sim signoff/homodyne_pipe.toml BENCH --corner CORNER``, once with and once without the bias's layout key):
+The filter was run on the drawn bias with the other three drawn cells extracted as well, against the same runs with the bias's schematic. These runs were made with the servo capacitor on MIM, before the power-down devices and the pole mirror's drawing, and were not repeated (``signoff sim signoff/homodyne_pipe.toml BENCH --corner CORNER``, once with and once without the bias's layout key):
 
 ========================================== ============================== ==============================
 Bench, corner                              Drawn bias                     Bias schematic
