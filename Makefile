@@ -26,7 +26,7 @@ layout:
 
 # LU.b and the wide-metal spacing rules on all drawn cells at once; each analog configuration has them as rows
 rules: layout
-	$(PYTHON) layout/rules.py --check build/gds/constant_gm_bias.gds build/gds/biquad.gds build/gds/summing_mirror.gds build/gds/pole_mirror.gds build/gds/trim_bank.gds
+	$(PYTHON) layout/rules.py --check build/gds/constant_gm_bias.gds build/gds/biquad.gds build/gds/summing_mirror.gds build/gds/pole_mirror.gds build/gds/trim_bank.gds build/gds/homodyne_pipe.gds
 
 # trim register: the Icarus bench, and the OpenROAD flow in build/flow
 logic:
@@ -61,4 +61,4 @@ plots: layout
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) ac --corner tt,slow,fast
 	$(PYTHON) doc/plots.py
-	$(PYTHON_EXE) doc/layout_png.py build/gds/constant_gm_bias.gds build/gds/biquad.gds build/gds/summing_mirror.gds build/gds/pole_mirror.gds build/gds/trim_bank.gds
+	$(PYTHON_EXE) doc/layout_png.py build/gds/constant_gm_bias.gds build/gds/biquad.gds build/gds/summing_mirror.gds build/gds/pole_mirror.gds build/gds/trim_bank.gds build/gds/homodyne_pipe.gds

@@ -53,28 +53,28 @@ Every capacitor is C_nom x (0.800 + 0.0686 n) for the code n = trim0 + 2 trim1 +
 ========  =====  ==================  =========================  =========================
 Corner    Code   Capacitor scale     -3 dB at the stored code   Range, code 0 to code 7
 ========  =====  ==================  =========================  =========================
-slow      0      0.800               5.192 MHz                  5.192 to 3.205 MHz
-tt        3      1.006               4.920 MHz                  6.221 to 3.851 MHz
-fast      6      1.212               4.989 MHz                  7.594 to 4.721 MHz
+slow      0      0.800               5.193 MHz                  5.193 to 3.219 MHz
+tt        3      1.006               4.912 MHz                  6.195 to 3.855 MHz
+fast      6      1.212               4.968 MHz                  7.532 to 4.705 MHz
 ========  =====  ==================  =========================  =========================
 
-The figures are from the trim bench of the sign-off run (extracted core, 1.2 V, 27 C, commit 73e7496). The slow corner uses the lowest code, so the trim has no range left below it.
+The figures are from the trim bench of the sign-off run (extracted core, 1.2 V, 27 C, commit 006f97a). The slow corner uses the lowest code, so the trim has no range left below it.
 
 Characteristics
 ---------------
 
 .. include:: figures.rst
 
-The model rows compare the behavioural model with the transistors at the same corner (the model bench of the sign-off run at commit 73e7496, which also runs each corner at 1.08 V for the yield):
+The model rows compare the behavioural model with the transistors at the same corner (the model bench of the sign-off run at commit 006f97a, which also runs each corner at 1.08 V for the yield):
 
 ========================================  =========  ======  ======  ======
 Figure                                    Limit      tt      slow    fast
 ========================================  =========  ======  ======  ======
-model -3 dB against transistors, %        5          0.90    0.85    1.06
+model -3 dB against transistors, %        5          0.97    0.89    1.18
 model yield at 1.08 V, 2000 samples, %    99         100.0   100.0   100.0
-model DC gain, dB                                    -6.347  -6.282  -6.537
-transistor DC gain, dB                               -6.347  -6.281  -6.539
-model output noise, nA                               13.9    12.0    17.6
+model DC gain, dB                                    -6.348  -6.284  -6.532
+transistor DC gain, dB                               -6.349  -6.283  -6.534
+model output noise, nA                               13.8    11.9    17.6
 ========================================  =========  ======  ======  ======
 
 Frequency response
@@ -87,14 +87,14 @@ The plot shows the differential gain against its DC value on the extracted core 
 =============================================  ===============  =========================
 Figure                                         Ideal            Extracted core, tt, 27 C
 =============================================  ===============  =========================
--3 dB frequency                                5.00 MHz         4.92 MHz
-passband deviation, 100 kHz to 3.5 MHz         0.41 dB          0.55 dB
-least rejection, 13 to 100 MHz                 32.0 dB          32.0 dB
-gain at 13 MHz, against DC                     -60.1 dB         -48.2 dB
+-3 dB frequency                                5.00 MHz         4.91 MHz
+passband deviation, 100 kHz to 3.5 MHz         0.41 dB          0.54 dB
+least rejection, 13 to 100 MHz                 32.0 dB          31.9 dB
+gain at 13 MHz, against DC                     -60.1 dB         -48.3 dB
 DC current gain                                0 dB             -6.35 dB
 =============================================  ===============  =========================
 
-The ideal response has its zeros at 13.1 MHz. On the transistors the notch near 13 MHz is filled to -48.2 dB, and the least rejection from 13 MHz up is 32.0 dB at 22.4 MHz, which the tap's impedance in series with C1 sets. The transistor column comes from the ac run at tt, 27 C of the sign-off run at commit 73e7496. The step of 6.4% from code 3 to code 4 leaves the -3 dB frequency at tt 1.6% low at the stored code.
+The ideal response has its zeros at 13.1 MHz. On the transistors the notch near 13 MHz is filled to -48.3 dB, and the least rejection from 13 MHz up is 31.9 dB at 22.4 MHz, which the tap's impedance in series with C1 sets. The transistor column comes from the ac run at tt, 27 C of the sign-off run at commit 006f97a. The step of 6.4% from code 3 to code 4 leaves the -3 dB frequency at tt 1.8% low at the stored code.
 
 Linearity
 ---------
@@ -106,14 +106,14 @@ THD against the peak level of one tone at 1 MHz and at 3.5 MHz, at the three cor
 Noise
 -----
 
-The output noise is integrated from 100 kHz to 5 MHz from .noise. Referred to the input, the noise bench divides each frequency's output density by the filter's gain before integrating, and the dynamic range is a 40 uA peak tone (28.3 uA rms) over that input-referred noise. The figures come from the noise bench of the sign-off run at commit 73e7496 (extracted core).
+The output noise is integrated from 100 kHz to 5 MHz from .noise. Referred to the input, the noise bench divides each frequency's output density by the filter's gain before integrating, and the dynamic range is a 40 uA peak tone (28.3 uA rms) over that input-referred noise. The figures come from the noise bench of the sign-off run at commit 006f97a (extracted core).
 
 ================================  ======  ======  ======
 Figure                            tt      slow    fast
 ================================  ======  ======  ======
-output noise, nA rms              14.7    11.9    19.0
-input-referred noise, nA rms      32.5    24.9    43.1
-dynamic range, dB                 58.8    61.1    56.3
+output noise, nA rms              15.0    11.8    19.6
+input-referred noise, nA rms      33.2    24.8    44.5
+dynamic range, dB                 58.6    61.1    56.1
 ================================  ======  ======  ======
 
 The DC current gain of 0.5 halves the signal and not every noise source, so the input-referred noise is more than twice the output noise. The noise bench also lists each device group's share of the output noise power. At fast, where the noise is highest, the largest shares are:
@@ -121,17 +121,18 @@ The DC current gain of 0.5 halves the signal and not every noise source, so the 
 ==========================================  ========  =======
 Group                                       nA rms    share
 ==========================================  ========  =======
-PMOS sources into the gate nodes            7.4       15.3%
-level servo lift sinks                      7.0       13.7%
-m2, the low-pass output devices             6.9       13.1%
-pole mirror degeneration resistors          6.1       10.3%
-pole mirror output devices                  5.9       9.6%
-pole mirror diodes                          5.1       7.3%
-m1                                          4.9       6.7%
-PMOS sources into the input nodes           4.5       5.7%
+level servo lift sinks                      8.2       17.6%
+PMOS sources into the gate nodes            7.4       14.2%
+m2, the low-pass output devices             6.9       12.3%
+pole mirror degeneration resistors          6.1       9.7%
+pole mirror output devices                  5.9       9.0%
+pole mirror diodes                          5.2       6.9%
+m1                                          4.9       6.3%
+shift resistors                             4.8       6.1%
+PMOS sources into the input nodes           4.5       5.4%
 ==========================================  ========  =======
 
-The shares of the rest lie below 5% each. m3 and its degeneration resistor give 0.4% and 0.5%, and the gate-side source's start-up units 2.4%.
+The shares of the rest lie below 5% each. m3 and its degeneration resistor give 0.3% and 0.5%, and the gate-side source's start-up units 2.2%. The 8 pF bypass capacitors short the shift resistors' noise above 0.66 MHz only, so the resistors keep 6.1% of the band's noise.
 
 Offset
 ------
@@ -141,12 +142,12 @@ The mismatch bench prints each sample's differential output current at rest (the
 ========================================  ==============  ==============  ==============  ==============
 Figure, sigma of 30 samples               slow, -40 C     slow, 125 C     tt, -40 C       tt, 125 C
 ========================================  ==============  ==============  ==============  ==============
-output offset, uA                         0.41            0.52            0.50            0.63
-input-referred offset, uA                 0.85            1.11            1.02            1.33
-largest output offset, uA                 0.99            1.25            1.21            1.49
+output offset, uA                         0.47            0.57            0.56            0.67
+input-referred offset, uA                 0.98            1.22            1.14            1.43
+largest output offset, uA                 0.97            1.21            1.15            1.42
 ========================================  ==============  ==============  ==============  ==============
 
-The slow columns come from the mismatch rows of the sign-off run at commit 73e7496, the tt columns from ``signoff sim signoff/homodyne_pipe.toml mismatch --corner tt --samples 30`` on the same circuits, all on the extracted core. The sigma at tt, 125 C is 3.2% of the 20 uA output peak. The filter has no offset trim.
+The slow columns come from the mismatch rows of the sign-off run at commit 006f97a, the tt columns from ``signoff sim signoff/homodyne_pipe.toml mismatch --corner tt --samples 30`` on the same circuits, all on the extracted core. The sigma at tt, 125 C is 3.4% of the 20 uA output peak. The filter has no offset trim.
 
 Output interface and common mode
 --------------------------------
@@ -158,10 +159,10 @@ Corner   -40 C, uA    27 C, uA     125 C, uA
 =======  ===========  ===========  ===========
 tt       63           92           147
 slow     52           76           123
-fast     77           111          177
+fast     77           111          176
 =======  ===========  ===========  ===========
 
-The next stage must therefore sink up to 177 uA of standing current and 20 uA of signal peak (the 40 uA input at a gain of 0.5) at fast, 125 C, 52 uA at slow, -40 C, and hold each output below the compliance voltage in the table below. Every testbench loads each output with 2 kOhm to vss, where an output rests near 0.18 V at tt. The compliance bench holds both outputs at one voltage in place of the loads, steps it up by 10 mV from 0.2 V and reports the highest voltage at which the differential current gain at 10 kHz stays within 0.1 dB of its value into the loads (row compliance, at least 0.40 V). The copy's channel-length modulation sets the limit well before it leaves saturation. On the extracted core with the drawn pole mirror (``signoff sim signoff/homodyne_pipe.toml compliance --corner tt,slow,fast --at temp=-40,27,125``):
+The next stage must therefore sink up to 176 uA of standing current and 20 uA of signal peak (the 40 uA input at a gain of 0.5) at fast, 125 C, 52 uA at slow, -40 C, and hold each output below the compliance voltage in the table below. Every testbench loads each output with 2 kOhm to vss, where an output rests near 0.18 V at tt. The compliance bench holds both outputs at one voltage in place of the loads, steps it up by 10 mV from 0.2 V and reports the highest voltage at which the differential current gain at 10 kHz stays within 0.1 dB of its value into the loads (row compliance, at least 0.40 V). The copy's channel-length modulation sets the limit well before it leaves saturation. On the extracted core with the drawn pole mirror (``signoff sim signoff/homodyne_pipe.toml compliance --corner tt,slow,fast --at temp=-40,27,125``):
 
 =======  ===========  ===========  ===========
 Corner   -40 C, V     27 C, V      125 C, V
@@ -172,15 +173,15 @@ fast     0.733        0.818        0.841
 =======  ===========  ===========  ===========
 
 
-The halves cancel in the differential output what they share, and the next stage must reject the rest as common mode. The supply_rejection bench puts 1 V of ripple on vdd with no input signal (``signoff sim signoff/homodyne_pipe.toml supply_rejection --corner tt,slow,fast``, extracted core), and the thd bench prints the second harmonic of one half's output current for the full-scale 1 MHz tone (sign-off run at commit 73e7496):
+The halves cancel in the differential output what they share, and the next stage must reject the rest as common mode. The supply_rejection bench puts 1 V of ripple on vdd with no input signal (``signoff sim signoff/homodyne_pipe.toml supply_rejection --corner tt,slow,fast``, extracted core), and the thd bench prints the second harmonic of one half's output current for the full-scale 1 MHz tone (sign-off run at commit 006f97a):
 
 ===============================================  ======  ======  ======
 Figure                                           tt      slow    fast
 ===============================================  ======  ======  ======
-common-mode output from vdd at 1 MHz, uA/mV      0.109   0.083   0.143
-common-mode output from vdd at 100 kHz, uA/mV    0.023   0.034   0.028
-differential output from vdd at 1 MHz, uA/V      0.52    0.76    0.55
-HD2 of one half, 1 MHz, 40 uA peak, dBc          -32.4   -28.1   -37.1
+common-mode output from vdd at 1 MHz, uA/mV      0.104   0.079   0.128
+common-mode output from vdd at 100 kHz, uA/mV    0.023   0.033   0.028
+differential output from vdd at 1 MHz, uA/V      0.49    0.78    0.51
+HD2 of one half, 1 MHz, 40 uA peak, dBc          -32.2   -28.1   -37.0
 ===============================================  ======  ======  ======
 
 Step response
@@ -191,12 +192,12 @@ The step bench drives a 20 uA differential step with a 1 ns edge through the Nor
 =====================================  =======  ======  ======  ======
 Figure                                 ideal    tt      slow    fast
 =====================================  =======  ======  ======  ======
-overshoot, %                           9.7      9.4     13.2    8.3
-settling to 1% of the final, ns        297      285     397     273
-settling to 0.1% of the final, ns      421      737     899     436
+overshoot, %                           9.7      9.6     13.3    8.6
+settling to 1% of the final, ns        297      270     399     220
+settling to 0.1% of the final, ns      421      732     855     466
 =====================================  =======  ======  ======  ======
 
-The shift resistor and its bypass capacitor form a doublet near 0.6 MHz inside the biquad loop, and its slow residue holds the 0.1% settling at tt and slow longer than the ideal's. Moving it above the band needs a larger bypass (more MIM) or a smaller shift resistor (more lift current), so it stays (doc/design_review.rst, L2).
+The shift resistor and its 8 pF bypass capacitor form a doublet near 0.66 MHz inside the biquad loop, and its slow residue holds the 0.1% settling at tt and slow longer than the ideal's. Moving it above the band needs a larger bypass (more MIM) or a smaller shift resistor (more lift current), so it stays (doc/design_review.rst, L2).
 
 Power-down
 ----------
@@ -224,17 +225,17 @@ Note that the gates of m1 and m2 need their own pull-downs, because the 8 pF byp
 
 When enable rises with vdd up, the start-up kicks the core as at power-up. vbn and vcg recharge through their 100 kOhm filters (about 1.1 us), the gate nodes charge from vbp, and the level servo pumps vlift up from zero once vcg opens its cascode. vlift is emptied while off so that every wake-up starts from the same state. A floating vlift would hold for a short power-down but drift to vss through junction leakage over a long one.
 
-The off_current bench powers the filter up with enable high, pulls the enable rail low at 12 us and averages the supply and output currents from 38 us to 40 us. The wake_up bench powers up with enable low, applies a 10 uA peak 1 MHz tone throughout and raises the enable rail at 4 us with a 1 ns edge through the 1 kOhm pin resistor. Its figure is the time from that edge until the amplitude over every one-period window stays within 0.1 dB of the amplitude 14 us after the edge. Both benches run on the extracted core (``signoff sim signoff/homodyne_pipe.toml off_current --corner C --at temp=T`` and the same for wake_up).
+The off_current bench powers the filter up with enable high, pulls the enable rail low at 12 us and averages the supply and output currents from 38 us to 40 us. The wake_up bench powers up with enable low, applies a 10 uA peak 1 MHz tone throughout and raises the enable rail at 4 us with a 1 ns edge through the 1 kOhm pin resistor. Its figure is the time from that edge until the amplitude over every one-period window stays within 0.1 dB of the amplitude 14 us after the edge. Both run in the sign-off run on the extracted core (commit 006f97a).
 
 =============================  ========  ========  ========  ========  ========  ========  ========
 Figure                         tt -40 C  tt 27 C   tt 125 C  slow -40  slow 125  fast -40  fast 125
 =============================  ========  ========  ========  ========  ========  ========  ========
-supply current off, uA         0.20      0.42      7.0       0.16      2.5       0.33      18.7
-larger output current off, uA  0.0001    0.0003    0.037     0.00001   0.018     0.0003    0.099
-wake-up, us                    3.85                3.80      3.85      4.35      3.45      3.30
+supply current off, uA         0.21      0.42      7.0       0.16      2.5       0.33      18.6
+larger output current off, uA  0.00004   0.0003    0.034     0.00001   0.018     0.0002    0.084
+wake-up, us                    3.85                3.80      3.35      4.35      3.30      3.80
 =============================  ========  ========  ========  ========  ========  ========  ========
 
-The off current is held to 1 uA at tt, 27 C and at slow, -40 C. At 125 C it is set by the subthreshold leakage of the wide devices and exceeds 1 uA at every corner, and at fast it reads 1.14 uA already at 27 C, so no row holds it there. The figures include the 10 GOhm that the simulator options place from every node to ground, which adds 0.17 uA at tt, 27 C (0.25 uA in the same deck without rshunt). The output current is held to 0.1 uA and the wake-up to 5 us at every corner at -40 C and 125 C. The output current at fast, 125 C is the leakage of the 108 um output PMOS at zero vsg and leaves about 1% of margin. With enable high the ac rows move by at most 0.022 MHz and 0.04 dB, and the supply current, noise and start-up figures are unchanged (ac at tt, slow and fast, supply, noise, startup and startup_fast at tt, extracted core).
+The off current is held to 1 uA at tt, 27 C and at slow, -40 C. At 125 C it is set by the subthreshold leakage of the wide devices and exceeds 1 uA at every corner, and at fast it read 1.14 uA already at 27 C (``signoff sim signoff/homodyne_pipe.toml off_current --corner fast``, extracted core with the bias and the pole mirror as schematics, before they were drawn), so no row holds it there. The figures include the 10 GOhm that the simulator options place from every node to ground, which adds 0.17 uA at tt, 27 C (0.25 uA in the same deck without rshunt). The output current is held to 0.1 uA and the wake-up to 5 us at every corner at -40 C and 125 C. The output current at fast, 125 C is the leakage of the 108 um output PMOS at zero vsg. The summing nodes' pull-ups are 2 um wide, because a minimum device could not hold the node against m2's leakage there and let each output carry 0.54 uA (W2 of ``doc/design_review.rst``). From enable rising, hp reaches 1.26 V at fast, 125 C and 1.16 V at tt, 125 C, within the supply, because the shift and loop-gate pull-downs hold it near vss while off (the wake_up deck with hp saved, run through ``signoff sim`` outside the configuration at those two corners). The tone source keeps driving through power-down, as a mixer left running would, and the input nodes then sit within 20 mV of vss. With enable high the ac rows move by at most 0.022 MHz and 0.04 dB against the filter without the switches, and the supply current, noise and start-up figures are unchanged (ac at tt, slow and fast, supply, noise, startup and startup_fast at tt, extracted core, before the bias and the pole mirror were drawn).
 
 Behavioural model
 -----------------
@@ -260,7 +261,7 @@ Layout
 .. image:: plots/layout_homodyne_pipe.png
    :width: 60%
 
-The whole filter is one drawn cell of 790.7 x 702.8 um (555,679 um2). ``layout/draw_core.py`` draws the five blocks, each DRC clean and LVS matched in its own configuration, and ``layout/draw_top.py`` places them, the trim bank on the left and the bias, the biquad, the summing mirror and the pole mirror in a column on the right, and joins their Metal3 pin straps by Metal4 links to one Metal3 trunk a net in the channel between them. Every pin of the filter is on its trunk at the bottom edge. The top cell is DRC clean, matches LVS (242 devices, 10 pins) and is extracted whole with the wires between the blocks (11.9 pF of wiring in all), in ``signoff/whole_filter.toml``.
+The whole filter is one drawn cell of 790.7 x 624.6 um (493,892 um2). ``layout/draw_core.py`` draws the five blocks, each DRC clean and LVS matched in its own configuration, and ``layout/draw_top.py`` places them, the trim bank on the left and the other four in a column on the right (the pole mirror and the bias side by side at the bottom, the biquad above them and the summing mirror on top), and joins their Metal3 pin straps by Metal4 links to one Metal3 trunk a net in the channel between them. Every pin of the filter is on its trunk at the bottom edge. The top cell is DRC clean, matches LVS (242 devices, 10 pins) and is extracted whole with the wires between the blocks (11.9 pF of wiring in all), in ``signoff/whole_filter.toml``.
 
 ==================  ===============  ==========  ==========
 Cell                Size, um         Area, um2   MIM, um2
@@ -270,7 +271,7 @@ biquad              151.8 x 300.7    45,646      10,658
 summing_mirror      77.4 x 127.9     9,890       0
 pole_mirror         31.2 x 70.3      2,194       0
 trim_bank           590.9 x 605.5    357,790     159,426
-homodyne_pipe       790.7 x 702.8    555,679     170,084
+homodyne_pipe       790.7 x 624.6    493,892     170,084
 ==================  ===============  ==========  ==========
 
 The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR), and the top cell's DRC holds one path to it. An I and Q pair holds 340,168 um2, 1.95 times the recommendation. The bias filters, the servo capacitor and the tap's holding capacitors are MOS capacitors for that reason, and only the filter capacitors and the bypass capacitors are MIM.
@@ -304,9 +305,16 @@ m3 degenerated by rppd        C1 follows gm3, so halving gm3 with a 0.47 kOhm re
                               brings the trim bank within the kit's recommended MIM on a chip. The
                               gate-side source runs at a quarter of the unit density to give the
                               resistor's drop room in the stack
+MOS holding capacitors        one path must hold its MIM within the kit's recommended 174,800 um2
+                              on a chip, so the bias filters, the servo capacitor and the tap's
+                              holding capacitors are MOS, and only C1, C2, C3 and the bypass
+                              capacitors are MIM
+enable pin                    the receiver powers the path down between uses. Every branch is
+                              switched off, the trim code is kept, and the tone is back within
+                              0.1 dB 5 us after enable rises
 ============================  =====================================================================
 
 Open items
 ----------
 
-``signoff/pending`` lists what is not met. The stretch row im3 misses at the slow corner (-36.6 dBc against -45 dBc), because the class-A tap's input cuts off on the two blockers' peaks. At the crossings of the ranges the -3 dB frequency reads 4.62 MHz at ss MOS with bcs passives, 1.08 V, 125 C and 4.64 MHz at ff MOS with wcs passives, 1.08 V, 125 C, against the 4.75 MHz that the crossings are held to, and the DC gain reads -6.68 dB at ff MOS with bcs passives, 1.08 V, 125 C, 0.34 dB below typical. No row of the specification is missed at any crossing (``doc/crossings.rst``). The gate-side source's start-up units keep less than 0.1 V of vds - vdsat at 125 C (T5 of ``doc/design_review.rst``).
+``signoff/pending`` lists what is not met. The stretch row im3 misses at the slow corner (-36.6 dBc against -45 dBc), because the class-A tap's input cuts off on the two blockers' peaks. At the crossings of the ranges the -3 dB frequency reads 4.596 MHz at ss MOS with bcs passives, 1.08 V, 125 C, 0.004 MHz below the specification's 4.6 MHz there, and 4.610 MHz at ff MOS with wcs passives, 1.08 V, 125 C, against the 4.75 MHz that the crossings are held to, and the DC gain reads -6.680 dB at ff MOS with bcs passives, 1.08 V, 125 C, 0.34 dB below typical (``doc/crossings.rst``). The gate-side source's start-up units keep less than 0.1 V of vds - vdsat at 125 C (T5 of ``doc/design_review.rst``). The off current exceeds 1 uA at 125 C at every corner and at fast, 27 C, where no row holds it.

@@ -415,4 +415,4 @@ The reviewer also found the servo stable with its MOS capacitor (62.8 degrees at
 Changes from the plan
 ---------------------
 
-The present circuit departs from the plan in these places, each reviewed as above. In the third cut m3 carries a 0.47 kOhm rppd in its source and the vcg replica the same drop, the gate-side source runs at a quarter of the unit density from a bias leg of its own with two vbp units beside it for power-up, the shift resistor is 30 kOhm, the level servo's sense pair reaches vlift through an NMOS on vcg, and the bias filters are MOS capacitors (T1 to T5). The biquad's gate node drives m1 and m2 through an NMOS source follower, a shift resistor bypassed by 10 pF, and a lift current set by a level servo in the bias cell (D1). m2 and the pole pair carry half of m1's current, so the DC current gain is 0.5 (-6.0 dB by the ratio, -6.34 dB typical with m2's output conductance), and the tap copies 1/13 of the high-pass current. m1's drain follows the summing node through a replica of the pole diode in the vcg leg. The tap uses an NMOS common-gate device that senses hp and drives the gates of the input PMOS and its copy, with a self-biased replica setting the loop device's vds.
+The present circuit departs from the plan in these places, each reviewed as above. In the third cut m3 carries a 0.47 kOhm rppd in its source and the vcg replica the same drop, the gate-side source runs at a quarter of the unit density from a bias leg of its own with two vbp units beside it for power-up, the shift resistor is 30 kOhm, the level servo's sense pair reaches vlift through an NMOS on vcg, and the bias filters are MOS capacitors (T1 to T5). The power-down mode adds an enable pin, pull-downs on every bias line and floating node and pull-ups on the summing and mirror nodes, and the servo and holding capacitors moved to MOS (W1 to W6). The biquad's gate node drives m1 and m2 through an NMOS source follower, a shift resistor bypassed by 8 pF (10 pF up to the power-down review), and a lift current set by a level servo in the bias cell (D1). m2 and the pole pair carry half of m1's current, so the DC current gain is 0.5 (-6.0 dB by the ratio, -6.34 dB typical with m2's output conductance), and the tap copies 1/13 of the high-pass current. m1's drain follows the summing node through a replica of the pole diode in the vcg leg. The tap uses an NMOS common-gate device that senses hp and drives the gates of the input PMOS and its copy, with a self-biased replica setting the loop device's vds.

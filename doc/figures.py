@@ -81,8 +81,7 @@ def main():
         "Each figure is the worst of its runs at that corner in ``signoff run signoff/homodyne_pipe.toml``, "
         f"as .ci/run ran it on a clean clone of commit {arguments.commit}, over the "
         "temperatures, supplies and mismatch samples that its row names. Extracted core means the "
-        "biquad, the summing mirror and the trim bank as extracted from their layouts, with the pole "
-        "mirror and the bias as schematics with estimated wire loads.",
+        "five cells as extracted from their own layouts, without the wires between them.",
         "",
         table(["row", "limit", "tt", "slow", "fast", "from"], body),
         "",

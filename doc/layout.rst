@@ -13,7 +13,7 @@ biquad             151.8 x 300.7  45,646     10,658    m1 and m2, m3, PMOS sourc
 summing_mirror     77.4 x 127.9   9,890      0         tap input and copy, sinks, loop devices
 pole_mirror        31.2 x 70.3    2,194      0         pole pair, degeneration resistors
 trim_bank          590.9 x 605.5  357,790    159,426   unit and fixed plates of C1, C2 and C3
-homodyne_pipe      790.7 x 702.8  555,679    170,084   the five cells, joined by straps
+homodyne_pipe      790.7 x 624.6  493,892    170,084   the five cells, joined by straps
 ================== ============== ========== ========= =========================================
 
 Construction
@@ -48,7 +48,7 @@ The PMOS source row is ``BBDDDDBBDABCDBBGDDBBADBGDDDBBCDDBBDBBECFBDCDADB-DBCBABD
 
 All four devices of the m1 and m2 group have their centroid on the middle dummy unit. The m2 to m1 ratio of each half (1:2) therefore sees no linear gradient, and the two halves share that centroid as well. m3 of the two halves shares one centroid in the same way. The PMOS sources (7:12 a half) share one vdd source diffusion across the whole row, and their four centroids lie within 0.09 um of each other, the offset being the breaks at the row's ends.
 
-Each bypass capacitor (10 pF) is drawn as two plates of 81.6 x 40.8 um, one above the other, because one square plate of 6,659 um2 breaks MIM.g (at most 5,625 um2 a device). LVS merges the two plates. The four plates stand in one column, the n half's below the p half's. Their straps run on up under the plates. A bottom plate reaches its shift strap by a via stack under the plate, and a top plate reaches its follow strap by a TopMetal1 tab into the gap below the plate.
+Each bypass capacitor (8 pF) is drawn as two plates of 73 x 36.5 um, one above the other, as it was at 10 pF, when one square plate would have broken MIM.g (at most 5,625 um2 a device). LVS merges the two plates. The four plates stand in one column, the n half's below the p half's. Their straps run on up under the plates. A bottom plate reaches its shift strap by a via stack under the plate, and a top plate reaches its follow strap by a TopMetal1 tab into the gap below the plate.
 
 Summing mirror
 --------------
@@ -119,7 +119,7 @@ The rppd resistors stand in one row as a serpentine. xrcore is one segment of 32
 Top cell
 --------
 
-``layout/draw_top.py`` reads the five GDS files back, with each pin's Metal3 strap and each shape on Metal4 and Via3. The trim bank stands on the left, and the bias, the biquad, the summing mirror and the pole mirror stand in a column on the right, bottom up, 8 um apart. The channel between them holds one vertical Metal3 trunk a net, 1.6 um apart, in the order of the cells' own straps: the p half's nets on the left and the n half's on the right, with a static net (a supply, a bias line, a trim bit or enable) between any two signal nets. vdd and vss are 2 um wide.
+``layout/draw_top.py`` reads the five GDS files back, with each pin's Metal3 strap and each shape on Metal4 and Via3. The trim bank stands on the left. The other four stand in a column on the right, 8 um apart: the pole mirror next to the channel with the bias beside it at the bottom, so that the summing-node links stay short and the column stays near the trim bank's height, then the biquad and the summing mirror on top. The channel between them holds one vertical Metal3 trunk a net, 1.6 um apart, in the order of the cells' own straps: the p half's nets on the left and the n half's on the right, with a static net (a supply, a bias line, a trim bit or enable) between any two signal nets. vdd and vss are 2 um wide.
 
 Each pin of a cell reaches its trunk by a horizontal Metal4 link with a Via3 at each end. The link takes the height nearest its strap's middle at which no Metal4 or Via3 of the cell or of another link lies within 0.6 um, and short straps are linked first. The cells keep Metal4 free but for via-stack pads, so a link crosses a cell's straps without touching them. The filter's own pins are labelled on their trunks at the bottom edge. Nothing is routed by a general router.
 
@@ -130,32 +130,24 @@ Each drawn cell has its own configuration of kind analog (``signoff/CELL.toml``)
 
 ``layout/rules.py`` measures LU.b and the wide-metal spacing rules on the drawn cell. It prints ``lub_distance_um``, the largest distance from any part of an N+ area outside a well to a contacted pSD tie, found by bisection to 5 nm, and ``wide_spacing_violations``, the places where a line comes closer to a wide line on Metal1 to Metal5 or TopMetal2 than the kit's wide-metal space. The wide-line check takes the longest side of each close region as the parallel run, and notches within one shape are left to the kit's deck. A cell with N+ and no contacted tie reads 1,000,000 um. The script also holds the cell's labels to the ports of its extracted netlist, and it fails when the GDS is missing or unreadable. Each configuration runs it as a command bench with the rows ``lub_distance`` (at most 20 um) and ``wide_spacing`` (at most 0), at tt only, since no corner changes the drawn geometry. ``make rules`` runs it on the five cells with ``--check``, which exits non-zero on a broken rule.
 
-``signoff run`` on the configurations gave the figures below. The first three rows are from .ci/run on a clean clone of commit 73e7496, and the pole mirror's from ``signoff run signoff/pole_mirror.toml`` after it was drawn:
+``signoff run`` on the configurations, as .ci/run ran them on a clean clone of commit 006f97a, gave the figures below:
 
-=============== ====== ======================= =========================================== =================== ========= ============
-Cell            DRC    LVS                     Row on the cell alone, extracted             Value               LU.b, um  Wide metal
-=============== ====== ======================= =========================================== =================== ========= ============
-biquad          clean  match                   dc current gain, inputs to lp, -6.6 to -5.6 -6.50 to -6.23 dB   11.75     0
-summing_mirror  clean  match                   largest hp impedance, at most 200 ohm       82.6 to 186.4 ohm   15.15     0
-trim_bank       clean  match                   halves' C1, C2, C3 difference, at most 1%   0.0007 to 0.0085%   6.45      0
-pole_mirror     clean  match                   dc current ratio of each half, 0.98 to 1.04 1.0099 to 1.0255    0         0
-=============== ====== ======================= =========================================== =================== ========= ============
+================= ====== ============ =========================================== =================== ========= ============
+Cell              DRC    LVS          Row on the cell alone, extracted             Value               LU.b, um  Wide metal
+================= ====== ============ =========================================== =================== ========= ============
+constant_gm_bias  clean  49 devices   one vbn sink unit's current, 5 to 23 uA     6.09 to 19.76 uA    11.35     0
+biquad            clean  28 devices   dc current gain, inputs to lp, -6.6 to -5.6 -6.49 to -6.23 dB   11.75     0
+summing_mirror    clean  29 devices   largest hp impedance, at most 200 ohm       84.4 to 190.2 ohm   14.70     0
+pole_mirror       clean  14 devices   dc current ratio of each half, 0.98 to 1.04 1.0099 to 1.0255    0         0
+trim_bank         clean  122 devices  halves' C1, C2, C3 difference, at most 1%   0.0007 to 0.0086%   6.89      0
+homodyne_pipe     clean  242 devices  f3db, passband, rejection (whole filter)     see below           14.70     0
+================= ====== ============ =========================================== =================== ========= ============
 
-The dc gain, hp impedance and current ratio rows ran at each corner and at -40, 27 and 125 C. The pole mirror has no N+ outside a well, so its LU.b distance reads 0.
+The rows other than the trim bank's ran at each corner and at -40, 27 and 125 C. The pole mirror has no N+ outside a well, so its LU.b distance reads 0. The bias's sink current, extracted, reads 7.36, 10.57 and 16.69 uA at tt, 6.09, 8.84 and 14.05 uA at slow and 8.94, 12.71 and 19.76 uA at fast (-40, 27 and 125 C). The limits leave about 15% beyond that spread on each side, and a bias that fails to start reads far outside them.
 
-``signoff run signoff/constant_gm_bias.toml`` on the bias, outside .ci/run, ends SIGNOFF PASS with DRC clean, LVS matched, LU.b at 11.35 um and no wide-metal violation. Its row on the cell alone is the current of one vbn sink unit (3.5 um by 2 um at 0.6 V) from ``benches/bias_current.sp``, which must lie between 5 and 23 uA at every corner and at -40, 27 and 125 C:
+The whole filter's configuration (``signoff/whole_filter.toml``) extracts the top cell flat, with 11.9 pF of wiring in all against 11.4 pF in the five cells' own extractions, and runs the ac bench on it. The -3 dB frequency reads 4.89, 4.90 and 4.81 MHz at tt, 5.14, 5.16 and 5.03 MHz at slow and 5.03, 5.01 and 4.87 MHz at fast (-40, 27 and 125 C), 0.2% below the filter's configuration, which has no wires between the cells. The passband deviation is 0.70 dB at most and the rejection 30.6 dB at least.
 
-====== ======================== ========================
-Corner Extracted, uA            Schematic, uA
-====== ======================== ========================
-tt     7.361, 10.568, 16.786    7.359, 10.563, 16.779
-slow   6.089, 8.837, 14.070     6.089, 8.835, 14.070
-fast   8.942, 12.718, 20.073    8.937, 12.709, 20.062
-====== ======================== ========================
-
-The schematic figures come from ``signoff sim signoff/constant_gm_bias.toml bias_current --corner tt --schematic --at temp=-40,27,125`` and its slow and fast twins. The limits leave about 15% beyond the schematic's spread on each side, and a bias that fails to start reads far outside them.
-
-The trim bank holds 163,525 um2 of MIM, within MIM.gR, the kit's recommended limit of 174,800 um2 on a chip: about 157,800 um2 of C1, C2 and C3 plates of both halves and about 5,700 um2 of dummy strips. ``layout/rules.py`` prints each layout's MIM (``mim_area_um2``), and with ``--path`` a path's total.
+The trim bank holds 159,426 um2 of MIM and one path 170,084 um2, within MIM.gR, the kit's recommended limit of 174,800 um2 on a chip, which the top cell's DRC checks. About 5,700 um2 of the trim bank's are dummy strips. ``layout/rules.py`` prints each layout's MIM (``mim_area_um2``), and with ``--path`` a path's total.
 
 The extraction gives every finger and dummy a device of its own (713 MOS in the three cells against 89 in their schematics). The filter's benches at tt, on the extracted cells against the schematic, as they were run on the second cut (not run again on the third):
 

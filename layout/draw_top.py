@@ -12,9 +12,10 @@ from netlist import read_subckt
 ROOT = os.path.dirname(os.path.abspath(__file__)).rsplit(os.sep, 1)[0]
 TOP = "homodyne_pipe"
 
-# the column beside the trim bank, bottom up; the summing nodes' cells sit level with the trim
-# bank's c2 and c3 array, where its sum and gate straps are
-COLUMN = ["constant_gm_bias", "biquad", "summing_mirror", "pole_mirror"]
+# rows of the column beside the trim bank, bottom up, each left to right from the channel. The
+# pole mirror stands next to the channel so that its summing-node links stay short, and beside the
+# bias so that the column stays within the trim bank's height
+COLUMN = [["pole_mirror", "constant_gm_bias"], ["biquad"], ["summing_mirror"]]
 COLUMN_GAP = 8.0
 CHANNEL_GAP = 6.0
 
@@ -109,9 +110,12 @@ class Top:
         self.channel = (bank.size[0], x + CHANNEL_GAP)
 
         y = 0.0
-        for name in COLUMN:
-            self.place(name, self.channel[1], y)
-            y += self.drawn[name].size[1] + COLUMN_GAP
+        for row in COLUMN:
+            x = self.channel[1]
+            for name in row:
+                self.place(name, x, y)
+                x += self.drawn[name].size[0] + COLUMN_GAP
+            y += max(self.drawn[name].size[1] for name in row) + COLUMN_GAP
 
     def link(self, name, port, net):
         """A metal4 line from a cell's pin strap to its net's trunk, at the height nearest the strap's
