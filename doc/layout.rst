@@ -28,6 +28,9 @@ A matched group is written in the script as a string of one letter a unit, and `
 Biquad
 ------
 
+.. image:: plots/layout_biquad.png
+   :width: 35%
+
 The rows are, from the bottom: m1 and m2, m3, the followers, the follower sinks with the gate-side bias sink between them, the lift sinks, the power-down pull-downs of the shift nodes, m3's degeneration resistors side by side, the shift resistors and the PMOS sources. The two bypass capacitors stand above them.
 
 =============== =========================================== ============ =====================================
@@ -53,6 +56,9 @@ Each bypass capacitor (8 pF) is drawn as two plates of 73 x 36.5 um, one above t
 Summing mirror
 --------------
 
+.. image:: plots/layout_summing_mirror.png
+   :width: 35%
+
 The rows are, from the bottom: the sinks, the reference sink, the replica resistors, the replica's power-down switch, the loop gate's pull-down, the drain diodes, the loop devices with the replica, the PMOS row and a short PMOS row with the power-down pull-ups of the loop nodes. The four capacitors stand in a column to the right of the rows.
 
 ================ ============================================ ============ =================================
@@ -68,6 +74,9 @@ The PMOS row holds, from the left: the p half's pull-ups (4), its input device (
 Pole mirror
 -----------
 
+.. image:: plots/layout_pole_mirror.png
+   :width: 35%
+
 The rows are, from the bottom: a pSD substrate tie on vss, the four degeneration resistors and the two rows of the pole pair. The diodes and copies of both halves form one group of two-finger units over the two PMOS rows. The upper row is ``abcddcba`` (a diode_p, b output_p, c diode_n, d output_n) and the lower row is the same order reversed, so each device has its centroid in the middle of the group in x and in y. Each row ends in a dummy finger on vdd.
 
 Each degeneration resistor is two rppd pieces of 2.165 um in series, in the schematic as in the drawing. The eight pieces stand in the order ``abcddcba`` (a diode_p, b output_p, c diode_n, d output_n) with a dummy piece on vdd at each end. Both pieces of a resistor meet on a Metal2 track above the row, and LVS drops the shorted dummies. The resistors' substrate is tied to vss by the strip below them.
@@ -76,6 +85,9 @@ The power-down pull-ups of the summing nodes (2 um by 0.13 um PMOS) stand in a r
 
 Trim bank
 ---------
+
+.. image:: plots/layout_trim_bank.png
+   :width: 60%
 
 The trim buffers stand at the bottom. Above them are two capacitor arrays, one for C1 and one for C2 and C3 side by side. Each array has four rows of plates: an outer row of fixed plates, the upper and the lower unit row, and another outer row of fixed plates. A channel lies between each outer row and its unit row. It holds the switch of every unit plate beside that plate, then the buses of the unit row, then the buses of the outer row.
 
@@ -100,6 +112,9 @@ The buses of a half lie together, and a bus of one half never runs beside a bus 
 Constant-gm bias
 ----------------
 
+.. image:: plots/layout_constant_gm_bias.png
+   :width: 35%
+
 The rows are, from the bottom: the core pair, the cascode and replica row with the vbn leg, the start-up and servo NMOS, the enable inverter's NMOS with the power-down pull-downs, the vbn capacitors, the servo capacitors, the resistors, the reference mirror, the PMOS units row, the enable inverter's PMOS with the vbp pull-up, and the vcg capacitors. Every capacitor of the bias is a MOS capacitor, so the cell has no MIM.
 
 ================== ======================================= ============ ===========
@@ -118,6 +133,9 @@ The rppd resistors stand in one row as a serpentine. xrcore is one segment of 32
 
 Top cell
 --------
+
+.. image:: plots/layout_homodyne_pipe.png
+   :width: 60%
 
 ``layout/draw_top.py`` reads the five GDS files back, with each pin's Metal3 strap and each shape on Metal4 and Via3. The trim bank stands on the left. The other four stand in a column on the right, 8 um apart: the pole mirror next to the channel with the bias beside it at the bottom, so that the summing-node links stay short and the column stays near the trim bank's height, then the biquad and the summing mirror on top. The channel between them holds one vertical Metal3 trunk a net, 1.6 um apart, in the order of the cells' own straps: the p half's nets on the left and the n half's on the right, with a static net (a supply, a bias line, a trim bit or enable) between any two signal nets. vdd and vss are 2 um wide.
 

@@ -176,19 +176,27 @@ def centroids(floor, row, title, pairs, tolerance):
     floor.notes.append("%s: centroids within %.3f um" % (title, worst))
 
 
-def resistor_row(devices, pieces):
-    """rppd segments side by side from (instance, segments), each instance split into equal series pieces."""
+def segments(devices, pieces, running):
+    """rppd segments from (instance, segments), each instance split into equal series pieces. Each
+    segment turns against the one before, within an instance, or along the whole list if running."""
     resistors = []
+    turn = 0
     for name, count in pieces:
         device = devices.instances[name]
         first, second, _ = device.nets
         length = device.um("l") / count
         nets = [first] + ["%s_%d" % (name[1:], k) for k in range(1, count)] + [second]
         for k in range(count):
-            ends = (nets[k], nets[k + 1]) if k % 2 == 0 else (nets[k + 1], nets[k])
+            ends = (nets[k], nets[k + 1]) if (turn if running else k) % 2 == 0 else (nets[k + 1], nets[k])
             resistors.append(ends + (device.um("w"), length))
+            turn += 1
         devices.used[name] = 1
-    return parts.ResistorRow(resistors)
+    return resistors
+
+
+def resistor_row(devices, pieces):
+    """rppd segments side by side, each instance split into equal series pieces."""
+    return parts.ResistorRow(segments(devices, pieces, False))
 
 
 def resistor_string(devices, pieces):
@@ -199,18 +207,7 @@ def resistor_string(devices, pieces):
     for device in devices.instances.values():
         for net in device.nets[:3 if device.model == "rppd" else 4]:
             terminals[net] = terminals.get(net, 0) + 1
-    resistors = []
-    turn = 0
-    for name, count in pieces:
-        device = devices.instances[name]
-        first, second, _ = device.nets
-        length = device.um("l") / count
-        nets = [first] + ["%s_%d" % (name[1:], k) for k in range(1, count)] + [second]
-        for k in range(count):
-            ends = (nets[k], nets[k + 1]) if turn % 2 == 0 else (nets[k + 1], nets[k])
-            resistors.append(ends + (device.um("w"), length))
-            turn += 1
-        devices.used[name] = 1
+    resistors = segments(devices, pieces, True)
     links = set()
     for side in (0, 1):
         for before, after in zip(resistors, resistors[1:]):
