@@ -23,10 +23,10 @@ In CI
 
 signoff/crossings.toml holds ss_bcs_hot, ff_wcs_cold and ff_wcs_hot with their 1.32 V twins, and fast_hot_low, as corners of its own, each with its searched code as a parameter. ``signoff run`` judges there, on the extracted core: crossing_f3db (4.75 to 5.4 MHz), crossing_passband (at most 1 dB), crossing_rejection (at least 25 dB), crossing_gain (DC gain within 0.3 dB of the typical -6.34 dB) and crossing_trim_code (the held code against a fresh search). crossing_f3db and crossing_gain are listed in signoff/pending.
 
-Results of the third cut
-------------------------
+Results with every cell drawn
+-----------------------------
 
-One run of ``make crossings`` on the circuits of commit 73e7496 gave the figures below. The search column is the -3 dB frequency at the searched code at 1.2 V and 27 C. The margins are the vds - vdsat of the operating bench at rest, p half, on the schematic, and m3's is taken from its own source. The DC gain is to be read against the typical -6.34 dB. No row of the specification is missed at any crossing.
+One run of ``make crossings`` on the circuits of commit 006f97a gave the figures below. The search column is the -3 dB frequency at the searched code at 1.2 V and 27 C. The margins are the vds - vdsat of the operating bench at rest, p half, on the schematic, and m3's is taken from its own source. The DC gain is to be read against the typical -6.34 dB. The -3 dB frequency at ss_bcs_hot is the only figure of the specification missed at a crossing, by 0.004 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -50,12 +50,12 @@ One run of ``make crossings`` on the circuits of commit 73e7496 gave the figures
      - 1.08
      - -40
      - 0
-     - 5.192
-     - 5.146
-     - 0.24
-     - 30.7
+     - 5.193
+     - 5.148
+     - 0.26
+     - 30.6
      - -42.2
-     - 186
+     - 190
      - -6.28
      - 0.342
      - 0.130
@@ -65,28 +65,28 @@ One run of ``make crossings`` on the circuits of commit 73e7496 gave the figures
      - 1.08
      - 125
      - 6
-     - 4.989
-     - 4.782
+     - 4.968
+     - 4.744
      - 0.75
-     - 31.7
-     - -62.3
-     - 94
+     - 31.5
+     - -61.9
+     - 96
      - -6.68
-     - 0.117
-     - 0.140
-     - 0.093
+     - 0.123
+     - 0.137
+     - 0.094
      - 0.020
    * - ss_bcs_cold
      - 1.08
      - -40
      - 6
-     - 4.945
-     - 4.841
+     - 4.930
+     - 4.829
      - 0.24
-     - 31.4
-     - -48.0
-     - 130
-     - -6.35
+     - 31.2
+     - -47.9
+     - 133
+     - -6.36
      - 0.306
      - 0.180
      - 0.223
@@ -95,27 +95,27 @@ One run of ``make crossings`` on the circuits of commit 73e7496 gave the figures
      - 1.08
      - 125
      - 6
-     - 4.945
-     - 4.619
-     - 0.79
-     - 31.4
-     - -62.3
-     - 108
+     - 4.930
+     - 4.596
+     - 0.78
+     - 31.2
+     - -62.0
+     - 109
      - -6.63
      - 0.039
      - 0.161
-     - 0.149
+     - 0.150
      - 0.039
    * - ff_wcs_cold
      - 1.08
      - -40
      - 1
-     - 4.838
-     - 4.779
+     - 4.836
+     - 4.781
      - 0.57
-     - 31.9
-     - -42.8
-     - 153
+     - 31.7
+     - -42.7
+     - 156
      - -6.21
      - 0.412
      - 0.092
@@ -125,27 +125,27 @@ One run of ``make crossings`` on the circuits of commit 73e7496 gave the figures
      - 1.08
      - 125
      - 1
-     - 4.838
-     - 4.643
-     - 0.95
-     - 31.7
-     - -55.7
-     - 124
-     - -6.63
-     - 0.194
-     - 0.135
-     - 0.076
+     - 4.836
+     - 4.610
+     - 0.98
+     - 31.5
+     - -55.3
+     - 128
+     - -6.62
+     - 0.200
+     - 0.131
+     - 0.077
      - 0.017
    * - slow_cold_high
      - 1.32
      - -40
      - 0
-     - 5.192
-     - 5.217
+     - 5.193
+     - 5.221
      - 0.34
-     - 31.7
-     - -44.3
-     - 146
+     - 31.6
+     - -44.2
+     - 149
      - -6.16
      - 0.548
      - 0.113
@@ -155,12 +155,12 @@ One run of ``make crossings`` on the circuits of commit 73e7496 gave the figures
      - 1.32
      - -40
      - 6
-     - 4.945
-     - 4.966
-     - 0.46
-     - 32.1
-     - -49.1
-     - 104
+     - 4.930
+     - 4.955
+     - 0.43
+     - 32.0
+     - -49.0
+     - 105
      - -6.22
      - 0.508
      - 0.119
@@ -170,53 +170,55 @@ One run of ``make crossings`` on the circuits of commit 73e7496 gave the figures
      - 1.32
      - 125
      - 6
-     - 4.945
-     - 4.901
-     - 0.58
-     - 31.9
-     - -64.6
-     - 92
+     - 4.930
+     - 4.882
+     - 0.56
+     - 31.7
+     - -64.3
+     - 93
      - -6.51
-     - 0.217
-     - 0.169
+     - 0.218
+     - 0.168
      - 0.188
      - 0.109
    * - ff_wcs_cold_high
      - 1.32
      - -40
      - 1
-     - 4.838
-     - 4.905
+     - 4.836
+     - 4.907
      - 0.67
-     - 32.5
-     - -44.6
-     - 123
+     - 32.3
+     - -44.4
+     - 125
      - -6.10
      - 0.616
-     - 0.122
-     - 0.222
-     - 0.122
+     - 0.121
+     - 0.223
+     - 0.121
    * - ff_wcs_hot_high
      - 1.32
      - 125
      - 1
-     - 4.838
-     - 4.749
-     - 0.94
-     - 32.0
-     - -56.6
-     - 109
-     - -6.50
-     - 0.385
-     - 0.173
-     - 0.082
-     - 0.023
+     - 4.836
+     - 4.713
+     - 0.97
+     - 31.8
+     - -56.1
+     - 112
+     - -6.49
+     - 0.391
+     - 0.168
+     - 0.084
+     - 0.024
 
 Against the crossings' own targets (f3db at least 4.75 MHz, DC gain within 0.3 dB of typical, every saturated device 0.1 V or more at rest):
 
-- ss_bcs_hot (1.08 V): f3db 4.62 MHz, m1 0.039 V. m1's drain follows the summing node, which sits lowest with slow PMOS and bcs passives when hot. Listed in signoff/pending (crossing_f3db).
-- ff_wcs_hot (1.08 V) and its twin: f3db 4.64 and 4.75 MHz, the gate-side source 0.076 and 0.082 V. The least margin there (0.017 V) is the gate-side start-up units on vbp (T5 of the design review).
-- fast_hot_low: DC gain -6.68 dB, 0.04 dB outside the window. Listed in signoff/pending (crossing_gain). The least margin (0.020 V) is the start-up units again.
+- ss_bcs_hot (1.08 V): f3db 4.596 MHz, m1 0.039 V. m1's drain follows the summing node, which sits lowest with slow PMOS and bcs passives when hot. Listed in signoff/pending (crossing_f3db).
+- ff_wcs_hot (1.08 V) and its twin: f3db 4.610 and 4.713 MHz, the gate-side source 0.077 and 0.084 V. The least margin there (0.017 V) is the gate-side start-up units on vbp (T5 of the design review).
+- fast_hot_low: f3db 4.744 MHz and DC gain -6.68 dB, 0.04 dB outside the window. Listed in signoff/pending (crossing_f3db and crossing_gain). The least margin (0.020 V) is the start-up units again.
 - ff_wcs_cold (1.08 V): m3 keeps 0.092 V.
+
+The hot crossings lost about 0.7% of -3 dB frequency against the third cut's run (4.62, 4.64 and 4.75 MHz at the first three), from the 8 pF bypass capacitors and the power-down switches (doc/failures.rst, Hot -3 dB frequency after the MIM move and power-down).
 
 The attempts on these points are recorded in doc/failures.rst (m1 short of room at ss MOS with bcs passives, 1.08 V, 125 C, and DC gain and gate-side source short at ff MOS when hot). The second cut's run kept m1 at 0.042 V and the gate-side source at 0.052 V at ss_bcs_hot, with a DC gain 0.44 dB below typical there.

@@ -101,7 +101,7 @@ Linearity
 
 .. image:: plots/thd_level.png
 
-THD against the peak level of one tone at 1 MHz and at 3.5 MHz, at the three corners on the extracted core, comes from ``make records`` (``doc/records.rst`` has the table). Each stage is class A, so the third harmonic grows about as the square of the level. The slow corner at -40 C carries the least current and is the worst. The full-scale figures of the sign-off run are in the table above (thd and thd_edge).
+THD against the peak level of one tone at 1 MHz and at 3.5 MHz, at the three corners on the extracted core, comes from ``make records`` (``doc/records.rst`` has the table). Each stage is class A, so the third harmonic grows about as the square of the level. The slow corner at -40 C carries the least current and is the worst. The full-scale figures of the sign-off run are in the table above (thd and thd_edge). The plot and the records were made on the third cut (commit 6ba3c93), before the MIM move, the power-down switches and the drawing of the bias and the pole mirror. ``make records`` was started again on commit 006f97a, but its thd_level runs at tt and slow had not finished after 30 minutes on a machine running five other simulation jobs, so the records were not rewritten. At fast the new run gave -63.2 dBc at 40 uA and -56.1 dBc at 60 uA, at 1 MHz.
 
 Noise
 -----

@@ -96,7 +96,7 @@ signoff/whole_filter.toml checks the whole drawn filter as one cell (790.7 x 624
 
 At slow, -40 C, THD is -42.2 dBc, 2.2 dB inside the specification's limit. The mismatch run at slow keeps every sample's -3 dB frequency within 4.94 to 5.29 MHz. On the schematic (`signoff sim signoff/homodyne_pipe.toml operating --corner tt,slow,fast --at temp=-40,27,125 --schematic`), every device that must stay saturated keeps 0.104 V or more of vds - vdsat at rest at the three corners and -40, 27 and 125 C, but for the gate-side source's two start-up units, which keep 0.064 V at tt, 125 C, 0.093 V at slow, 125 C and 0.030 V at fast, 125 C (T5 of doc/design_review.rst).
 
-The model rows come from the model bench, which also simulates the whole filter for its transistor -3 dB frequency. The behavioural model (model/) writes one half as its node equations, with gm, conductances and capacitances from block benches at the same corner (the biquad with its bias, the tap, the pole mirror and the trim bank), and averages the halves. m3 and its resistor enter as one degenerated device. Its DC gain agrees with the transistors within 0.003 dB and its rejection within 0.4 dB at the three corners (model bench of the same run). The yield draws both halves' parameters from the spreads of 16 fixed-seed mismatch runs of the block benches. `make records` runs THD against level at the three corners and the model's yield record into doc/records.rst, and `make plots` draws the datasheet's plots.
+The model rows come from the model bench, which also simulates the whole filter for its transistor -3 dB frequency. The behavioural model (model/) writes one half as its node equations, with gm, conductances and capacitances from block benches at the same corner (the biquad with its bias, the tap, the pole mirror and the trim bank), and averages the halves. m3 and its resistor enter as one degenerated device. Its DC gain agrees with the transistors within 0.003 dB and its rejection within 0.4 dB at the three corners (model bench of the same run). The yield draws both halves' parameters from the spreads of 16 fixed-seed mismatch runs of the block benches. `make records` runs THD against level at the three corners and the model's yield record into doc/records.rst, and `make plots` draws the datasheet's plots. The records are still those of commit 6ba3c93: a new `make records` on commit 006f97a timed out at tt and slow while five other simulation jobs ran, and was not repeated. The plots were drawn again on commit 006f97a.
 
 Every row not met stands in signoff/pending with its figure and cause. doc/design_review.rst holds the reviews of the plan, the first, second and third cuts and the power-down mode, with the runs that cover each case, and doc/failures.rst the design failures met so far.
 
