@@ -141,7 +141,7 @@ make setup   # Python environment in build/venv with numpy, pytest and gdstk
 make ci      # the tests and the drawn cells, then signoff run on each configuration in signoff/
 ```
 
-A whole CI run holds 404 ngspice runs. The filter's configuration runs 75 plain decks (ac, compliance and hp impedance at 9 corner and temperature points each, the off-current bench at 8, the three start-up decks and the wake-up bench at 6 points each, the thd, thd_edge, noise, tran and im3 benches at 3 and the supply at 1), 120 mismatch runs (30 samples at -40 C and 125 C, each with its reference), 18 loop runs, 3 trim searches and 76 model runs (the whole filter and the block benches at each corner, and 16 mismatch runs of the blocks at each corner at 1.08 V), all on the extracted core. Its faults add 32 more, the crossings' configuration 14, the five drawn cells' configurations 39 with 18 more for their layout faults, and the whole drawn filter's configuration 9. The trim register's bench, its flow (about a minute) and its planted fault run alongside. .ci/run on a clean clone with an empty HOME took 27 minutes 7 seconds on an 8-core machine (commit 006f97a), and ended SIGNOFF PASS for homodyne_pipe, the five drawn cells and the whole filter, and SIGNOFF OPEN for the crossings.
+A whole CI run holds 404 ngspice runs. The filter's configuration runs 75 plain decks (ac, compliance and hp impedance at 9 corner and temperature points each, the off-current bench at 8, the three start-up decks and the wake-up bench at 6 points each, the thd, thd_edge, noise, tran and im3 benches at 3 and the supply at 1), 120 mismatch runs (30 samples at -40 C and 125 C, each with its reference), 18 loop runs, 3 trim searches and 76 model runs (the whole filter and the block benches at each corner, and 16 mismatch runs of the blocks at each corner at 1.08 V), all on the extracted core. Its faults add 32 more, the crossings' configuration 14, the five drawn cells' configurations 39 with 18 more for their layout faults, and the whole drawn filter's configuration 9. The trim register's bench, its flow (about a minute) and its planted fault run alongside. .ci/run on a clean clone with an empty HOME took 25 minutes 5 seconds on an 8-core machine (commit d28f98a, whose figures equal those of the run at 006f97a that the tables quote), and ended SIGNOFF PASS for homodyne_pipe, the five drawn cells and the whole filter, and SIGNOFF OPEN for the crossings.
 
 `make layout` writes the drawn cells and the top cell to build/gds/, `make rules` measures LU.b, the wide-metal spacing rules and the MIM area on all of them at once (each drawn cell's configuration holds them as rows), `make test` runs the tests alone, and `signoff sim signoff/homodyne_pipe.toml BENCH --corner tt` runs one bench at one corner. `make review-runs` repeats the runs recorded in doc/design_review.rst.
 
