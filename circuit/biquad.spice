@@ -20,7 +20,7 @@ XCbypass_p follow_p shift_p cap_cmim w=73u l=73u $ 8 pf, carries the signal past
 XMlift_p shift_p vlift vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ lift current of the level servo
 * the bypass capacitor holds m1's and m2's gates at their working level once the follower is off,
 * so enable_bar pulls them down
-XMoff_shift_p shift_p enable_bar vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small beside the 290 um2 of m1 and m2 gate; empties the 10 pf in a few us
+XMoff_shift_p shift_p enable_bar vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small beside the 290 um2 of m1 and m2 gate; empties the 8 pf in a few us
 
 * n half
 XM1_n in_n shift_n vss vss sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ 190 ua at gm/id 11, l 2u and 192 um2 for the m2 ratio and a low vdsat hot

@@ -75,7 +75,7 @@ XMservo_cap_a vss vlift vss vss sg13_lv_nmos w=50u l=10u ng=5 as=11p ad=11p ps=6
 XMservo_cap_b vss vlift vss vss sg13_lv_nmos w=50u l=10u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ as xmservo_cap_a
 
 * power-down
-XMenable_pmos enable_bar enable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos, drives seven small gates
+XMenable_pmos enable_bar enable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos, drives ten small gates in the bias, the biquad and the tap
 XMenable_nmos enable_bar enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum-length inverter, static while the pin is at a rail
 XMoff_vbp vbp enable vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties the 2.4 pf on vbp in about 0.1 us; l 0.5u keeps its leakage well below the 10 ua diode current
 XMoff_vbn vbn enable_bar vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xmoff_vbp, on the 10.6 pf after the filter
